@@ -1,0 +1,28 @@
+* TOPAL supply current, enabled and in power-down
+.include $ROOT/circuits/topal.spice
+
+Vdd vdd 0 {vdd}
+Xdut vdd 0 pd_n vref topal
+Cload vref 0 10p
+
+* pd_n through a kit inverter on its own supply, so the driver stays out of the figure
+Vdrv vdrv 0 {vdd}
+Vpd pd_in 0 pwl(0 {vdd} 2u {vdd} 2.1u 0 200u 0 200.1u {vdd})
+Xdrv pd_in 0 0 vdrv vdrv pd_n sky130_fd_sc_hd__inv_1
+
+.control
+save v(vref) i(Vdd)
+tran 50n 300u
+let idd = -i(Vdd)
+meas tran idd_on avg idd from=180u to=200u
+meas tran idd_pd avg idd from=280u to=300u
+meas tran vref_on avg v(vref) from=180u to=200u
+meas tran vref_pd avg v(vref) from=280u to=300u
+let idd_on_ua = idd_on * 1e6
+let idd_pd_na = idd_pd * 1e9
+echo "idd_on_ua = $&idd_on_ua"
+echo "idd_pd_na = $&idd_pd_na"
+echo "vref_on_v = $&vref_on"
+echo "vref_pd_v = $&vref_pd"
+.endc
+.end

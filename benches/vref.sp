@@ -1,0 +1,21 @@
+* TOPAL output voltage, enabled and settled
+.include $ROOT/circuits/topal.spice
+
+Vdd vdd 0 {vdd}
+Xdut vdd 0 pd_n vref topal
+Cload vref 0 10p
+
+* enable through a kit inverter on its own supply
+Vdrv vdrv 0 {vdd}
+Vpd pd_in 0 pwl(0 {vdd} 2u {vdd} 2.1u 0)
+Xdrv pd_in 0 0 vdrv vdrv pd_n sky130_fd_sc_hd__inv_1
+
+.control
+save v(vref) v(pd_n)
+tran 50n 150u
+meas tran vref_v avg v(vref) from=140u to=150u
+meas tran vref_ripple pp v(vref) from=140u to=150u
+echo "vref_v = $&vref_v"
+echo "vref_ripple_v = $&vref_ripple"
+.endc
+.end

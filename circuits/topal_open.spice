@@ -1,0 +1,18 @@
+* topal_open: TOPAL with the amplifier output and the gate line on separate ports
+
+.subckt topal_open vdd vss pd_n vref amp_out g
+
+* core
+Xbranch vdd vss g a b vref topal_branch
+Xpnp a e2 e3 vss topal_pnp
+Xres b e2 vref e3 vss topal_res
+
+* amplifier
+Xpair tail a b da db topal_pair
+Xamp vdd vss tail da db amp_out pbias nbias topal_amp
+
+* start-up and power-down
+Xstartup vdd vss on vref g pbias topal_startup
+Xpd vdd vss pd_n on g pbias nbias db vref topal_pd
+
+.ends topal_open

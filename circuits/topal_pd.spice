@@ -1,0 +1,30 @@
+* topal_pd: pd_n buffer and power-down clamps
+
+.subckt topal_pd vdd vss pd_n on g pbias nbias db vref
+
+* buffer, long channels to keep leakage low
+Xi1p off pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xi1n off pd_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xi2p on off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xi2n on off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* PMOS gate lines to vdd
+Xcg g on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xcp pbias on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* NMOS gate lines, first-stage output and vref to vss
+Xcn nbias off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcd db off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcv vref off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* wire load
+Cw_pd_n pd_n vss 4f
+Cw_off off vss 6f
+Cw_on on vss 10f
+Cw_g g vss 4f
+Cw_pbias pbias vss 4f
+Cw_nbias nbias vss 4f
+Cw_db db vss 4f
+Cw_vref vref vss 4f
+
+.ends topal_pd
