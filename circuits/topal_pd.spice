@@ -1,6 +1,6 @@
 * topal_pd: pd_n buffer and power-down clamps
 
-.subckt topal_pd vdd vss pd_n on g pbias nbias db vref
+.subckt topal_pd vdd vss pd_n on off g pbias nbias db vref bz
 
 * buffer, long channels to keep leakage low
 Xi1p off pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -12,9 +12,10 @@ Xi2n on off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 Xcg g on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xcp pbias on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* NMOS gate lines, first-stage output and vref to vss
+* NMOS gate lines, first-stage output, the bias sense node and vref to vss
 Xcn nbias off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xcd db off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcz bz off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xcv vref off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire load
@@ -26,5 +27,6 @@ Cw_pbias pbias vss 4f
 Cw_nbias nbias vss 4f
 Cw_db db vss 4f
 Cw_vref vref vss 4f
+Cw_bz bz vss 2f
 
 .ends topal_pd

@@ -1,32 +1,48 @@
 * topal_startup: start-up of the reference loop and the amplifier bias
 
-.subckt topal_startup vdd vss on vref g pbias
+.subckt topal_startup vdd vss on off vref g pbias nbias bz
 
 * sense node x, high while vref is low
-* pulled up hard from vref when it is low, then by a 26 nA replica of the branch current
-Xpv x vref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xpr1 x g pr vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xpr2 pr g vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* pulled up hard from vref when it is low, then by a replica of the branch current:
+* three 0.5/20 pfets in series on g, about 37 nA at tt (two drew 52 nA, over the 50 nA budget)
+Xpv x vref vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xpr1 x g pr1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xpr2 pr1 g pr2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xpr3 pr2 g vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * trips near 0.8 V against the replica
-Xns1 x vref ns vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xns2 ns vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xns1 x vref ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xns2 ns vref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * gate line pull-down, 0.7 uA at tt, under the second-stage load
-Xkg1 g x kg1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xkg2 kg1 x kg2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xkg3 kg2 x kg3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xkg4 kg3 x kg4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xkg1 g x kg1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkg2 kg1 x kg2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkg3 kg2 x kg3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkg4 kg3 x kg4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xkg5 kg4 on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bias kick
-Xkb1 pbias x kb1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xkb2 kb1 x kb2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xkb3 kb2 x kb3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xkb4 kb3 x kb4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xkb1 pbias x kb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkb2 kb1 x kb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkb3 kb2 x kb3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkb4 kb3 x kb4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xkb5 kb4 on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* bias sense: bz is held low in power-down and rises once the beta multiplier runs
+* a copy of the bias diode (0.1 uA) pulls bz up against a 1/10 copy of the nbias diode,
+* so bz sits near vdd while the bias runs and draws about 5 nA
+Xzp bz pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xzn bz nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* kick: while bz is low after power-down, push current into nbias until the bias has started;
+* the vref-sensed kick above can end before the bias runs when vref rises fast into a small load
+* Xks opens the path in power-down, where nbias is clamped to vss
+Xks ks off vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xkz nbias bz ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire load
 Cw_x x vss 4f
+Cw_bz bz vss 2f
+Cw_ks ks vss 2f
+Cw_nbias nbias vss 2f
 Cw_g g vss 6f
 Cw_pbias pbias vss 6f
 Cw_vref vref vss 4f
