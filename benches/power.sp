@@ -1,4 +1,5 @@
 * TOPAL supply current, enabled and in power-down
+.include $ROOT/circuits/topal_open.spice
 .include $ROOT/circuits/topal.spice
 
 Vdd vdd 0 {vdd}
@@ -11,6 +12,7 @@ Vpd pd_in 0 pwl(0 {vdd} 2u {vdd} 2.1u 0 200u 0 200.1u {vdd})
 Xdrv pd_in 0 0 vdrv vdrv pd_n sky130_fd_sc_hd__inv_1
 
 .control
+set num_threads=1
 save v(vref) i(Vdd)
 tran 50n 300u
 let idd = -i(Vdd)

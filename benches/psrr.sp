@@ -1,4 +1,5 @@
 * TOPAL supply rejection
+.include $ROOT/circuits/topal_open.spice
 .include $ROOT/circuits/topal.spice
 
 Vdd vdd 0 dc {vdd} ac 1
@@ -10,16 +11,17 @@ Vpd pd_in 0 0
 Xdrv pd_in 0 0 vdrv vdrv pd_n sky130_fd_sc_hd__inv_1
 
 .control
+set num_threads=1
 optran 0 0 0 100n 100u 0
 save v(vref)
 op
 let vref_op = v(vref)
+echo "vref_op_v = $&vref_op"
 ac dec 10 1 10meg
 let rej = -db(v(vref))
 let psrr_dc = rej[0]
 meas ac psrr_1k find rej at=1e3
 meas ac psrr_100k find rej at=1e5
-echo "vref_op_v = $&vref_op"
 echo "psrr_dc_db = $&psrr_dc"
 echo "psrr_1k_db = $&psrr_1k"
 echo "psrr_100k_db = $&psrr_100k"

@@ -1,4 +1,5 @@
 * TOPAL output over temperature, box method from -40 to 85 C
+.include $ROOT/circuits/topal_open.spice
 .include $ROOT/circuits/topal.spice
 
 Vdd vdd 0 {vdd}
@@ -10,6 +11,7 @@ Vpd pd_in 0 0
 Xdrv pd_in 0 0 vdrv vdrv pd_n sky130_fd_sc_hd__inv_1
 
 .control
+set num_threads=1
 * a transient from zero finds the started operating point, not the zero-current one
 optran 0 0 0 100n 100u 0
 save v(vref)

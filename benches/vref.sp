@@ -1,4 +1,5 @@
 * TOPAL output voltage, enabled and settled
+.include $ROOT/circuits/topal_open.spice
 .include $ROOT/circuits/topal.spice
 
 Vdd vdd 0 {vdd}
@@ -11,11 +12,12 @@ Vpd pd_in 0 pwl(0 {vdd} 2u {vdd} 2.1u 0)
 Xdrv pd_in 0 0 vdrv vdrv pd_n sky130_fd_sc_hd__inv_1
 
 .control
+set num_threads=1
 save v(vref) v(pd_n)
 tran 50n 150u
-meas tran vref_v avg v(vref) from=140u to=150u
-meas tran vref_ripple pp v(vref) from=140u to=150u
-echo "vref_v = $&vref_v"
-echo "vref_ripple_v = $&vref_ripple"
+meas tran m_vref avg v(vref) from=140u to=150u
+meas tran m_ripple pp v(vref) from=140u to=150u
+echo "vref_v = $&m_vref"
+echo "vref_ripple_v = $&m_ripple"
 .endc
 .end

@@ -1,0 +1,51 @@
+* TOPAL reference loop gain by Tian's method
+* the loop is broken between the amplifier output amp_out (driver) and the gate line g (load)
+* by a 0 V probe Vi and a 0 A injector Ii, so the operating point is that of the closed loop
+.include $ROOT/circuits/topal_open.spice
+
+Vdd vdd 0 {vdd}
+Xdut vdd 0 pd_n vref amp_out g topal_open
+Cload vref 0 {cload}
+
+* probe: v(g) - v(amp_out) = Vi; Ii pushes current into amp_out
+Vi g amp_out dc 0 ac 1
+Ii 0 amp_out dc 0 ac 0
+
+* enabled through a kit inverter on its own supply
+Vdrv vdrv 0 {vdd}
+Vpd pd_in 0 0
+Xdrv pd_in 0 0 vdrv vdrv pd_n sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+* a transient from zero finds the started operating point, not the zero-current one
+optran 0 0 0 100n 100u 0
+save vref amp_out g vi#branch
+op
+let vref_op = v(vref)
+echo "vref_op_v = $&vref_op"
+* run 1: voltage injection
+ac dec 20 1 1g
+* run 2: current injection
+alter Ii acmag=1
+alter Vi acmag=0
+ac dec 20 1 1g
+* Tv = -v(driver)/v(load); Ti = i(into driver)/i(into load); T = (Tv Ti - 1)/(Tv + Ti + 2)
+let tv = -ac1.v(amp_out)/ac1.v(g)
+let iload = -ac2.i(vi)
+let idrv = 1 - iload
+let ti = idrv/iload
+let t = (tv*ti - 1)/(tv + ti + 2)
+let tmag = mag(t)
+let tdb = db(t)
+let tdeg = cph(t)*180/pi
+let gain_db = tdb[0]
+let dc_deg = tdeg[0]
+meas ac m_ugf when tmag=1 fall=1
+meas ac m_ph find tdeg when tmag=1 fall=1
+let pm_deg = 180 + m_ph - dc_deg
+echo "gain_db = $&gain_db"
+echo "ugf_hz = $&m_ugf"
+echo "pm_deg = $&pm_deg"
+.endc
+.end

@@ -1,0 +1,125 @@
+"""Wake-up figures of the wake bench, from the waveforms that its deck writes."""
+
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+WAVES = "wake.txt"
+COLUMNS = ("time", "v(vref)", "v(en)", "v(ready)", "v(vdd)")
+SETTLE_WINDOW = 10e-6
+BAND = 0.01
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_waves(path):
+    """The columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"can't read {path}: {error}") from None
+
+    rows = [line.split() for line in lines if line.strip()]
+    if len(rows) < 3:
+        raise MeasurementError(f"{path} holds no waveform")
+    names = rows[0]
+    if missing := [name for name in COLUMNS if name not in names]:
+        raise MeasurementError(f"{path} has no column {', '.join(missing)}")
+    if any(len(row) != len(names) for row in rows[1:]):
+        raise MeasurementError(f"{path} has rows of unequal length")
+    try:
+        data = np.array(rows[1:], dtype=float)
+    except ValueError:
+        raise MeasurementError(f"{path} holds a value that is not a number") from None
+
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, names.index("time")]) <= 0):
+        raise MeasurementError(f"time does not rise throughout {path}")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def rising_time(time, signal, level, after=-math.inf):
+    """The first time after `after` at which the signal rises through level, interpolated."""
+    above = signal >= level
+    edges = np.nonzero(~above[:-1] & above[1:] & (time[1:] > after))[0]
+    if not len(edges):
+        raise MeasurementError(f"the signal never rises through {level:g} V")
+    i = edges[0]
+    return time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i])
+
+
+def value_at(time, signal, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasurementError(f"{when:g} s lies outside the run")
+    return float(np.interp(when, time, signal))
+
+
+def settled_value(time, signal, window=SETTLE_WINDOW):
+    """Time-weighted mean over the last window of the run."""
+    start = time[-1] - window
+    if start < time[0]:
+        raise MeasurementError(f"the run is shorter than {window:g} s")
+    inside = time > start
+    span = np.concatenate(([start], time[inside]))
+    values = np.concatenate(([value_at(time, signal, start)], signal[inside]))
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(span)) / 2 / window)
+
+
+def settling_time(time, signal, final, band=BAND):
+    """The last time at which the signal leaves band * final of final, interpolated at the band's edge."""
+    low, high = final - abs(final) * band, final + abs(final) * band
+    outside = (signal < low) | (signal > high)
+    if outside[-1]:
+        raise MeasurementError(f"the signal is still outside {final:g} +- {band:.0%} at the end of the run")
+    if not outside.any():
+        raise MeasurementError(f"the signal never leaves {final:g} +- {band:.0%}")
+
+    i = np.nonzero(outside)[0][-1]
+    edge = low if signal[i] < low else high
+    return float(time[i] + (edge - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i]))
+
+
+def measure(waves):
+    time, vref = waves["time"], waves["v(vref)"]
+    supply = float(np.median(waves["v(vdd)"]))
+    if supply <= 0:
+        raise MeasurementError(f"the supply reads {supply:g} V")
+    threshold = supply / 2
+
+    en_rise = rising_time(time, waves["v(en)"], threshold)
+    ready_rise = rising_time(time, waves["v(ready)"], threshold, after=en_rise)
+    vref_v = settled_value(time, vref)
+    if vref_v <= 0:
+        raise MeasurementError(f"vref settles at {vref_v:g} V")
+    settled = settling_time(time, vref, vref_v)
+    if settled < en_rise:
+        raise MeasurementError("vref was already settled when en rose, so the macro never powered down")
+
+    return {
+        "vref_v": vref_v,
+        "wake_us": (settled - en_rise) * 1e6,
+        "ready_us": (ready_rise - en_rise) * 1e6,
+        "ready_error_pct": abs(value_at(time, vref, ready_rise) - vref_v) / vref_v * 100,
+    }
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit("wake: SIGNOFF_DIR is not set")
+    try:
+        figures = measure(read_waves(Path(folder) / WAVES))
+    except MeasurementError as error:
+        sys.exit(f"wake: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,42 @@
+TOPAL wake-up from power-down under topal_seq
+
+.include $ROOT/circuits/topal_open.spice
+.include $ROOT/circuits/topal.spice
+
+* supply and macro
+Vdd vdd 0 {vdd}
+Xtopal vdd 0 pd_n vref topal
+Cload vref 0 {cload}
+
+* bench drives, inverted by the kit inverters below
+Vclk clk_b 0 PWL(0 {vdd} 0.499u {vdd} 0.5u 0 0.999u 0 1u {vdd}) r=0
+Vrst rst_b 0 PWL(0 {vdd} 2u {vdd} 2.001u 0)
+Ven en_b 0 PWL(0 {vdd} 20u {vdd} 20.001u 0)
+Xclk clk_b 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
+Xrst rst_b 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_1
+Xen en_b 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
+
+* sequencer in Icarus
+* The vectors follow the port order of topal_seq. An unknown output reads low,
+* so the operating point starts in power-down.
+Ain [clk rst_n en] [clk_d rst_n_d en_d] to_logic
+Aseq [clk_d rst_n_d en_d] [pd_n_d ready_d] sequencer
+Aout [pd_n_d ready_d] [pd_n_seq ready] to_analog
+.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/topal_seq.vvp"]
+
+* pd_n buffer
+Xpd1 pd_n_seq 0 0 vdd vdd pd_n_b sky130_fd_sc_hd__inv_1
+Xpd2 pd_n_b 0 0 vdd vdd pd_n sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save vref en ready pd_n vdd
+tran 20n 300u
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(vref) v(en) v(ready) v(pd_n) v(vdd)
+.endc
+
+.end
