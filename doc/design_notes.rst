@@ -1,0 +1,312 @@
+Design notes
+============
+
+These notes follow the first cut of the whole macro at transistor level:
+how each block was sized from its budget, what the simulation gave
+against that budget, and every failure met on the way with its cause and
+fix. Figures come from the schematic unless said otherwise, and each names
+the run that made it.
+
+Core and output
+---------------
+
+The core runs at 0.5 uA a branch. With dVBE near 56 mV this needs R1 near
+112 kOhm, which we build from 20 units of res_xhigh_po 1.41 um by 3.8 um
+(5.63 kOhm each). The output ratio K = 2 R2 / R1 aims at 8.7, the point
+where the worse of the ngspice curve and the silicon estimate is lowest
+(see the design review, finding 1), so R2 is 87 units. One unit of R2 moves
+VREF by about 2.8 mV. Q1 is one pnp_05v5 unit, Q2 eight and Q3 two, each a
+separate instance. M1, M2, M3a and M3b are pfet_01v8 of 3 by 15 um, which
+keeps their current mismatch near 0.6 % and their off leakage low.
+
+.. list-table:: Output voltage (run: signoff run signoff/topal.toml at commit c82ee97, 2026-12-25, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - vref (enabled, settled)
+     - after a supply ramp
+     - after a wake-up, 1 and 10 pF
+   * - tt
+     - 1.2133 V
+     - 1.2133 V
+     - 1.2133 V
+   * - ss_cold
+     - not run (row at tt only)
+     - 1.2118 V
+     - 1.2118 V
+   * - ff_hot
+     - not run (row at tt only)
+     - 1.2098 V
+     - 1.2098 V
+
+The typical output lies inside the 1.205 to 1.218 V aim. The 50-sample
+mismatch run at tt gives a sigma of 11.7 mV, close to the 12 mV root sum
+of squares of the plan and under the 20 mV that the specification allows.
+
+Temperature coefficient, first sweep
+------------------------------------
+
+The tc bench was run at all three corners with K = 8.7 (run: signoff run signoff/topal.toml at commit c82ee97, 2026-12-25, schematic). Note that ngspice drops the temperature coefficient
+of res_xhigh_po, so these figures leave it out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - tc_ppm
+     - VREF at -40 C
+     - VREF at 85 C
+   * - tt
+     - 36.2
+     - 1.2117 V
+     - 1.2082 V
+   * - ss_cold
+     - 48.2
+     - 1.2118 V
+     - 1.2059 V
+   * - ff_hot
+     - 26.8
+     - 1.2114 V
+     - 1.2098 V
+
+At every corner the output at 85 C lies below the output at -40 C, so the
+peak of the curve sits a little left of the centre of the range. A larger K would
+centre it in ngspice but move the silicon estimate away from its own flat
+point, so we keep K = 8.7 until the model gives the silicon curve. All
+three corners are under the 60 ppm/C limit. The specification judges
+tc_box on the extracted core. Until the core is drawn the row is judged on
+the schematic, which signoff/pending records.
+
+Amplifier
+---------
+
+The first stage is the lvt pair of ``topal_pair`` (two fingers a side, 50
+nA a finger, weak inversion) on a 0.2 uA tail, with an NMOS mirror load of
+4.5 by 20 um. The second stage is an NMOS common-source device of 16 by 4
+um on a 1 uA PMOS load, with Cc of 22 by 22 um on cap_mim_m3_1 (about
+0.97 pF) and a nulling resistor of the bias resistor's type. A
+beta-multiplier at 0.1 uA a branch biases the tail and the load.
+
+Loop
+----
+
+The loop bench breaks the loop between ``amp_out`` and ``g`` of
+``topal_open`` with Tian's probe and two AC runs.
+
+.. list-table:: Loop (run: signoff run signoff/topal.toml at commit c82ee97, 2026-12-25, schematic)
+   :header-rows: 1
+
+   * - Corner and load
+     - Gain
+     - Crossover
+     - Phase margin
+   * - tt, 1 pF
+     - 79.3 dB
+     - 117 kHz
+     - 82.7 deg
+   * - tt, 10 pF
+     - 79.3 dB
+     - 117 kHz
+     - 82.4 deg
+   * - ss_cold, 1 pF
+     - 77.4 dB
+     - 93 kHz
+     - 84.2 deg
+   * - ss_cold, 10 pF
+     - 77.4 dB
+     - 93 kHz
+     - 84.2 deg
+   * - ff_hot, 1 pF
+     - 77.7 dB
+     - 154 kHz
+     - 77.1 deg
+   * - ff_hot, 10 pF
+     - 77.6 dB
+     - 151 kHz
+     - 77.6 deg
+
+The margin does not depend on the load, as planned, since the load hangs
+on the output branch outside the loop. The crossover is lower than the
+200 to 350 kHz of the plan, for two reasons that the operating point at tt
+shows. First, each pair finger has a gm of 1.02 uS at 50 nA, a gm/I of 20
+per volt rather than the 28 per volt of ideal weak inversion, so the first
+stage alone crosses at gm1 / (2 pi Cc) = 2.03 uS / (2 pi 0.97 pF), about
+330 kHz. Second, the loop gain seen at ``g`` carries the core's own
+feedback factor. A change of gate voltage moves both branch currents by
+gm of M1 and M2 (3.47 uS each), and the difference between ``b`` and
+``a`` is that current across R1 alone (112.6 kOhm), a factor of 0.39.
+Together they predict 130 kHz, against the 117 kHz found. The DC gain
+falls short of the 80 dB aim by under 3 dB for the same reason. The lower
+crossover gives more phase margin (77 to 84 degrees against the 60 degree
+target) at the cost of a slower loop. The wake-up still settles well
+inside its limit, because the output's own settling is set by R2 and the
+load, not by the loop.
+
+Supply current
+--------------
+
+.. list-table:: Supply current at tt against the budget (run: signoff run signoff/topal.toml at commit c82ee97, 2026-12-25, schematic; branch currents from an operating point at tt)
+   :header-rows: 1
+
+   * - Branch
+     - Budget
+     - Simulated
+   * - Core branches a and b
+     - 1.00 uA
+     - 0.996 uA
+   * - Output branch
+     - 1.00 uA
+     - 0.996 uA
+   * - Amplifier bias, two branches
+     - 0.20 uA
+     - 0.20 uA
+   * - First-stage tail
+     - 0.20 uA
+     - 0.20 uA
+   * - Second stage
+     - 1.00 uA
+     - 1.007 uA
+   * - Start-up after start
+     - 0.05 uA at most
+     - 0.042 uA
+   * - Total at tt
+     - 3.45 uA
+     - 3.443 uA
+   * - Total at ff_hot
+     - about 4.5 uA
+     - 4.78 uA
+   * - Power-down at ff_hot
+     - 30 nA
+     - 0.15 nA
+
+In the operating point the four branch sources carry 0.498 uA each and sit
+in saturation (0.587 V across them against 0.242 V of saturation voltage).
+The pair fingers run at 50 nA each in weak inversion, the mirror nodes
+``da`` and ``db`` sit at 0.565 and 0.547 V, and the gate line at 0.513 V.
+
+Supply rejection
+----------------
+
+The stretch row psrr_dc asks for 50 dB at DC. The run gives 51.3 dB at
+tt and 54.8 dB at ff_hot, and misses at ss_cold with 44.6 dB (run:
+signoff run signoff/topal.toml at commit c82ee97, 2026-12-25, schematic).
+In the same run the rejection at tt is 30.8 dB at 1 kHz and 2.9 dB at
+100 kHz.
+The supply reaches the output through the output resistance of M3a and
+M3b, and the loop's gain suppresses it. At ss_cold the loop gain is only
+1.9 dB lower than at tt, so it explains a part of the 6.7 dB drop, and
+the rest is not traced yet. The row gates nothing, and it stays in
+signoff/pending with its figure.
+
+Start-up and wake-up
+--------------------
+
+The start-up senses ``vref`` with a long-channel inverter whose pull-up is
+a replica of the branch current, and while ``vref`` is low it pulls ``g``
+low through four long NMOS devices in series (0.7 uA at tt, under the 1
+uA second-stage load) and kicks the amplifier bias. A second kick watches
+the bias itself, described under the failures below. After start the
+sense node sits near 21 mV and the whole start-up draws about 42 nA.
+
+.. list-table:: Start-up and wake-up (run: signoff run signoff/topal.toml at commit c82ee97, 2026-12-25, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+     - Limit
+   * - wake_us, 1 pF
+     - 14.2
+     - 21.9
+     - 9.8
+     - 80
+   * - wake_us, 10 pF
+     - 34.7
+     - 47.2
+     - 26.5
+     - 80
+   * - ready_us, 1 and 10 pF
+     - 97.5
+     - 97.5
+     - 97.5
+     - 128
+   * - ready_error_pct, worst load
+     - 7.4e-5
+     - 1.1e-4
+     - 2.4e-5
+     - 1
+   * - Peak output in the supply ramp
+     - 1.2214 V
+     - 1.2599 V
+     - 1.2164 V
+     -
+
+The plan gave the wake-up at ss_cold with 10 pF about 50 us, and the run
+gives 47 us. During the 1 ms supply ramp at ss_cold the output overshoots
+to 1.26 V, 48 mV above its final value, while the start-up kick and the
+loop hand over. It settles to 1.2118 V well before the ramp ends. No row
+bounds this peak, and we will look at it again with the start-up at the
+corner crossings.
+
+The tc, loop and psrr benches find their operating point by a transient
+from zero (``optran``), because Newton's method from the initial guess does
+not converge on this circuit. signoff notes this for each of them. The
+operating points they print (``vref_op_v``) equal the settled output of
+the transient benches at each corner. At tt we also solved the same
+operating point without ``optran``, where true gmin stepping reaches the
+same 1.21327 V, so the fallback lands on the started state and not on a
+floating one.
+
+Design failures
+---------------
+
+Each failure met while building the first cut, with its cause and fix.
+
+Parent netlist not found
+   Every bench failed to find ``topal_open``. The benches included only
+   ``topal.spice``, while ``topal`` instantiates ``topal_open``. Each bench
+   now includes ``circuits/topal_open.spice`` before ``circuits/topal.spice``.
+
+A figure printed twice
+   The mismatch run of the vref bench failed because ``vref_v`` was
+   printed twice, once by ``.meas`` and once by ``echo``. The measures
+   are renamed (``m_vref``, ``m_ripple``, ``m_peak``), so each figure is
+   printed once. The start-up bench had the same fault and the same fix.
+
+Operating point lost in the supply-rejection bench
+   ``psrr`` printed an operating-point voltage taken after the AC run,
+   when the vector no longer held the DC value. It is now printed right
+   after ``op``.
+
+Tail and load copies short of their current
+   The first-stage tail copied only 0.14 uA of its 0.2 uA and the
+   second-stage load 0.55 uA of its 1 uA. Both were single wide devices
+   mirrored from a 2 um bias diode, and in this kit a wide pfet has a
+   higher threshold (25 mV higher at 4 um, 43 mV at 20 um). The tail is
+   now two separate 2 by 8 um devices and the load ten, each the bias
+   diode's own size, and they copy 0.20 and 1.007 uA.
+
+Start-up replica over its budget
+   With two long pfets in series the start-up's replica pull-up drew 52
+   nA after start, over the 50 nA budget. A third device in series brings
+   it to about 37 nA.
+
+False state with a dead bias
+   At 1 pF the loop bench found a second operating point: the
+   beta-multiplier off, the amplifier's output railed and ``vref`` at 1.58
+   to 1.62 V. The bias kick is gated by the ``vref`` sense, and with a
+   small load ``vref`` rises so fast that the kick ended before the bias
+   had started. A bias-alive sense now drives a second kick: a copy of
+   the bias diode current pulls node ``bz`` up against a one-tenth copy
+   of the NMOS bias diode, and while ``bz`` is low a small pfet pushes
+   current into ``nbias``. ``bz`` is clamped low in power-down, so every
+   wake-up runs the kick until the bias is alive, and the kick's path is
+   opened by ``off`` in power-down. The sense draws about 5 nA.
+
+Fatal model error at ss_cold
+   Every bench failed at ss_cold with a fatal BSIM error. The ss models'
+   bin for a 0.42 by 20 um device has a negative channel-length
+   modulation parameter (Pclm). Every long device is now 0.5 by 20 um,
+   which falls in a bin with valid parameters. The 0.42 by 1 um nfet
+   gives only a warning (Eta0) at ss and was kept.
