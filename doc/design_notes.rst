@@ -242,6 +242,13 @@ sense node sits near 21 mV and the whole start-up draws about 42 nA.
      - 1.2164 V
      -
 
+We read the output waveform of every wake run for overshoot. At 1 pF the
+output overshoots its final value by 28 mV at tt (32 mV at ss_cold, 23 mV
+at ff_hot) 8 to 19 us after ``en`` rises, while the loop settles
+after the gate line's slew. wake_us runs to the last exit from the 1 %
+band, so it includes this overshoot. At 10 pF R2 and the load filter it,
+and the output never rises above its final value.
+
 The plan gave the wake-up at ss_cold with 10 pF about 50 us, and the run
 gives 47 us. During the 1 ms supply ramp at ss_cold the output overshoots
 to 1.26 V, 48 mV above its final value, while the start-up kick and the
