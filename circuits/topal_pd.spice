@@ -1,22 +1,29 @@
 * topal_pd: pd_n buffer and power-down clamps
 
-.subckt topal_pd vdd vss pd_n on off g pbias nbias db vref bz
+.subckt topal_pd vdd vss pd_n on off g pbias nbias db vref bz a b
 
-* buffer, long channels to keep leakage low
+* buffer: l=0.5, about three times minimum, to keep leakage low; pfet twice the nfet width for a trip near mid-supply
 Xi1p off pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xi1n off pd_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xi2p on off vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xi2n on off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PMOS gate lines to vdd
+* 0.84/1 lifts the gate line to within 0.12 V of vdd about 100 ns after pd_n falls (power bench, tt)
 Xcg g on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xcp pbias on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* NMOS gate lines, first-stage output, the bias sense node and vref to vss
+* NMOS gate lines, first-stage output, the bias sense node, vref and the core branch nodes to vss
+* minimum width, l=1: each holds a node against pA of leakage, and its own off leakage and junction stay small
 Xcn nbias off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xcd db off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xcz bz off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xcv vref off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the branch nodes: without these, charge from the branch sources' gates drives a and b to -0.3 V at power-down,
+* and creep back toward the 0.36 V of the power-down operating point only by leakage, so a wake-up would start
+* from a state set by the length of the sleep
+Xca a off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcb b off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire load
 Cw_pd_n pd_n vss 4f
@@ -28,5 +35,7 @@ Cw_nbias nbias vss 4f
 Cw_db db vss 4f
 Cw_vref vref vss 4f
 Cw_bz bz vss 2f
+Cw_a a vss 4f
+Cw_b b vss 4f
 
 .ends topal_pd

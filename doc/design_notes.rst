@@ -317,3 +317,16 @@ Fatal model error at ss_cold
    modulation parameter (Pclm). Every long device is now 0.5 by 20 um,
    which falls in a bin with valid parameters. The 0.42 by 1 um nfet
    gives only a warning (Eta0) at ss and was kept.
+
+Core branch nodes floating in power-down
+   With ``pd_n`` low, the power bench at tt showed ``a`` at -0.30 V and
+   ``b`` at -0.17 V just after power-down, driven there by charge coupled
+   from the branch sources' gates as the gate line rose, with no clamp
+   to hold them. They crept back only by leakage, so a wake-up would
+   start from a state set by the length of the sleep. ``topal_pd`` now
+   clamps ``a`` and ``b`` to ``vss`` with two minimum nfets (0.42 by 1
+   um) driven by ``off``. In the same bench ``a`` and ``b`` reach -1.3 mV
+   180 ns after ``pd_n`` falls and a few microvolts by the end of the
+   sleep, while the on state is unchanged (``a`` and ``b`` at 0.723 V,
+   idd_on 3.443 uA) and idd_pd at tt is 0.064 nA (signoff sim power at
+   tt on the working tree after commit d110f4d, schematic).
