@@ -18,18 +18,23 @@ Xdrv pd_in 0 0 vdrv vdrv pd_n sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-* a transient from zero finds the started operating point, not the zero-current one
-optran 0 0 0 100n 100u 0
+* Newton, then gmin and source stepping; a transient from zero only if all three fail
+optran 1 1 1 100n 100u 0
 save vref amp_out g vi#branch
 op
 let vref_op = v(vref)
 echo "vref_op_v = $&vref_op"
+* an operating point off the started state (core off, or amplifier railed) gives no figures
+set started = 0
+if vref_op > 1.1 & vref_op < 1.3
+  set started = 1
+end
 * run 1: voltage injection
-ac dec 20 1 1g
+ac dec 20 10m 1g
 * run 2: current injection
 alter Ii acmag=1
 alter Vi acmag=0
-ac dec 20 1 1g
+ac dec 20 10m 1g
 * Tv = -v(driver)/v(load); Ti = i(into driver)/i(into load); T = (Tv Ti - 1)/(Tv + Ti + 2)
 let tv = -ac1.v(amp_out)/ac1.v(g)
 let iload = -ac2.i(vi)
@@ -40,12 +45,23 @@ let tmag = mag(t)
 let tdb = db(t)
 let tdeg = cph(t)*180/pi
 let gain_db = tdb[0]
+* T of a negative-feedback loop is real and positive at DC, so its phase starts near 0 deg and the margin is
+* 180 deg plus the phase at crossover; the sweep starts at 10 mHz, far below the dominant pole near 13 Hz
 let dc_deg = tdeg[0]
 meas ac m_ugf when tmag=1 fall=1
 meas ac m_ph find tdeg when tmag=1 fall=1
-let pm_deg = 180 + m_ph - dc_deg
-echo "gain_db = $&gain_db"
-echo "ugf_hz = $&m_ugf"
-echo "pm_deg = $&pm_deg"
+let pm_deg = 180 + m_ph
+if $started = 0
+  echo "loop: the operating point is not the started state, so no figures are printed"
+else
+  echo "gain_db = $&gain_db"
+  echo "ugf_hz = $&m_ugf"
+  echo "dc_deg = $&dc_deg"
+  if abs(dc_deg) < 10
+    echo "pm_deg = $&pm_deg"
+  else
+    echo "loop: T is not positive at DC, so no margin is printed"
+  end
+end
 .endc
 .end

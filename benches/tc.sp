@@ -12,8 +12,8 @@ Xdrv pd_in 0 0 vdrv vdrv pd_n sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-* a transient from zero finds the started operating point, not the zero-current one
-optran 0 0 0 100n 100u 0
+* Newton, then gmin and source stepping; a transient from zero only if all three fail
+optran 1 1 1 100n 100u 0
 save v(vref)
 dc temp -40 85 5
 let vmax = vecmax(v(vref))
@@ -22,9 +22,14 @@ let vmean = mean(v(vref))
 let tc_ppm = (vmax - vmin) / (vmean * 125) * 1e6
 let vcold = v(vref)[0]
 let vhot = v(vref)[25]
-echo "tc_ppm = $&tc_ppm"
-echo "vref_mean_v = $&vmean"
-echo "vref_cold_v = $&vcold"
-echo "vref_hot_v = $&vhot"
+* a point off the started state (core off, or amplifier railed) anywhere in the sweep gives no figures
+if vmin > 1.1 & vmax < 1.3
+  echo "tc_ppm = $&tc_ppm"
+  echo "vref_mean_v = $&vmean"
+  echo "vref_cold_v = $&vcold"
+  echo "vref_hot_v = $&vhot"
+else
+  echo "tc: the sweep left the started state, so no figures are printed"
+end
 .endc
 .end

@@ -256,14 +256,14 @@ loop hand over. It settles to 1.2118 V well before the ramp ends. No row
 bounds this peak, and we will look at it again with the start-up at the
 corner crossings.
 
-The tc, loop and psrr benches find their operating point by a transient
-from zero (``optran``), because Newton's method from the initial guess does
-not converge on this circuit. signoff notes this for each of them. The
-operating points they print (``vref_op_v``) equal the settled output of
-the transient benches at each corner. At tt we also solved the same
-operating point without ``optran``, where true gmin stepping reaches the
-same 1.21327 V, so the fallback lands on the started state and not on a
-floating one.
+The tc, loop and psrr benches solve their operating point with Newton's
+method, then gmin and source stepping, and fall back to a transient from
+zero (``optran``) only if all three fail. Each prints no figures unless
+the output lies between 1.1 and 1.3 V (at every point of the tc sweep),
+so an operating point with the core off or the amplifier railed fails the
+run instead of giving a figure. At tt, ss_cold and ff_hot gmin stepping
+reaches the started state (1.2133, 1.2118 and 1.2098 V), the same as the
+settled output of the transient benches.
 
 Design failures
 ---------------
@@ -330,3 +330,25 @@ Core branch nodes floating in power-down
    sleep, while the on state is unchanged (``a`` and ``b`` at 0.723 V,
    idd_on 3.443 uA) and idd_pd at tt is 0.064 nA (signoff sim power at
    tt on the working tree after commit d110f4d, schematic).
+
+Loop figures from a transient snapshot
+   The tc, loop and psrr benches first ran ``optran 0 0 0``, which skips
+   Newton's method and both kinds of stepping, so the operating point
+   was the state at the end of a 100 us transient. The output was right,
+   but nodes that settle only by leakage were not: the start-up's
+   series stack ``kg1`` to ``kg3`` sat near -0.21 V against +5 mV in the
+   true solution. At tt the loop bench gave 79.33 dB, 117 kHz and 78.2
+   deg from the snapshot against 79.79 dB, 122 kHz and 76.8 deg from the
+   true operating point. The benches now run ``optran 1 1 1``, so the
+   transient is only a fallback, and guard the output as above.
+
+Phase margin taken from a wrong reference
+   The loop bench computed the margin as 180 deg plus the phase at
+   crossover minus the phase of T at the first point of the sweep, 1 Hz.
+   The dominant pole sits near 13 Hz, so at 1 Hz T has already turned by
+   about 4.4 deg, and the bench overstated the margin by that much. T of
+   a negative-feedback loop is real and positive at DC, so the margin is
+   180 deg plus the phase at crossover. The sweep now starts at 10 mHz,
+   where T reads -0.04 deg at tt, and the bench prints that phase
+   (``dc_deg``) and prints no margin unless it lies within 10 deg of
+   zero. At tt the margin reads 76.8 deg with the true operating point.
