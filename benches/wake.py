@@ -11,6 +11,8 @@ WAVES = "wake.txt"
 COLUMNS = ("time", "v(vref)", "v(en)", "v(ready)", "v(vdd)")
 SETTLE_WINDOW = 10e-6
 BAND = 0.01
+FLAT_WINDOW = 50e-6
+FLAT_BAND = 0.001
 
 
 class MeasurementError(Exception):
@@ -71,6 +73,20 @@ def settled_value(time, signal, window=SETTLE_WINDOW):
     return float(np.sum((values[1:] + values[:-1]) * np.diff(span)) / 2 / window)
 
 
+def check_flat(time, signal, final, window=FLAT_WINDOW, band=FLAT_BAND):
+    """The run must end flat: over its last window the signal stays within band * final of final."""
+    start = time[-1] - window
+    if start < time[0]:
+        raise MeasurementError(f"the run is shorter than {window:g} s")
+    inside = time >= start
+    worst = float(np.max(np.abs(signal[inside] - final)))
+    if worst > abs(final) * band:
+        raise MeasurementError(
+            f"the signal moves {worst:g} V from {final:g} V in the last {window:g} s of the run, "
+            f"more than {band:.1%}, so the run is too short to settle"
+        )
+
+
 def settling_time(time, signal, final, band=BAND):
     """The last time at which the signal leaves band * final of final, interpolated at the band's edge."""
     low, high = final - abs(final) * band, final + abs(final) * band
@@ -97,6 +113,7 @@ def measure(waves):
     vref_v = settled_value(time, vref)
     if vref_v <= 0:
         raise MeasurementError(f"vref settles at {vref_v:g} V")
+    check_flat(time, vref, vref_v)
     settled = settling_time(time, vref, vref_v)
     if settled < en_rise:
         raise MeasurementError("vref was already settled when en rose, so the macro never powered down")

@@ -242,6 +242,11 @@ sense node sits near 21 mV and the whole start-up draws about 42 nA.
      - 1.2164 V
      -
 
+The wake measurement fails the run unless the output stays within 0.1 %
+of its settled value over the last 50 us of the 300 us run. At tt the
+output moves at most 0.03 ppm in that window at either load (signoff sim
+wake at tt on the working tree after commit 1d7344e).
+
 We read the output waveform of every wake run for overshoot. At 1 pF the
 output overshoots its final value by 28 mV at tt (32 mV at ss_cold, 23 mV
 at ff_hot) 8 to 19 us after ``en`` rises, while the loop settles

@@ -85,14 +85,55 @@ def test_settled_value_weights_time():
 
 def test_settled_value_is_the_last_ten_us():
     waves = wake_waves()
-    waves["v(vref)"] = waves["v(vref)"] + ramp(waves["time"], 280 * US, 300 * US, 0, 0.005)
-    assert wake.measure(waves)["vref_v"] == pytest.approx(1.2 + 0.005 * 0.75, abs=1e-6)
+    waves["v(vref)"] = waves["v(vref)"] + ramp(waves["time"], 280 * US, 300 * US, 0, 0.001)
+    assert wake.measure(waves)["vref_v"] == pytest.approx(1.2 + 0.001 * 0.75, abs=1e-6)
 
 
 def test_settled_value_needs_the_window():
     time = np.linspace(0, 5 * US, 11)
     with pytest.raises(MeasurementError):
         wake.settled_value(time, np.ones_like(time), window=10 * US)
+
+
+# the last 50 us must be flat
+
+def test_flat_end_passes_small_drift():
+    waves = wake_waves()
+    waves["v(vref)"] = waves["v(vref)"] + ramp(waves["time"], 250 * US, 300 * US, 0, 0.0008)
+    assert wake.measure(waves)["vref_v"] == pytest.approx(1.2 + 0.0008 * 0.9, abs=1e-6)
+
+
+@pytest.mark.parametrize("drift", [0.005, -0.005])
+def test_flat_end_fails_drift(drift):
+    waves = wake_waves()
+    waves["v(vref)"] = waves["v(vref)"] + ramp(waves["time"], 250 * US, 300 * US, 0, drift)
+    with pytest.raises(MeasurementError, match="too short to settle"):
+        wake.measure(waves)
+
+
+def test_flat_end_band_is_a_tenth_of_a_percent():
+    time = np.linspace(0, 100 * US, 1001)
+    signal = np.ones_like(time)
+    signal[time > 60 * US] = 1.0015
+    with pytest.raises(MeasurementError):
+        wake.check_flat(time, signal, 1.0)
+    signal[time > 60 * US] = 0.9993
+    wake.check_flat(time, signal, 1.0)
+
+
+def test_flat_end_ignores_what_comes_before_the_window():
+    time = np.linspace(0, 100 * US, 1001)
+    signal = np.where((time > 40 * US) & (time < 49 * US), 1.5, 1.0)
+    wake.check_flat(time, signal, 1.0)
+    signal = np.where((time > 40 * US) & (time < 51 * US), 1.5, 1.0)
+    with pytest.raises(MeasurementError):
+        wake.check_flat(time, signal, 1.0)
+
+
+def test_flat_end_needs_the_window():
+    time = np.linspace(0, 40 * US, 41)
+    with pytest.raises(MeasurementError):
+        wake.check_flat(time, np.ones_like(time), 1.0)
 
 
 # edges
