@@ -4,7 +4,7 @@
 import sys
 
 R1_UNITS = 20
-R2_UNITS = 87
+R2_UNITS = 87  # K = 2 R2 / R1 = 8.7, where the worse of the ngspice and silicon tc curves is lowest
 UNIT_LENGTH_UM = 3.8
 UNIT = "sky130_fd_pr__res_xhigh_po_1p41"
 WIRE_FF = 2

@@ -18,13 +18,16 @@ Xkg1 g x kg1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps
 Xkg2 kg1 x kg2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xkg3 kg2 x kg3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xkg4 kg3 x kg4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* minimum switch at the foot, opened by on in power-down so the stack can't fight the clamp that holds g at vdd
 Xkg5 kg4 on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* bias kick
+* bias kick: the same stack as the gate-line pull-down, so it pulls pbias down no harder than that stack pulls g;
+* it needs only to start the beta multiplier, whose diode then takes over
 Xkb1 pbias x kb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xkb2 kb1 x kb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xkb3 kb2 x kb3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xkb4 kb3 x kb4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* foot switch as Xkg5
 Xkb5 kb4 on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bias sense: bz is held low in power-down and rises once the beta multiplier runs
@@ -46,5 +49,18 @@ Cw_nbias nbias vss 2f
 Cw_g g vss 6f
 Cw_pbias pbias vss 6f
 Cw_vref vref vss 4f
+* the series stacks, each a short strap between neighbouring gates (2 fF, the least the plan gives a net)
+Cw_pr1 pr1 vss 2f
+Cw_pr2 pr2 vss 2f
+Cw_ns ns vss 2f
+Cw_kg1 kg1 vss 2f
+Cw_kg2 kg2 vss 2f
+Cw_kg3 kg3 vss 2f
+Cw_kg4 kg4 vss 2f
+Cw_kb1 kb1 vss 2f
+Cw_kb2 kb2 vss 2f
+Cw_kb3 kb3 vss 2f
+Cw_kb4 kb4 vss 2f
+* on and off carry their loads in topal_pd, which drives them
 
 .ends topal_startup

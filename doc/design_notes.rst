@@ -357,3 +357,15 @@ Phase margin taken from a wrong reference
    where T reads -0.04 deg at tt, and the bench prints that phase
    (``dc_deg``) and prints no margin unless it lies within 10 deg of
    zero. At tt the margin reads 76.8 deg with the true operating point.
+
+Start-up stacks without wire load
+   The inner nets of the start-up's series stacks (``pr1``, ``pr2``,
+   ``ns``, ``kg1`` to ``kg4``, ``kb1`` to ``kb4``) had no estimated wire
+   load, against the plan's rule of one on every net. Each now carries 2
+   fF. The start-up bench at tt is unchanged: 1.2133 V settled, 1.2214 V
+   peak (signoff sim startup at tt on the working tree after commit
+   486a25f). Read along the 1 ms ramp, nothing moves below 0.9 V of
+   supply; between 0.9 and 1.08 V the sense node rises, the gate line is
+   pulled to 1 mV and the core starts; by 1.26 V of supply the sense
+   node is back at 23 mV, and the output follows the supply to 1.2 V at
+   1.44 V and settles at 1.2133 V with 3.443 uA drawn.
