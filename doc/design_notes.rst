@@ -261,14 +261,18 @@ loop hand over. It settles to 1.2118 V well before the ramp ends. No row
 bounds this peak, and we will look at it again with the start-up at the
 corner crossings.
 
-The tc, loop and psrr benches solve their operating point with Newton's
-method, then gmin and source stepping, and fall back to a transient from
-zero (``optran``) only if all three fail. Each prints no figures unless
-the output lies between 1.1 and 1.3 V (at every point of the tc sweep),
-so an operating point with the core off or the amplifier railed fails the
-run instead of giving a figure. At tt, ss_cold and ff_hot gmin stepping
-reaches the started state (1.2133, 1.2118 and 1.2098 V), the same as the
-settled output of the transient benches.
+The loop and psrr benches solve their operating point with Newton's
+method, then gmin and source stepping, and fall back to a transient
+(``optran``) only if all three fail. At tt, ss_cold and ff_hot gmin
+stepping reaches the started state (1.2133, 1.2118 and 1.2098 V), the
+same as the settled output of the transient benches. The tc bench finds
+the operating point of every point of its sweep by a 100 us transient,
+for the reason given under the failures below. At ff_hot and -15 C that
+transient gives 1.21324774 V and gmin stepping alone 1.21324772 V. Each
+of the three benches prints no figures unless the output lies between
+1.1 and 1.3 V (at every point of the tc sweep), so an operating point
+with the core off, the amplifier railed or a false numerical solution
+fails the run instead of giving a figure.
 
 Design failures
 ---------------
@@ -344,8 +348,23 @@ Loop figures from a transient snapshot
    series stack ``kg1`` to ``kg3`` sat near -0.21 V against +5 mV in the
    true solution. At tt the loop bench gave 79.33 dB, 117 kHz and 78.2
    deg from the snapshot against 79.79 dB, 122 kHz and 76.8 deg from the
-   true operating point. The benches now run ``optran 1 1 1``, so the
-   transient is only a fallback, and guard the output as above.
+   true operating point. The loop and psrr benches now run ``optran 1 1
+   1``, so the transient is only a fallback, and all three guard the
+   output as above.
+
+False point in the tc sweep
+   With ``optran 1 1 1`` the tc sweep at ff_hot failed its guard (signoff
+   run at commit 64b5129): the point at -10 C read 0.458 V, with node
+   ``b`` at 3.6 V on a 1.98 V supply and 5.5 mA flowing into the supply,
+   a false numerical solution of the kind the field notes report for
+   res_xhigh_po. Newton's method failed from the neighbouring point, and
+   gmin stepping, after singular-matrix warnings on the resistor chains,
+   landed there. With 1 C steps Newton still failed at 92 points, and with
+   ``optran 1 0 0`` the transient fallback stopped on a too-small time
+   step at -35 C. The tc bench therefore keeps ``optran 0 0 0``, where
+   each of the 26 points takes its own 100 us transient, and gives 26.74
+   ppm/C at ff_hot with every point between 1.2098 and 1.2139 V (signoff
+   sim tc at ff_hot on the working tree after commit 64b5129).
 
 Phase margin taken from a wrong reference
    The loop bench computed the margin as 180 deg plus the phase at
