@@ -359,7 +359,7 @@ False point in the tc sweep
    a false numerical solution of the kind the field notes report for
    res_xhigh_po. Newton's method failed from the neighbouring point, and
    gmin stepping, after singular-matrix warnings on the resistor chains,
-   landed there. With 1 C steps Newton still failed at 92 points, and with
+   landed there. With 1 C steps gmin stepping started 112 times in 126 points, and with
    ``optran 1 0 0`` the transient fallback stopped on a too-small time
    step at -35 C. The tc bench therefore keeps ``optran 0 0 0``, where
    each of the 26 points takes its own 100 us transient, and gives 26.74
