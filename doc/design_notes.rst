@@ -19,7 +19,7 @@ VREF by about 2.8 mV. Q1 is one pnp_05v5 unit, Q2 eight and Q3 two, each a
 separate instance. M1, M2, M3a and M3b are pfet_01v8 of 3 by 15 um, which
 keeps their current mismatch near 0.6 % and their off leakage low.
 
-.. list-table:: Output voltage (run: signoff run signoff/topal.toml at commit c82ee97, 2026-12-25, schematic)
+.. list-table:: Output voltage (run: signoff run signoff/topal.toml at commit 356d71d, 2026-12-25, schematic)
    :header-rows: 1
 
    * - Corner
@@ -40,8 +40,10 @@ keeps their current mismatch near 0.6 % and their off leakage low.
      - 1.2098 V
 
 The typical output lies inside the 1.205 to 1.218 V aim. The 50-sample
-mismatch run at tt gives a sigma of 11.7 mV, close to the 12 mV root sum
-of squares of the plan and under the 20 mV that the specification allows.
+mismatch run at tt gives a sigma of 12.1 mV (11.7 mV in the run at commit
+c82ee97), close to the
+12 mV root sum of squares of the plan and under the 20 mV that the
+specification allows.
 
 Temperature coefficient, first sweep
 ------------------------------------
@@ -73,7 +75,9 @@ At every corner the output at 85 C lies below the output at -40 C, so the
 peak of the curve sits a little left of the centre of the range. A larger K would
 centre it in ngspice but move the silicon estimate away from its own flat
 point, so we keep K = 8.7 until the model gives the silicon curve. All
-three corners are under the 60 ppm/C limit. The specification judges
+three corners are under the 60 ppm/C limit. The run at commit 356d71d,
+with a transient operating point at every point of the sweep, gives 36.2,
+48.2 and 26.7 ppm/C at tt, ss_cold and ff_hot. The specification judges
 tc_box on the extracted core. Until the core is drawn the row is judged on
 the schematic, which signoff/pending records.
 
@@ -93,7 +97,7 @@ Loop
 The loop bench breaks the loop between ``amp_out`` and ``g`` of
 ``topal_open`` with Tian's probe and two AC runs.
 
-.. list-table:: Loop (run: signoff run signoff/topal.toml at commit c82ee97, 2026-12-25, schematic)
+.. list-table:: Loop (run: signoff run signoff/topal.toml at commit 356d71d, 2026-12-25, schematic)
    :header-rows: 1
 
    * - Corner and load
@@ -101,29 +105,29 @@ The loop bench breaks the loop between ``amp_out`` and ``g`` of
      - Crossover
      - Phase margin
    * - tt, 1 pF
-     - 79.3 dB
-     - 117 kHz
-     - 82.7 deg
+     - 79.8 dB
+     - 122 kHz
+     - 76.8 deg
    * - tt, 10 pF
-     - 79.3 dB
-     - 117 kHz
-     - 82.4 deg
+     - 79.8 dB
+     - 122 kHz
+     - 76.8 deg
    * - ss_cold, 1 pF
-     - 77.4 dB
+     - 77.5 dB
      - 93 kHz
-     - 84.2 deg
+     - 79.6 deg
    * - ss_cold, 10 pF
-     - 77.4 dB
+     - 77.5 dB
      - 93 kHz
-     - 84.2 deg
+     - 79.6 deg
    * - ff_hot, 1 pF
-     - 77.7 dB
-     - 154 kHz
-     - 77.1 deg
+     - 77.9 dB
+     - 156 kHz
+     - 73.9 deg
    * - ff_hot, 10 pF
-     - 77.6 dB
-     - 151 kHz
-     - 77.6 deg
+     - 77.9 dB
+     - 156 kHz
+     - 73.9 deg
 
 The margin does not depend on the load, as planned, since the load hangs
 on the output branch outside the loop. The crossover is lower than the
@@ -135,9 +139,9 @@ stage alone crosses at gm1 / (2 pi Cc) = 2.03 uS / (2 pi 0.97 pF), about
 feedback factor. A change of gate voltage moves both branch currents by
 gm of M1 and M2 (3.47 uS each), and the difference between ``b`` and
 ``a`` is that current across R1 alone (112.6 kOhm), a factor of 0.39.
-Together they predict 130 kHz, against the 117 kHz found. The DC gain
-falls short of the 80 dB aim by under 3 dB for the same reason. The lower
-crossover gives more phase margin (77 to 84 degrees against the 60 degree
+Together they predict 130 kHz, against the 122 kHz found. The DC gain
+falls short of the 80 dB aim by under 2.5 dB for the same reason. The lower
+crossover gives more phase margin (74 to 80 degrees against the 60 degree
 target) at the cost of a slower loop. The wake-up still settles well
 inside its limit, because the output's own settling is set by R2 and the
 load, not by the loop.
@@ -145,7 +149,7 @@ load, not by the loop.
 Supply current
 --------------
 
-.. list-table:: Supply current at tt against the budget (run: signoff run signoff/topal.toml at commit c82ee97, 2026-12-25, schematic; branch currents from an operating point at tt)
+.. list-table:: Supply current against the budget (run: signoff run signoff/topal.toml at commit 356d71d, 2026-12-25, schematic; branch currents from an operating point at tt at commit c82ee97)
    :header-rows: 1
 
    * - Branch
@@ -175,9 +179,12 @@ Supply current
    * - Total at ff_hot
      - about 4.5 uA
      - 4.78 uA
+   * - Power-down at tt
+     - not budgeted
+     - 0.078 nA
    * - Power-down at ff_hot
      - 30 nA
-     - 0.15 nA
+     - 0.17 nA
 
 In the operating point the four branch sources carry 0.498 uA each and sit
 in saturation (0.587 V across them against 0.242 V of saturation voltage).
@@ -189,7 +196,7 @@ Supply rejection
 
 The stretch row psrr_dc asks for 50 dB at DC. The run gives 51.3 dB at
 tt and 54.8 dB at ff_hot, and misses at ss_cold with 44.6 dB (run:
-signoff run signoff/topal.toml at commit c82ee97, 2026-12-25, schematic).
+signoff run signoff/topal.toml at commit 356d71d, 2026-12-25, schematic).
 In the same run the rejection at tt is 30.8 dB at 1 kHz and 2.9 dB at
 100 kHz.
 The supply reaches the output through the output resistance of M3a and
@@ -208,7 +215,7 @@ uA second-stage load) and kicks the amplifier bias. A second kick watches
 the bias itself, described under the failures below. After start the
 sense node sits near 21 mV and the whole start-up draws about 42 nA.
 
-.. list-table:: Start-up and wake-up (run: signoff run signoff/topal.toml at commit c82ee97, 2026-12-25, schematic)
+.. list-table:: Start-up and wake-up (run: signoff run signoff/topal.toml at commit 356d71d, 2026-12-25, schematic)
    :header-rows: 1
 
    * - Figure
@@ -217,14 +224,14 @@ sense node sits near 21 mV and the whole start-up draws about 42 nA.
      - ff_hot
      - Limit
    * - wake_us, 1 pF
-     - 14.2
-     - 21.9
-     - 9.8
+     - 13.4
+     - 19.9
+     - 9.6
      - 80
    * - wake_us, 10 pF
-     - 34.7
-     - 47.2
-     - 26.5
+     - 33.9
+     - 45.2
+     - 26.3
      - 80
    * - ready_us, 1 and 10 pF
      - 97.5
@@ -232,9 +239,9 @@ sense node sits near 21 mV and the whole start-up draws about 42 nA.
      - 97.5
      - 128
    * - ready_error_pct, worst load
-     - 7.4e-5
-     - 1.1e-4
-     - 2.4e-5
+     - 7.6e-5
+     - 1.0e-4
+     - 2.5e-5
      - 1
    * - Peak output in the supply ramp
      - 1.2214 V
@@ -243,19 +250,19 @@ sense node sits near 21 mV and the whole start-up draws about 42 nA.
      -
 
 The wake measurement fails the run unless the output stays within 0.1 %
-of its settled value over the last 50 us of the 300 us run. At tt the
-output moves at most 0.03 ppm in that window at either load (signoff sim
-wake at tt on the working tree after commit 1d7344e).
+of its settled value over the last 50 us of the 300 us run. In the run
+above the output moves at most 0.06 ppm in that window, in every run.
 
 We read the output waveform of every wake run for overshoot. At 1 pF the
 output overshoots its final value by 28 mV at tt (32 mV at ss_cold, 23 mV
-at ff_hot) 8 to 19 us after ``en`` rises, while the loop settles
+at ff_hot) 8 to 17 us after ``en`` rises, while the loop settles
 after the gate line's slew. wake_us runs to the last exit from the 1 %
 band, so it includes this overshoot. At 10 pF R2 and the load filter it,
 and the output never rises above its final value.
 
 The plan gave the wake-up at ss_cold with 10 pF about 50 us, and the run
-gives 47 us. During the 1 ms supply ramp at ss_cold the output overshoots
+gives 45 us (47 us in the run at commit c82ee97; at tt the clamps on
+``a`` and ``b`` alone moved the 10 pF figure from 34.7 to 33.9 us). During the 1 ms supply ramp at ss_cold the output overshoots
 to 1.26 V, 48 mV above its final value, while the start-up kick and the
 loop hand over. It settles to 1.2118 V well before the ramp ends. No row
 bounds this peak, and we will look at it again with the start-up at the

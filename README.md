@@ -23,21 +23,21 @@ The amplifier holds the branch nodes `a` and `b` at the same voltage, so both co
 
 ## Results
 
-Figures from the schematic, run `signoff run signoff/topal.toml` at commit c82ee97 on 2026-12-25. Each is the worst over the corners and loads that its row names. The core is not drawn yet, so rows that the specification judges on the extracted core are judged on the schematic for now.
+Figures from the schematic, run `signoff run signoff/topal.toml` at commit 356d71d on 2026-12-25. Each is the worst over the corners and loads that its row names. The core is not drawn yet, so rows that the specification judges on the extracted core are judged on the schematic for now.
 
 | Row | Figure | Corner | Limit | State |
 |---|---|---|---|---|
 | vref_typical | 1.2133 V | tt | 1.176 to 1.224 V | met |
 | vref_corners | 1.2098 to 1.2133 V | all, 1 and 10 pF | 1.14 to 1.26 V | met |
-| vref_spread | sigma 11.7 mV, 50 samples | tt | 20 mV | met |
-| tc_box | 48.2 ppm/C | ss_cold (tt 36.2, ff_hot 26.8) | 60 ppm/C | met on the schematic, pending extraction |
+| vref_spread | sigma 12.1 mV, 50 samples | tt | 20 mV | met |
+| tc_box | 48.2 ppm/C | ss_cold (tt 36.2, ff_hot 26.7) | 60 ppm/C | met on the schematic, pending extraction |
 | idd_on | 3.44 uA | tt | 6 uA | met on the schematic, pending extraction |
-| idd_pd | 0.15 nA | ff_hot | 100 nA | met |
-| loop_pm | 77.1 deg | ff_hot, 1 pF | 45 deg | met on the schematic, pending extraction |
+| idd_pd | 0.17 nA | ff_hot | 100 nA | met |
+| loop_pm | 73.9 deg | ff_hot, 1 pF | 45 deg | met on the schematic, pending extraction |
 | startup_vref | 1.2098 to 1.2133 V | all | 1.14 to 1.26 V | met |
-| wake_time | 47.2 us | ss_cold, 10 pF | 80 us | met |
+| wake_time | 45.2 us | ss_cold, 10 pF | 80 us | met |
 | ready_time | 97.5 us | all | 128 us | met |
-| ready_settled | 1.1e-4 % | ss_cold, 1 pF | 1 % | met |
+| ready_settled | 1.0e-4 % | ss_cold, 1 pF | 1 % | met |
 | psrr_dc (stretch) | 44.6 dB | ss_cold (tt 51.3, ff_hot 54.8) | 50 dB | missed, pending |
 | model_agreement | not built | tt | 2 mV | pending |
 | noise (stretch) | not built | | 30 uV rms | pending |
