@@ -335,17 +335,27 @@ Fatal model error at ss_cold
    gives only a warning (Eta0) at ss and was kept.
 
 Core branch nodes floating in power-down
-   With ``pd_n`` low, the power bench at tt showed ``a`` at -0.30 V and
-   ``b`` at -0.17 V just after power-down, driven there by charge coupled
-   from the branch sources' gates as the gate line rose, with no clamp
-   to hold them. They crept back only by leakage, so a wake-up would
-   start from a state set by the length of the sleep. ``topal_pd`` now
-   clamps ``a`` and ``b`` to ``vss`` with two minimum nfets (0.42 by 1
-   um) driven by ``off``. In the same bench ``a`` and ``b`` reach -1.3 mV
-   180 ns after ``pd_n`` falls and a few microvolts by the end of the
-   sleep, while the on state is unchanged (``a`` and ``b`` at 0.723 V,
-   idd_on 3.443 uA) and idd_pd at tt is 0.064 nA (signoff sim power at
-   tt on the working tree after commit d110f4d, schematic).
+   The plan lets ``a`` and ``b`` rest on the pnp emitters in power-down,
+   but an emitter holds its node only from above. In the power bench at
+   tt, with ``pd_n`` low, ``a`` and ``b`` fell from 0.72 V together with
+   the first-stage tail as it discharged, through the gate capacitance of
+   the pair to its tail and n-well: about 85 us into power-down ``a`` and
+   ``b`` reached -0.30 and -0.17 V, with the tail near 0.1 mV, while the
+   operating point in power-down puts them at 0.36 and 0.19 V. Only
+   leakage brings them back, so a wake-up would start from a state set
+   by the length of the sleep. ``topal_pd`` now clamps ``a`` and ``b`` to
+   ``vss`` with two minimum nfets (0.42 by 1 um) driven by ``off``. In
+   the same bench they dip to -17 and -9 mV for under 100 ns, lie within
+   1.1 mV of ``vss`` 200 ns after ``pd_n`` falls and within 2 uV by the
+   end of the sleep. The on state is unchanged (``a`` and ``b`` at 0.723
+   V, idd_on 3.443 uA), and idd_pd at tt is 0.064 nA (signoff sim power
+   at tt on the working tree after commit d110f4d, schematic; waveforms
+   with and without the clamps from the power deck of the run at commit
+   356d71d). The tail and the mirror node ``da`` are still left to the
+   pair and the mirror diode: 100 us into power-down they sit at 0.11
+   and 0.12 V and are still falling, while the operating point in
+   power-down, where the wake bench starts, puts both at 4 mV. A wake-up
+   after a short sleep is not benched.
 
 Loop figures from a transient snapshot
    The tc, loop and psrr benches first ran ``optran 0 0 0``, which skips
