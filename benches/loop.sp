@@ -18,7 +18,7 @@ Xdrv pd_in 0 0 vdrv vdrv pd_n sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-* Newton, then gmin and source stepping; a transient from zero only if all three fail
+* Newton, then gmin and source stepping, and a transient only if all three fail
 optran 1 1 1 100n 100u 0
 save vref amp_out g vi#branch
 op
@@ -45,8 +45,8 @@ let tmag = mag(t)
 let tdb = db(t)
 let tdeg = cph(t)*180/pi
 let gain_db = tdb[0]
-* T of a negative-feedback loop is real and positive at DC, so its phase starts near 0 deg and the margin is
-* 180 deg plus the phase at crossover; the sweep starts at 10 mHz, far below the dominant pole near 13 Hz
+* T is real and positive at DC, so the margin is 180 deg plus the phase at crossover.
+* The sweep starts at 10 mHz, well below the dominant pole near 13 Hz.
 let dc_deg = tdeg[0]
 meas ac m_ugf when tmag=1 fall=1
 meas ac m_ph find tdeg when tmag=1 fall=1

@@ -12,7 +12,7 @@ Xdrv pd_in 0 0 vdrv vdrv pd_n sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-* Newton, then gmin and source stepping; a transient from zero only if all three fail
+* Newton, then gmin and source stepping, and a transient only if all three fail
 optran 1 1 1 100n 100u 0
 save v(vref)
 op

@@ -12,9 +12,8 @@ Xdrv pd_in 0 0 vdrv vdrv pd_n sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-* every point of the sweep finds its own operating point by a 100 us transient (26 transient operating points in the log), so no point hangs
-* on its neighbour: from the neighbouring point Newton fails on the res_xhigh_po chains, and gmin stepping
-* can land on a false solution (at ff_hot and -10 C, node b at 3.6 V on a 1.98 V supply)
+* Each point takes its own 100 us transient operating point. From the neighbouring point Newton fails on the
+* res_xhigh_po chains, and gmin stepping can land on a false solution (node b at 3.6 V at ff_hot and -10 C).
 optran 0 0 0 100n 100u 0
 save v(vref)
 dc temp -40 85 5

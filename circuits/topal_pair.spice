@@ -9,8 +9,7 @@ Xb1 db inb tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58
 Xb2 db inb tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 Xa2 da ina tail tail sky130_fd_pr__pfet_01v8_lvt w=30 l=4 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
-* no wire load here: the cell has no vss port, and its nets carry their loads in the blocks beside it,
-* tail, da and db in topal_amp, ina and inb (a and b) 8 fF in topal_branch and topal_pd, over the
-* about 6 fF of the gate straps that cross all four 30 um fingers
+* The cell has no vss port, so its wire loads sit in topal_amp (tail, da, db) and in topal_branch and topal_pd
+* (8 fF on each of a and b, above the 6 fF of a gate strap across the four fingers).
 
 .ends topal_pair

@@ -19,10 +19,8 @@ Xcn nbias off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 Xcd db off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xcz bz off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xcv vref off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* the branch nodes: the pnp emitters hold them only from above; without these clamps the pair's gates, coupled to
-* its tail and n-well, drag a and b down with the tail as it discharges, to -0.30 and -0.17 V about 85 us into power-down
-* at tt, and only leakage brings them back toward the power-down operating point (0.36 and 0.19 V), so a wake-up
-* would start from a state set by the length of the sleep
+* The pnp emitters hold a and b only from above. Unclamped, the pair's gates drag them to -0.3 V with the
+* discharging tail, and a wake-up would then start from a state set by the length of the sleep.
 Xca a off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xcb b off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

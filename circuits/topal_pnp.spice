@@ -19,7 +19,7 @@ Xq2h vss vss e2 sky130_fd_pr__pnp_05v5_W0p68L0p68
 Xq3a vss vss e3 sky130_fd_pr__pnp_05v5_W0p68L0p68
 Xq3b vss vss e3 sky130_fd_pr__pnp_05v5_W0p68L0p68
 
-* dummies, emitter tied to base: with Q3's two units they fill the ring of 16 that closes the 3x3 centre into a 5x5 array
+* dummies with the emitter tied to base, which with Q3 fill the ring of 16 around the 3x3 centre
 Xd01 vss vss vss sky130_fd_pr__pnp_05v5_W0p68L0p68
 Xd02 vss vss vss sky130_fd_pr__pnp_05v5_W0p68L0p68
 Xd03 vss vss vss sky130_fd_pr__pnp_05v5_W0p68L0p68

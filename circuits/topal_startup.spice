@@ -21,8 +21,8 @@ Xkg4 kg3 x kg4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 
 * minimum switch at the foot, opened by on in power-down so the stack can't fight the clamp that holds g at vdd
 Xkg5 kg4 on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* bias kick: the same stack as the gate-line pull-down, so it pulls pbias down no harder than that stack pulls g;
-* it needs only to start the beta multiplier, whose diode then takes over
+* bias kick
+* The same stack as the gate-line pull-down, so it pulls pbias no harder. It only has to start the beta multiplier.
 Xkb1 pbias x kb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xkb2 kb1 x kb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xkb3 kb2 x kb3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -49,7 +49,7 @@ Cw_nbias nbias vss 2f
 Cw_g g vss 6f
 Cw_pbias pbias vss 6f
 Cw_vref vref vss 4f
-* the series stacks, each a short strap between neighbouring gates (2 fF, the least the plan gives a net)
+* stack nets, a short strap each
 Cw_pr1 pr1 vss 2f
 Cw_pr2 pr2 vss 2f
 Cw_ns ns vss 2f
@@ -61,6 +61,6 @@ Cw_kb1 kb1 vss 2f
 Cw_kb2 kb2 vss 2f
 Cw_kb3 kb3 vss 2f
 Cw_kb4 kb4 vss 2f
-* on and off carry their loads in topal_pd, which drives them
+* on and off are loaded in topal_pd
 
 .ends topal_startup
