@@ -146,6 +146,11 @@ target) at the cost of a slower loop. The wake-up still settles well
 inside its limit, because the output's own settling is set by R2 and the
 load, not by the loop.
 
+At ss_cold with 1 pF the loop gain crosses 0 dB once, at 93 kHz, and its
+phase passes -180 deg at 1.8 MHz, where the gain is -26 dB, so the gain
+margin is 26 dB (the loop deck of the run at commit 356d71d, rerun to
+write T).
+
 Supply current
 --------------
 
@@ -190,6 +195,14 @@ In the operating point the four branch sources carry 0.498 uA each and sit
 in saturation (0.587 V across them against 0.242 V of saturation voltage).
 The pair fingers run at 50 nA each in weak inversion, the mirror nodes
 ``da`` and ``db`` sit at 0.565 and 0.547 V, and the gate line at 0.513 V.
+The same operating point, solved again for the loop deck of the run at
+commit 356d71d, puts every device of the signal path in saturation: the
+pair with 0.49 V across each finger against 40 mV of saturation voltage,
+the mirror, the second stage with 0.51 V against 61 mV, and the tail and
+load copies with 0.75 and 1.29 V against 110 mV. The start-up's sense
+devices and the two devices of its replica stack nearest ``vdd`` sit in
+the linear region with the sense node at 21 mV, as intended. The kick
+stacks carry under 15 fA and each power-down clamp under 0.1 pA.
 
 Supply rejection
 ----------------
