@@ -1,22 +1,33 @@
-* TOPAL start-up from a slow supply ramp, enabled throughout
+* TOPAL start-up from a supply ramp, enabled throughout, load {cload}
 .include $ROOT/circuits/topal_open.spice
 .include $ROOT/circuits/topal.spice
 
-Vdd vdd 0 pwl(0 0 1m {vdd})
+* defaults for the rows that set neither; signoff's own values follow the deck and win
+.param cload=10p
+.param ramp=1m
+
+Vdd vdd 0 pwl(0 0 {ramp} {vdd})
 Xdut vdd 0 pd_n vref topal
-Cload vref 0 10p
+Cload vref 0 {cload}
 
 * pd_n tied high through a kit inverter on the ramping supply
 Vpd pd_in 0 0
 Xdrv pd_in 0 0 vdd vdd pd_n sky130_fd_sc_hd__inv_1
 
+* the last 50 us set the final value, which the peak is measured against
+.tran 100n {ramp + 400u}
+.meas tran m_vref avg v(vref) from={ramp + 350u} to={ramp + 400u}
+.meas tran m_ripple pp v(vref) from={ramp + 350u} to={ramp + 400u}
+.meas tran m_peak max v(vref)
+
 .control
 set num_threads=1
 save v(vref) v(vdd)
-tran 200n 1.5m
-meas tran m_vref avg v(vref) from=1.45m to=1.5m
-meas tran m_peak max v(vref)
+run
+let overshoot = (m_peak - m_vref) * 1e3
 echo "vref_v = $&m_vref"
+echo "vref_ripple_v = $&m_ripple"
 echo "vref_peak_v = $&m_peak"
+echo "overshoot_mv = $&overshoot"
 .endc
 .end

@@ -20,25 +20,16 @@ Xtail2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.5
 Xmda da da vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
 Xmdb db da vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
 
-* second stage, 1 uA
-* sized for the mirror's gate voltage at ten times its current, so db rests at da and the mirror copies without systematic offset
-Xcs amp_out db vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* load: ten units of the bias diode, 1 uA (one 20 um device copied only 0.55 uA, its Vth 43 mV above the diode's)
-Xload1 amp_out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload2 amp_out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload3 amp_out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload4 amp_out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload5 amp_out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload6 amp_out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload7 amp_out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload8 amp_out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload9 amp_out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xload10 amp_out pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* second stage: NMOS transconductor into a PMOS diode that sets the gate line
+* The diode is one unit of the branch sources, so g sits one source-gate voltage below vdd at every
+* frequency and a supply step reaches the sources' gates and sources alike.
+* 8/4 runs at the mirror's current density scaled to its 0.5 uA, so db rests at da
+Xcs amp_out db vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xdiode amp_out amp_out vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
-* Miller compensation, 1 pF with a nulling resistor above 1/gm of the second stage
-* Rz is the bias resistor's type, so Rz*gm2 holds over process and temperature
-Xrz db comp vss sky130_fd_pr__res_xhigh_po_0p69 l=48
-Xcc amp_out comp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* compensation: dominant pole on the first-stage output, referred to vss so no supply step reaches db
+* about 3.2 pF puts the crossover near 110 kHz, below the gate-line pole at the diode (about 0.4 MHz)
+Xcc db vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 
 * wire load
 Cw_pbias pbias vss 6f
@@ -47,7 +38,6 @@ Cw_bias_src bias_src vss 2f
 Cw_tail tail vss 4f
 Cw_da da vss 4f
 Cw_db db vss 6f
-Cw_comp comp vss 3f
 Cw_amp_out amp_out vss 2f
 
 .ends topal_amp

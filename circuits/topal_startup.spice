@@ -13,21 +13,29 @@ Xpr3 pr2 g vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 
 Xns1 x vref ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xns2 ns vref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* gate line pull-down, 0.7 uA at tt, under the second-stage load
+* gate line kick, ten long nfets in series, about 0.3 uA at tt
+* It must stay below the diode current of the second stage at every corner, so the amplifier keeps
+* control of g while the kick runs and has little to take over when it ends.
 Xkg1 g x kg1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xkg2 kg1 x kg2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xkg3 kg2 x kg3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xkg4 kg3 x kg4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkg5 kg4 x kg5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkg6 kg5 x kg6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkg7 kg6 x kg7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkg8 kg7 x kg8 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkg9 kg8 x kg9 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkg10 kg9 x kg10 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * minimum switch at the foot, opened by on in power-down so the stack can't fight the clamp that holds g at vdd
-Xkg5 kg4 on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xkg11 kg10 on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bias kick
-* The same stack as the gate-line pull-down, so it pulls pbias no harder. It only has to start the beta multiplier.
+* four long nfets in series, about 0.7 uA at tt; it only has to start the beta multiplier
 Xkb1 pbias x kb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xkb2 kb1 x kb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xkb3 kb2 x kb3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xkb4 kb3 x kb4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* foot switch as Xkg5
+* foot switch as Xkg11
 Xkb5 kb4 on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bias sense: bz is held low in power-down and rises once the beta multiplier runs
@@ -57,6 +65,12 @@ Cw_kg1 kg1 vss 2f
 Cw_kg2 kg2 vss 2f
 Cw_kg3 kg3 vss 2f
 Cw_kg4 kg4 vss 2f
+Cw_kg5 kg5 vss 2f
+Cw_kg6 kg6 vss 2f
+Cw_kg7 kg7 vss 2f
+Cw_kg8 kg8 vss 2f
+Cw_kg9 kg9 vss 2f
+Cw_kg10 kg10 vss 2f
 Cw_kb1 kb1 vss 2f
 Cw_kb2 kb2 vss 2f
 Cw_kb3 kb3 vss 2f

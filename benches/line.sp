@@ -1,0 +1,23 @@
+* TOPAL supply steps with the macro enabled, load {cload}
+.include $ROOT/circuits/topal_open.spice
+.include $ROOT/circuits/topal.spice
+
+* supply: 1.62 to 1.98 V and back with 10 us edges, then with 1 us edges, then 100 mV in 1 us at the low end
+Vdd vdd 0 pwl(0 1.62 120u 1.62 130u 1.98 250u 1.98 260u 1.62 380u 1.62 381u 1.98 500u 1.98 501u 1.62
++ 620u 1.62 621u 1.72 740u 1.72 741u 1.62 860u 1.62)
+Xdut vdd 0 pd_n vref topal
+Cload vref 0 {cload}
+
+* enabled at 2 us through a kit inverter on the same supply
+Vpd pd_in 0 pwl(0 1.62 2u 1.62 2.1u 0)
+Xdrv pd_in 0 0 vdd vdd pd_n sky130_fd_sc_hd__inv_1
+
+.control
+set num_threads=1
+save v(vref) v(vdd)
+tran 20n 860u
+set wr_singlescale
+set wr_vecnames
+wrdata line.txt v(vref) v(vdd)
+.endc
+.end

@@ -1,0 +1,97 @@
+"""Waveform measurements shared by the benches' scripts."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+SETTLE_WINDOW = 10e-6
+BAND = 0.01
+FLAT_WINDOW = 50e-6
+FLAT_BAND = 0.001
+
+
+class MeasurementError(Exception):
+    pass
+
+
+def read_waves(path, columns):
+    """The columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    try:
+        lines = Path(path).read_text().split("\n")
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasurementError(f"can't read {path}: {error}") from None
+
+    rows = [line.split() for line in lines if line.strip()]
+    if len(rows) < 3:
+        raise MeasurementError(f"{path} holds no waveform")
+    names = rows[0]
+    if missing := [name for name in columns if name not in names]:
+        raise MeasurementError(f"{path} has no column {', '.join(missing)}")
+    if any(len(row) != len(names) for row in rows[1:]):
+        raise MeasurementError(f"{path} has rows of unequal length")
+    try:
+        data = np.array(rows[1:], dtype=float)
+    except ValueError:
+        raise MeasurementError(f"{path} holds a value that is not a number") from None
+
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path} holds a value that is not finite")
+    if np.any(np.diff(data[:, names.index("time")]) <= 0):
+        raise MeasurementError(f"time does not rise throughout {path}")
+    return {name: data[:, index] for index, name in enumerate(names)}
+
+
+def rising_time(time, signal, level, after=-math.inf):
+    """The first time after `after` at which the signal rises through level, interpolated."""
+    above = signal >= level
+    edges = np.nonzero(~above[:-1] & above[1:] & (time[1:] > after))[0]
+    if not len(edges):
+        raise MeasurementError(f"the signal never rises through {level:g} V")
+    i = edges[0]
+    return time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i])
+
+
+def value_at(time, signal, when):
+    if not time[0] <= when <= time[-1]:
+        raise MeasurementError(f"{when:g} s lies outside the run")
+    return float(np.interp(when, time, signal))
+
+
+def settled_value(time, signal, window=SETTLE_WINDOW):
+    """Time-weighted mean over the last window of the run."""
+    start = time[-1] - window
+    if start < time[0]:
+        raise MeasurementError(f"the run is shorter than {window:g} s")
+    inside = time > start
+    span = np.concatenate(([start], time[inside]))
+    values = np.concatenate(([value_at(time, signal, start)], signal[inside]))
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(span)) / 2 / window)
+
+
+def check_flat(time, signal, final, window=FLAT_WINDOW, band=FLAT_BAND):
+    """The run must end flat: over its last window the signal stays within band * final of final."""
+    start = time[-1] - window
+    if start < time[0]:
+        raise MeasurementError(f"the run is shorter than {window:g} s")
+    inside = time >= start
+    worst = float(np.max(np.abs(signal[inside] - final)))
+    if worst > abs(final) * band:
+        raise MeasurementError(
+            f"the signal moves {worst:g} V from {final:g} V in the last {window:g} s of the run, "
+            f"more than {band:.1%}, so the run is too short to settle"
+        )
+
+
+def settling_time(time, signal, final, band=BAND):
+    """The last time at which the signal leaves band * final of final, interpolated at the band's edge."""
+    low, high = final - abs(final) * band, final + abs(final) * band
+    outside = (signal < low) | (signal > high)
+    if outside[-1]:
+        raise MeasurementError(f"the signal is still outside {final:g} +- {band:.0%} at the end of the run")
+    if not outside.any():
+        raise MeasurementError(f"the signal never leaves {final:g} +- {band:.0%}")
+
+    i = np.nonzero(outside)[0][-1]
+    edge = low if signal[i] < low else high
+    return float(time[i] + (edge - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i]))
