@@ -2,10 +2,11 @@
 
 IVERILOG ?= iverilog
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all test
+.PHONY: all test layout layout-png
 
-all: build/rtl/topal_seq.vvp
+all: build/rtl/topal_seq.vvp layout
 
 build/rtl/topal_seq.vvp: rtl/topal_seq.sv
 	mkdir -p $(@D)
@@ -13,3 +14,9 @@ build/rtl/topal_seq.vvp: rtl/topal_seq.sv
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+layout:
+	$(PYTHON_EXE) layout/topal_core.py
+
+layout-png:
+	$(PYTHON_EXE) layout/topal_core.py --png

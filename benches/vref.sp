@@ -1,4 +1,11 @@
 * TOPAL output voltage, enabled and settled
+.include $ROOT/circuits/topal_pnp.spice
+.include $ROOT/circuits/topal_res.spice
+.include $ROOT/circuits/topal_pair.spice
+.include $ROOT/circuits/topal_amp.spice
+.include $ROOT/circuits/topal_branch.spice
+.include $ROOT/circuits/topal_startup.spice
+.include $ROOT/circuits/topal_pd.spice
 .include $ROOT/circuits/topal_open.spice
 .include $ROOT/circuits/topal.spice
 

@@ -35,9 +35,4 @@ Xd12 vss vss vss sky130_fd_pr__pnp_05v5_W0p68L0p68
 Xd13 vss vss vss sky130_fd_pr__pnp_05v5_W0p68L0p68
 Xd14 vss vss vss sky130_fd_pr__pnp_05v5_W0p68L0p68
 
-* wire load, about 60 um of emitter strap each
-Cw_e1 e1 vss 6f
-Cw_e2 e2 vss 8f
-Cw_e3 e3 vss 8f
-
 .ends topal_pnp

@@ -7,7 +7,6 @@ R1_UNITS = 20
 R2_UNITS = 87  # K = 2 R2 / R1 = 8.7, where the worse of the ngspice and silicon tc curves is lowest
 UNIT_LENGTH_UM = 3.8
 UNIT = "sky130_fd_pr__res_xhigh_po_1p41"
-WIRE_FF = 2
 
 
 def chain(name, start, end, count):
@@ -15,8 +14,6 @@ def chain(name, start, end, count):
     nets = [start] + [f"{name}_{index}" for index in range(1, count)] + [end]
     for index in range(count):
         lines.append(f"X{name}_{index + 1:02d} {nets[index]} {nets[index + 1]} vss {UNIT} l={UNIT_LENGTH_UM}")
-    for net in nets[1:-1]:
-        lines.append(f"Cw_{net} {net} vss {WIRE_FF}f")
     return lines
 
 
@@ -37,12 +34,6 @@ def netlist():
         "* end dummies",
         f"Xdummy_1 vss vss vss {UNIT} l={UNIT_LENGTH_UM}",
         f"Xdummy_2 vss vss vss {UNIT} l={UNIT_LENGTH_UM}",
-        "",
-        "* wire load on the ports",
-        "Cw_b b vss 4f",
-        "Cw_e2 e2 vss 4f",
-        "Cw_vref vref vss 10f",
-        "Cw_e3 e3 vss 4f",
         "",
         ".ends topal_res",
     ]

@@ -24,25 +24,6 @@ Xr1_17 r1_16 r1_17 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 Xr1_18 r1_17 r1_18 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 Xr1_19 r1_18 r1_19 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 Xr1_20 r1_19 e2 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
-Cw_r1_1 r1_1 vss 2f
-Cw_r1_2 r1_2 vss 2f
-Cw_r1_3 r1_3 vss 2f
-Cw_r1_4 r1_4 vss 2f
-Cw_r1_5 r1_5 vss 2f
-Cw_r1_6 r1_6 vss 2f
-Cw_r1_7 r1_7 vss 2f
-Cw_r1_8 r1_8 vss 2f
-Cw_r1_9 r1_9 vss 2f
-Cw_r1_10 r1_10 vss 2f
-Cw_r1_11 r1_11 vss 2f
-Cw_r1_12 r1_12 vss 2f
-Cw_r1_13 r1_13 vss 2f
-Cw_r1_14 r1_14 vss 2f
-Cw_r1_15 r1_15 vss 2f
-Cw_r1_16 r1_16 vss 2f
-Cw_r1_17 r1_17 vss 2f
-Cw_r1_18 r1_18 vss 2f
-Cw_r1_19 r1_19 vss 2f
 
 * R2, 87 units, K = 2 R2 / R1 = 8.70
 Xr2_01 vref r2_1 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
@@ -132,101 +113,9 @@ Xr2_84 r2_83 r2_84 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 Xr2_85 r2_84 r2_85 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 Xr2_86 r2_85 r2_86 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 Xr2_87 r2_86 e3 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
-Cw_r2_1 r2_1 vss 2f
-Cw_r2_2 r2_2 vss 2f
-Cw_r2_3 r2_3 vss 2f
-Cw_r2_4 r2_4 vss 2f
-Cw_r2_5 r2_5 vss 2f
-Cw_r2_6 r2_6 vss 2f
-Cw_r2_7 r2_7 vss 2f
-Cw_r2_8 r2_8 vss 2f
-Cw_r2_9 r2_9 vss 2f
-Cw_r2_10 r2_10 vss 2f
-Cw_r2_11 r2_11 vss 2f
-Cw_r2_12 r2_12 vss 2f
-Cw_r2_13 r2_13 vss 2f
-Cw_r2_14 r2_14 vss 2f
-Cw_r2_15 r2_15 vss 2f
-Cw_r2_16 r2_16 vss 2f
-Cw_r2_17 r2_17 vss 2f
-Cw_r2_18 r2_18 vss 2f
-Cw_r2_19 r2_19 vss 2f
-Cw_r2_20 r2_20 vss 2f
-Cw_r2_21 r2_21 vss 2f
-Cw_r2_22 r2_22 vss 2f
-Cw_r2_23 r2_23 vss 2f
-Cw_r2_24 r2_24 vss 2f
-Cw_r2_25 r2_25 vss 2f
-Cw_r2_26 r2_26 vss 2f
-Cw_r2_27 r2_27 vss 2f
-Cw_r2_28 r2_28 vss 2f
-Cw_r2_29 r2_29 vss 2f
-Cw_r2_30 r2_30 vss 2f
-Cw_r2_31 r2_31 vss 2f
-Cw_r2_32 r2_32 vss 2f
-Cw_r2_33 r2_33 vss 2f
-Cw_r2_34 r2_34 vss 2f
-Cw_r2_35 r2_35 vss 2f
-Cw_r2_36 r2_36 vss 2f
-Cw_r2_37 r2_37 vss 2f
-Cw_r2_38 r2_38 vss 2f
-Cw_r2_39 r2_39 vss 2f
-Cw_r2_40 r2_40 vss 2f
-Cw_r2_41 r2_41 vss 2f
-Cw_r2_42 r2_42 vss 2f
-Cw_r2_43 r2_43 vss 2f
-Cw_r2_44 r2_44 vss 2f
-Cw_r2_45 r2_45 vss 2f
-Cw_r2_46 r2_46 vss 2f
-Cw_r2_47 r2_47 vss 2f
-Cw_r2_48 r2_48 vss 2f
-Cw_r2_49 r2_49 vss 2f
-Cw_r2_50 r2_50 vss 2f
-Cw_r2_51 r2_51 vss 2f
-Cw_r2_52 r2_52 vss 2f
-Cw_r2_53 r2_53 vss 2f
-Cw_r2_54 r2_54 vss 2f
-Cw_r2_55 r2_55 vss 2f
-Cw_r2_56 r2_56 vss 2f
-Cw_r2_57 r2_57 vss 2f
-Cw_r2_58 r2_58 vss 2f
-Cw_r2_59 r2_59 vss 2f
-Cw_r2_60 r2_60 vss 2f
-Cw_r2_61 r2_61 vss 2f
-Cw_r2_62 r2_62 vss 2f
-Cw_r2_63 r2_63 vss 2f
-Cw_r2_64 r2_64 vss 2f
-Cw_r2_65 r2_65 vss 2f
-Cw_r2_66 r2_66 vss 2f
-Cw_r2_67 r2_67 vss 2f
-Cw_r2_68 r2_68 vss 2f
-Cw_r2_69 r2_69 vss 2f
-Cw_r2_70 r2_70 vss 2f
-Cw_r2_71 r2_71 vss 2f
-Cw_r2_72 r2_72 vss 2f
-Cw_r2_73 r2_73 vss 2f
-Cw_r2_74 r2_74 vss 2f
-Cw_r2_75 r2_75 vss 2f
-Cw_r2_76 r2_76 vss 2f
-Cw_r2_77 r2_77 vss 2f
-Cw_r2_78 r2_78 vss 2f
-Cw_r2_79 r2_79 vss 2f
-Cw_r2_80 r2_80 vss 2f
-Cw_r2_81 r2_81 vss 2f
-Cw_r2_82 r2_82 vss 2f
-Cw_r2_83 r2_83 vss 2f
-Cw_r2_84 r2_84 vss 2f
-Cw_r2_85 r2_85 vss 2f
-Cw_r2_86 r2_86 vss 2f
 
 * end dummies
 Xdummy_1 vss vss vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 Xdummy_2 vss vss vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
-
-* wire load on the ports
-Cw_b b vss 4f
-Cw_e2 e2 vss 4f
-Cw_vref vref vss 10f
-Cw_e3 e3 vss 4f
 
 .ends topal_res

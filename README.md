@@ -49,6 +49,28 @@ ngspice drops the temperature coefficient of res_xhigh_po (a unit reads the same
 
 Every open item is listed in `signoff/pending`, which CI prints.
 
+## Layout
+
+The matched core is drawn by `layout/topal_core.py` (`make layout`), which writes `build/gds/topal_pnp.gds`, `topal_res.gds` and `topal_pair.gds`. The resistors and the pfets come from Magic's device generators, run in batch into `build/layout/`, and the pnp units from the kit's fixed pnp_05v5 cell. `make layout-png` redraws the pictures below from the written GDS. Each cell passes the kit's KLayout DRC deck, Magic's full rules and LVS in `signoff run signoff/topal_pnp.toml` (and `topal_res`, `topal_pair`).
+
+| Cell | Ports | Size | Area |
+|---|---|---|---|
+| topal_pnp | e1 e2 e3 vss | 24.18 by 21.78 um | 526.6 um2 |
+| topal_res | b e2 vref e3 vss | 208.59 by 9.51 um | 1983.7 um2 |
+| topal_pair | tail ina inb da db | 22.25 by 32.19 um | 716.2 um2 |
+
+The pnp array is 5 by 5 units at a 4.45 um pitch. Q1 sits at the centre, the eight units of Q2 fill the rest of the inner 3 by 3, and the two units of Q3 sit at the middle of the top and bottom rows, so both groups share Q1's centre. The other 14 ring units are dummies. A metal 1 sheet ties every base, collector and dummy emitter to `vss`, and the active emitters come up through holes in it to metal 2.
+
+![topal_pnp](doc/layout_topal_pnp.png)
+
+The resistors are one row of 109 res_xhigh_po_1p41 stripes (l = 3.8 um, 1.89 um pitch) inside one guard ring, drawn below in three pieces from left to right. The 20 units of R1 (marked) are spread evenly among the 87 of R2 and mirrored about the centre stripe, so both resistors have their centroid on the row's axis. Each chain is joined in series on metal 2, R1 on the outer tracks and R2 on the inner ones. The end stripes are dummies shorted to the guard ring, which is `vss`.
+
+![topal_res](doc/layout_topal_res.png)
+
+The pair is four fingers of 30 by 4 um in the order a1 b1 b2 a2, on one n-tap ring tied to `tail`. The right two fingers are mirrored, so the cell is symmetric about its centre line and both sides share one centroid. Metal 2 buses carry `tail`, `da` and `db` across the fingers, with `ina` on the lower gate contacts and `inb` on the upper ones.
+
+![topal_pair](doc/layout_topal_pair.png)
+
 ## Tools
 
 The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
@@ -77,7 +99,8 @@ CI (`.ci/run`) installs what it uses, builds with `make`, runs the tests, then r
 | circuits/ | one SPICE subcircuit a file, and the parents `topal_open` and `topal` |
 | benches/ | ngspice decks and the wake measurement |
 | rtl/ | `topal_seq` |
-| signoff/ | the configuration, the copied limits and the pending list |
+| layout/ | the klayout.db script of the drawn core |
+| signoff/ | the configurations, the copied limits and the pending list |
 | tests/ | pytest for the wake measurement, with its cases in tests/cases |
 | doc/ | design review and design notes |
 
