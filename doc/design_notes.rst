@@ -418,3 +418,100 @@ Start-up stacks without wire load
    pulled to 1 mV and the core starts; by 1.26 V of supply the sense
    node is back at 23 mV, and the output follows the supply to 1.2 V at
    1.44 V and settles at 1.2133 V with 3.443 uA drawn.
+
+Drawn core
+----------
+
+The pnp array, the split resistors and the input pair are drawn by
+``layout/topal_core.py``. The resistors and the pfets come from Magic's
+device generators run in batch, and the pnp units from the kit's fixed
+pnp_05v5 cell. The script places them and wires them with straight
+metal, and signoff extracts capacitance only.
+
+``topal_pnp`` is a 5 by 5 array at a 4.45 um pitch with Q1 at the centre,
+Q2 in the rest of the inner 3 by 3 and the two units of Q3 at the middle
+of the top and bottom rows, so the centroids of Q2 and Q3 both fall on
+Q1. A metal 1 sheet ties every base, collector and dummy emitter to
+``vss``, and each active emitter comes up to metal 2 through a hole in
+the sheet. ``topal_res`` is one row of 109 res_xhigh_po_1p41 stripes
+from a single generator call, so the implants and the guard ring are
+the generator's own. The 20 stripes of R1 are spread evenly through R2
+and mirrored about the centre stripe (R1 at stripes 4, 9, 14, 20, 25, 30,
+35, 41, 46 and 51 and their mirror images about stripe 54), and each
+chain is joined in series on metal 2 with R1 and R2 on separate tracks.
+``topal_pair`` places four 30 by 4 um fingers in the order a1 b1 b2 a2,
+with the right two mirrored, on one n-tap ring tied to ``tail``.
+
+.. list-table:: Drawn cells (run: signoff run signoff/topal_pnp.toml, topal_res.toml and topal_pair.toml at commit bdcb8f6, 2026-12-25, extracted)
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Wiring
+     - DRC (KLayout, Magic)
+     - LVS
+     - vref at tt, ss_cold, ff_hot
+   * - topal_pnp
+     - 526.6 um2
+     - 20.3 fF
+     - 0, 0
+     - match
+     - 1.21327, 1.21177, 1.20981 V
+   * - topal_res
+     - 1983.7 um2
+     - 175.3 fF
+     - 0, 0
+     - match
+     - 1.21327, 1.21177, 1.20981 V
+   * - topal_pair
+     - 716.2 um2
+     - 144.4 fF
+     - 0, 0
+     - match
+     - 1.21327, 1.21177, 1.20981 V
+
+The settled output does not move with the drawn cells, since extraction
+adds only capacitance. For the same reason these rows cannot see a
+placement error, which is left to a test of the written GDS. Magic finds
+no tap on the substrate under the pair, so its extracted netlist carries
+82 fF from ``tail`` to an untied substrate node that signoff ties to the
+bench's ground. The cell has no ``vss`` port, and LVS matches without one.
+
+With the layout keys in ``signoff/topal.toml`` the models configuration
+simulates the three cells extracted and every other block as schematic
+(run: signoff run signoff/topal.toml at commit bdcb8f6). tc_box reads
+36.2, 48.2 and 26.7 ppm/C at tt, ss_cold and ff_hot, idd_on 3.443 uA and
+psrr_dc 51.3, 44.6 and 54.8 dB, all as on the schematic. The phase margin
+now depends a little on the load, 77.2 and 76.3 deg at tt with 1 and 10
+pF and 73.4 deg at worst (ff_hot, 10 pF), against 76.8 and 73.9 deg for
+both loads on the schematic. We have not traced this. The likely path is
+the coupling between the interleaved tracks of R1 and R2, which lets the
+output reach the loop. The
+mismatch run gives a sigma of 11.2 mV against 12.1 mV on the schematic.
+The extracted devices are numbered afresh, and we take the change to
+come from the different mismatch draw that each device then gets.
+
+Failures met while drawing, with their causes and fixes:
+
+Empty resistor cell from the generator
+   The first batch run wrote an empty resistor cell and Magic reported
+   that the box tool must be present. A freshly created cell has no box,
+   and the generator places its device at the box. The script now sets
+   ``box 0 0 0 0`` before each ``magic::gencell``. With that line the
+   pnp generator also writes a unit.
+
+Contacts off the grid
+   KLayout reported 3204 off-grid contacts and 37 contacts that were too
+   long or not rectangular in the pnp array. The contacts on the base
+   and collector rings were spaced by fractions of the ring length, off
+   the 5 nm grid, and the corners of each ring were placed twice. The
+   positions are now snapped to the grid and each is placed once.
+
+Wide-metal spacing at the emitter holes
+   Magic's full rules reported 8 errors of met1.3a at the corners of
+   the holes above and below Q1 with a 4.36 um pitch. There the sheet
+   between two holes was 2.93 um wide, under the 3 um of wide metal,
+   while wide metal reached the hole corners diagonally. Larger holes
+   cut into the base contacts instead. A 4.45 um pitch makes every strip
+   of the sheet 3.02 um wide, and the holes keep 0.3 um from each
+   emitter, over the 0.28 um that wide metal needs.
