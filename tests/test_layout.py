@@ -53,14 +53,14 @@ class Sketch:
         self.box(self.METALS[level], min(x1, x2) - half, min(y1, y2) - half,
                  max(x1, x2) + half, max(y1, y2) + half)
 
-    def drop(self, x, y, track, level_from=1):
-        """From a pad on met1 (or li1) up a met2 stub to a met3 track at y = track."""
-        self.stack(x, y, level_from, 2)
+    def drop(self, x, y, track):
+        """From a pad on met1 along a met2 stub to a met3 track at y = track."""
+        self.stack(x, y, 1, 2)
         self.wire(2, x, y, x, track)
         self.stack(x, track, 2, 3)
 
-    def write(self, folder, name=None):
-        path = Path(folder) / f"{name or self.cell.name}.gds"
+    def write(self, folder):
+        path = Path(folder) / f"{self.cell.name}.gds"
         self.layout.write(str(path))
         return path
 
@@ -142,15 +142,15 @@ def res_plan(r1_count=20, r2_count=87):
     return ["D"] + plan + ["D"]
 
 
-def draw_res(folder, plan=None, name="topal_res"):
+def draw_res(folder, plan=None):
     plan = plan or res_plan()
-    sketch = Sketch(name)
+    sketch = Sketch("topal_res")
     ends = {"R1": ("b", "e2"), "R2": ("vref", "e3")}
     head_top, head_bottom = 9.0, 1.0
     top_track, bottom_track = 11.0, -1.0
     links = []
 
-    for place, group in enumerate(plan):
+    for place in range(len(plan)):
         x = place * RES_PITCH
         sketch.box(centroids.POLY, x - 0.705, 0.0, x + 0.705, 10.0)
         sketch.box(centroids.POLY_RES, x - 0.705, 3.1, x + 0.705, 6.9)
@@ -210,15 +210,15 @@ def draw_res(folder, plan=None, name="topal_res"):
     return sketch.write(folder)
 
 
-# input pair: four fingers in one diffusion
+# input pair: fingers on diffusions of their own or on one shared diffusion
 
 PAIR_PITCH = 3.0
 
 
-def draw_pair(folder, gates="ABBA", shared=None, name="topal_pair"):
-    """Fingers on diffusions of their own (tail left, drain right), or on
-    one shared diffusion whose pieces carry the nets in shared."""
-    sketch = Sketch(name)
+def draw_pair(folder, gates="ABBA", shared=None):
+    """Own diffusions have tail left of the gate and the drain right of it.
+    A shared diffusion's pieces carry the nets listed in shared."""
+    sketch = Sketch("topal_pair")
     gate_ports = {"A": "ina", "B": "inb", "T": "tail"}
     drains = {"A": "da", "B": "db", "T": "tail"}
     ports = ["tail", "ina", "inb", "da", "db"]
