@@ -294,6 +294,64 @@ of the three benches prints no figures unless the output lies between
 with the core off, the amplifier railed or a false numerical solution
 fails the run instead of giving a figure.
 
+Layout matching check
+---------------------
+
+Extraction adds only capacitance and ngspice's mismatch has no gradient,
+so a unit placed off its group's centroid passes DRC, LVS and the vref
+row of each drawn cell (the design review, finding 14). We therefore check
+the placement in the written GDS with ``layout/centroids.py``, which pytest
+runs on ``build/gds/topal_pnp.gds``, ``topal_res.gds`` and
+``topal_pair.gds`` after ``make``. It reads each cell with klayout.db,
+flattens it and traces the nets from diffusion, tap and poly through licon,
+li1 and the metals up to met4. Labels on li1 to met4 in the top cell name
+the ports, and the labels inside the kit's pnp cell are ignored.
+
+The units are found by their layers and sorted by what they reach:
+
+* A pnp unit is diffusion inside the pnp marker (82/44). Its emitter's
+  port decides the group, e1 for Q1, e2 for Q2, e3 for Q3 and vss for a
+  dummy.
+* A resistor unit is poly under the poly.res marker (66/13). The chains
+  are walked in series from b to e2 (R1) and from vref to e3 (R2), and a
+  unit with both heads on vss is a dummy.
+* A pair finger is poly over diffusion. A gate on ina makes it an A finger
+  and a gate on inb a B finger, and its diffusion must reach tail and da
+  (A) or tail and db (B).
+
+The check then compares Q2 and Q3 with Q1, R1 with R2, and A with B. Two
+centroids match when they lie within 1% of the cell's unit pitch, the
+smallest distance between two unit centres. For example, swapping two
+neighbouring resistor units moves R1 against R2 by 6% of a pitch, and the
+planted layout fault, which puts Q1 one place to the left, moves Q2 by
+5.006 um from Q1. The check fails outright on a missing or unreadable file,
+a missing port label, a unit that reaches no port, or a count other than
+1, 8 and 2 (Q1, Q2, Q3), 20 and 87 (R1, R2) or two fingers a side.
+``python3 layout/centroids.py build/gds/*.gds`` prints the same figures.
+
+.. list-table:: Centroid offsets of the drawn core (layout/centroids.py on the GDS of make layout at commit bdcb8f6)
+   :header-rows: 1
+
+   * - Cell
+     - Unit pitch
+     - Tolerance
+     - Offsets
+   * - topal_pnp
+     - 4.45 um
+     - 44.5 nm
+     - Q2 to Q1 0, Q3 to Q1 0
+   * - topal_res
+     - 1.89 um
+     - 18.9 nm
+     - R1 to R2 0
+   * - topal_pair
+     - 5.43 um
+     - 54.3 nm
+     - A to B 0
+
+Every offset is zero apart from float rounding (under 1e-13 um), because
+each group is placed symmetrically on the 5 nm grid.
+
 Design failures
 ---------------
 
