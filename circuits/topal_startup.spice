@@ -13,8 +13,8 @@ Xpr3 pr2 g vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 
 Xns1 x vref ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xns2 ns vref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* gate line kick, ten long nfets in series, about 0.3 uA at tt
-* It must stay below the diode current of the second stage at every corner, so the amplifier keeps
+* gate line kick, ten long nfets in series, about 0.24 uA at tt, ss_cold and ff_hot alike
+* It must stay below the diode current of the second stage at every corner (0.34 to 0.71 uA), so the amplifier keeps
 * control of g while the kick runs and has little to take over when it ends.
 Xkg1 g x kg1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xkg2 kg1 x kg2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
