@@ -86,10 +86,140 @@ Amplifier
 
 The first stage is the lvt pair of ``topal_pair`` (two fingers a side, 50
 nA a finger, weak inversion) on a 0.2 uA tail, with an NMOS mirror load of
-4.5 by 20 um. The second stage is an NMOS common-source device of 16 by 4
-um on a 1 uA PMOS load, with Cc of 22 by 22 um on cap_mim_m3_1 (about
-0.97 pF) and a nulling resistor of the bias resistor's type. A
-beta-multiplier at 0.1 uA a branch biases the tail and the load.
+4.5 by 20 um. A beta-multiplier at 0.1 uA a branch biases the tail. In
+the first cut the second stage was an NMOS common-source device of 16 by
+4 um on a 1 uA PMOS load, with Cc of 22 by 22 um on cap_mim_m3_1 (about
+0.97 pF) and a nulling resistor. That stage let supply steps through to
+the output and was replaced, as the next section explains. The loop,
+current and rejection figures further down are those of the first cut
+unless they say otherwise.
+
+Supply steps and the second stage
+---------------------------------
+
+The output branch sits outside the loop, so its current follows the
+source-gate voltage of M3a and M3b alone. In the first cut the Miller
+capacitor made the second stage look like a diode to ``vss`` at high
+frequency, so ``g`` stayed put while ``vdd`` moved and the whole step
+landed on that source-gate voltage. The line bench (1.62 to 1.98 V and
+back with 10 us and 1 us edges, then 100 mV in 1 us at 1.62 V) on the
+first cut at tt with 1 pF gave 160 and 170 mV of deviation for the 10 us
+edges, 578 and 484 mV for the 1 us edges and 196 and 178 mV for the 100
+mV step (signoff sim line at tt on the first cut, commit 56e4df0).
+
+We now feed the second stage's current into a PMOS diode, one unit of the
+branch sources (3 by 15 um), and make the diode's gate the gate line. The
+transconductor (NMOS 8 by 4 um at 0.5 uA) sets a current that does not
+depend on ``vdd``, and the diode turns it into a source-gate voltage, so
+``g`` follows ``vdd`` at DC and at every frequency. The dominant-pole
+capacitor moves to ``db`` and is referred to ``vss`` (40 by 40 um, about
+3.2 pF), where only the transconductor's gate-drain overlap can couple a
+supply step into it. The load devices, the Miller capacitor and its
+nulling resistor are gone.
+
+The budget, worked by hand before simulation:
+
+- Current: the second stage drops from 1 uA to the diode's 0.5 uA, so the
+  total at tt falls from 3.45 to 2.95 uA.
+- Loop gain: the second stage's voltage gain is only gm(CS)/gm(diode),
+  but the loop closes through the core, where a change of branch current
+  moves ``b`` against ``a`` by that current times R1. The loop gain is
+  A1 gm(CS) R1 = 108 x 13 uS x 112.6 kOhm, about 160 (44 dB).
+- Crossover and margin: gm1 gm(CS) R1 / (2 pi Cc) is about 110 to 150
+  kHz with 3.2 pF. The gate-line pole is gm(diode)/C(g) = 3.5 uS over
+  about 1.5 pF, near 0.38 MHz, and node ``b`` sits near 2 MHz, which
+  leaves 60 to 70 degrees.
+- Supply step: the only charge a ramp must move on ``g`` is that of its
+  capacitance to ``vss`` (about 40 fF of wiring, junction and overlap).
+  At 36 mV/us (a full step in 10 us) that is about 1.5 nA against the
+  diode's 0.5 uA, so the source-gate voltage moves by well under 1 mV and
+  the output by a few millivolts. A 1 us edge is ten times faster, about
+  20 mV.
+- Temperature coefficient: the transconductor and the mirror both run on
+  currents that follow temperature alike, so ``db`` tracks ``da`` and the
+  44 dB of loop gain costs about 1 mV at the output over temperature,
+  roughly +2 ppm/C against 11.8 ppm/C of margin at ss_cold.
+- DC rejection: still set by the output resistance of M3a and M3b, which
+  the loop can't correct, so psrr_dc should stay where it was.
+- Wake-up: ``g`` no longer slews against the second-stage load, but
+  ``db`` must slew from ``vss`` to about 0.55 V at 0.2 uA into 3.2 pF,
+  about 9 us.
+
+The first try used a 30 by 30 um capacitor (about 1.8 pF): 42.3 dB, 169
+kHz and 50.7 degrees at tt with 1 pF, too little margin. At 40 by 40 um
+the simulation gives the figures below (signoff sim on the schematic,
+working tree committed as 88c2353).
+
+.. list-table:: Second stage against its budget
+   :header-rows: 1
+
+   * - Figure
+     - Budget
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Supply current
+     - 2.95 uA at tt
+     - 2.935 uA
+     - 2.000 uA
+     - 4.119 uA
+   * - Loop gain
+     - 44 dB
+     - 42.3 dB
+     - 41.0 dB
+     - 40.1 dB
+   * - Crossover
+     - 110 to 150 kHz
+     - 107 kHz
+     - 76 kHz
+     - 142 kHz
+   * - Phase margin, 1 and 10 pF
+     - 60 to 70 deg
+     - 64.3 deg
+     - 69.7 deg
+     - 59.5 deg
+   * - tc_box
+     - about +2 ppm/C
+     - 38.0 ppm/C
+     - 50.0 ppm/C
+     - 28.6 ppm/C
+   * - psrr_dc
+     - unchanged
+     - 50.4 dB
+     - 44.1 dB
+     - 53.3 dB
+   * - Worst 10 us step, 1 and 10 pF
+     - a few mV
+     - 4.1 mV
+     - 5.7 mV
+     - 3.5 mV
+   * - Worst 1 us step
+     - about 20 mV
+     - 21.5 mV
+     - 22.0 mV
+     - 21.2 mV
+   * - Worst 100 mV step in 1 us
+     -
+     - 6.3 mV
+     - 6.6 mV
+     - 6.1 mV
+   * - Wake-up, 10 pF
+     - about 50 us
+     - 35.8 us
+     - 46.0 us
+     - 28.1 us
+
+The loop gain and the crossover fall short of the budget because the
+transconductor runs at a gm/I near 20 per volt at 0.5 uA, not the 26 we
+assumed, so gm(CS) is about 10 uS. The temperature coefficient rose by
+1.8, 1.8 and 1.9 ppm/C at the three corners against the first cut (36.2,
+48.2 and 26.7 ppm/C), as budgeted. The 10 us figures are mostly the static
+line regulation (2.4 to 9.7 mV/V over 1.62 to 1.98 V), since the output
+never leaves the 1 % band on those edges. The 1 us edges leave it for
+2.5 to 3.5 us at 1 pF. The rejection at 100 kHz rose from 2.9 to 31.7 dB
+at tt, while the DC figure stayed within 0.5 dB of the first cut, as
+expected. All three line rows are met at every corner, so they are
+binding rows of the project's own.
 
 Loop
 ----
@@ -351,6 +481,95 @@ a missing port label, a unit that reaches no port, or a count other than
 
 Every offset is zero apart from float rounding (under 1e-13 um), because
 each group is placed symmetrically on the 5 nm grid.
+
+Start-up after the change
+-------------------------
+
+The start-up's kick on ``g`` now pushes current into the diode, so the
+branch sources carry the kick current on top of the transconductor's.
+With the first cut's kick (0.7 uA at tt, more than the diode's own 0.5
+uA) the amplifier drove ``db`` down to about 0.13 V while the kick ran,
+because the core was over its current. When the kick ended at
+``vref`` near 0.8 V, ``db`` had to slew back up through the 3.2 pF
+before the transconductor carried current again, and for about 20 us the
+core ran on nothing. The wake-up at ss_cold with 10 pF grew from 45.2 to
+64.3 us (signoff sim wake at ss_cold on the working tree after commit
+56e4df0, schematic).
+
+.. list-table:: Attempts at the kick (wake bench waveforms, schematic)
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Result
+   * - 1
+     - Kick from two copies of the bias diode (0.2 uA nominal)
+     - Worse. The vref-sensed bias kick pulls ``pbias`` down while it
+       runs and overdrives ``nbias``, so this kick was several times
+       its nominal current. At tt with 1 pF the output rose to 1.576 V
+       and then fell to 0.66 V.
+   * - 2 (kept)
+     - Ten 0.5 by 20 um nfets in series on ``x``, about 0.24 uA at all
+       three corners (operating point), below the diode's 0.34 to 0.71
+       uA
+     - Wake-up 35.8, 46.0 and 28.1 us at 10 pF and 14.5, 20.6 and 13.3
+       us at 1 pF (tt, ss_cold, ff_hot). Overshoot at 1 pF 0.6 and
+       11.8 mV at tt and ss_cold, but 182 mV at ff_hot.
+   * - 3 (rejected)
+     - Hold ``db`` at ``vss`` while ``x`` is high, so the amplifier
+       can't wind up during the kick
+     - A second stable state. At ff_hot the output settled at 0.808 V
+       with ``x`` at 1.70 V and ``db`` at 38 mV, the kick alone carrying
+       the core. Reverted.
+
+The overshoot at ff_hot has a different cause from the kick. When
+``pd_n`` rises the tail charges quickly, and the pair's gate capacitance
+drags ``a`` and ``b`` up with it before the branch sources carry any
+current. The two nodes don't rise alike (``b`` carries R1 and eight pnp
+junctions), so at 23.5 us ``a`` read 0.46 V and ``b`` 0.42 V with ``g``
+still at 1.56 V. The amplifier takes this as a core short of current and
+drives ``db`` up. By the time the core responds ``db`` is at 0.60 V
+against its 0.507 V operating point, and the transconductor drives the
+diode at several times its current for about a microsecond. With 1 pF
+the output follows. The start-up bench shows the same thing for the 10 us
+ramp at ff_hot.
+
+.. list-table:: startup.overshoot_mv over ramps and loads (signoff sim startup, schematic, working tree committed as 88c2353)
+   :header-rows: 1
+
+   * - Ramp and load
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 10 us, 1 pF
+     - 1.5
+     - 0.0
+     - 202.9
+   * - 100 us, 1 pF
+     - 20.9
+     - 6.0
+     - 1.5
+   * - 1 ms, 1 pF
+     - 1.9
+     - 6.2
+     - 0.2
+   * - 10 us, 10 pF
+     - 0.0
+     - 0.0
+     - 0.0
+   * - 100 us, 10 pF
+     - 0.0
+     - 0.0
+     - 0.5
+   * - 1 ms, 10 pF
+     - 1.3
+     - 0.2
+     - 0.1
+
+The first cut overshot by 48 mV at ss_cold in the 1 ms ramp with 10 pF,
+and this one by 0.2 mV. The stretch row startup_overshoot (25 mV) is
+still missed at ff_hot with the 10 us ramp and 1 pF, and stays in
+signoff/pending with its figure after the three attempts above.
 
 Design failures
 ---------------
