@@ -105,3 +105,120 @@ The supply current at each corner, the power-down leakage of the long
 PMOS sources, the headroom at ss_cold, the pnp mismatch, the READY time
 and the CI run time were recomputed as well, and no fault was found in
 them.
+
+Review of the first cut
+=======================
+
+The first cut was read as at a design review: netlists, benches, the
+pending list and the waveforms of its signoff run, then transients
+outside CI across the corners. Wake-ups after short and long sleeps,
+brown-outs and the loop and TC at the crossings held. Two faults were
+found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - A supply step passes to the output, amplified. Enabled at tt with
+       1 pF, a step from 1.62 to 1.98 V in 1 us lifted ``vref`` by 578
+       mV and the step back pulled it down by 484 mV. A 100 mV step in 1
+       us moved it by about 200 mV and the full step over 10 us by 160
+       mV. The Miller-compensated second stage held ``g`` against
+       ``vss`` at high frequency, so the step landed on the source-gate
+       voltage of M3a and M3b.
+     - serious
+     - The second stage now drives a PMOS diode that is the gate line,
+       so ``g`` follows ``vdd`` at every frequency, and the dominant-pole
+       capacitor sits on ``db`` against ``vss``. Worst figures over the
+       three corners and both loads: 5.7 mV (10 us edges), 22.0 mV (1 us
+       edges), 6.6 mV (100 mV in 1 us).
+     - bench line, rows line_step, line_step_fast and line_step_small
+       (binding, every corner, 1 and 10 pF)
+   * - 11
+     - The output overshoots on a supply ramp from 0 V, by 48 mV at
+       ss_cold in a 1 ms ramp with 10 pF and by 100 mV or more on fast
+       ramps with 1 pF at the hot corner, because ``g`` lagged the
+       supply.
+     - serious
+     - The change of finding 10. The start-up bench now runs ramps of
+       10 us, 100 us and 1 ms with 1 and 10 pF and prints the overshoot.
+       It is 0.2 mV at ss_cold in the 1 ms ramp, and under 21 mV
+       everywhere except the 10 us ramp at ff_hot with 1 pF (203 mV,
+       finding 15).
+     - startup.overshoot_mv, stretch row startup_overshoot, listed in
+       signoff/pending while missed
+
+Review of the plan for the supply repair and the drawn core
+===========================================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The obvious repairs of finding 10 each break a locked row. A
+       capacitor from ``g`` to ``vdd`` would have to be 29 pF or more to
+       act below the 122 kHz crossover, which puts the output pole below
+       it. A filter on the gates of M3 needs 25 us or more and then takes
+       about 150 us to settle after power-down. A resistive or diode load
+       to ``vdd`` leaves a common-source stage a gain under one. A PMOS
+       common-source stage puts ``db`` a source-gate voltage below
+       ``vdd``, away from ``da``, which costs DC rejection and an offset
+       that moves with temperature.
+     - serious
+     - The chosen route (a transconductor into the gate-line diode)
+       keeps a voltage gain near 3 in the second stage but closes the
+       loop through the core's transimpedance, and keeps ``db`` at
+       ``da`` by ratio. It was budgeted against tc_box, psrr_dc, loop_pm,
+       wake_time and the current before simulation (design notes,
+       "Supply steps and the second stage"), and reviewed again below.
+     - line bench; every locked row at every corner
+   * - 13
+     - Rows held only as stretch rows let a later change bring the jump
+       back while CI passes.
+     - serious
+     - The line rows became binding once met. The start-up overshoot row
+       stays stretch while missed and is listed in signoff/pending.
+     - rows line_step, line_step_fast, line_step_small; startup_overshoot
+   * - 14
+     - The drawn cells' rows can't see a placement error, because
+       extraction adds only capacitance and ngspice's mismatch has no
+       gradient. Q1 in a corner or the pair in AABB order passes DRC,
+       LVS and the vref row.
+     - serious
+     - A test of the written GDS traces each unit to its port and checks
+       the centroids of Q2 and Q3 against Q1, R1 against R2 and the
+       pair's two sides, with cases of a known answer and of a swapped
+       unit. The planted layout fault moves Q1 one pitch.
+     - tests/test_layout.py; fault pnp_q1_off_centre
+   * - 15
+     - The overshoot has a second cause besides the supply path: the
+       start-up hand-over, seen as 28 to 32 mV at a flat supply with 1 pF
+       in the first cut's wake-up.
+     - minor
+     - The kick is now below the diode's own current at every corner.
+       A third cause remains at ff_hot: the pair sees a spurious
+       difference between ``a`` and ``b`` as the tail charges at wake,
+       and the first stage winds ``db`` up before the core carries
+       current (design notes, "Start-up after the change").
+     - startup and wake overshoot figures in the design notes
+   * - 16
+     - ``signoff sim --at`` reaches only supply, temperature and
+       parameters, and a corner added to the configuration would run
+       every row in CI, so the crossings of the ranges can't be run
+       from it.
+     - minor
+     - The crossings run from a configuration of their own,
+       ``crossings/topal.toml``, by ``make crossings``.
+     - make crossings, recorded in the design notes
