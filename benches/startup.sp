@@ -14,16 +14,18 @@ Cload vref 0 {cload}
 Vpd pd_in 0 0
 Xdrv pd_in 0 0 vdd vdd pd_n sky130_fd_sc_hd__inv_1
 
-* the last 50 us set the final value, which the peak is measured against
 .tran 100n {ramp + 400u}
-.meas tran m_vref avg v(vref) from={ramp + 350u} to={ramp + 400u}
-.meas tran m_ripple pp v(vref) from={ramp + 350u} to={ramp + 400u}
-.meas tran m_peak max v(vref)
 
 .control
 set num_threads=1
 save v(vref) v(vdd)
 run
+* the last 50 us set the final value, which the peak is measured against
+let end = time[length(time) - 1]
+let tail = end - 50u
+meas tran m_vref avg v(vref) from=$&tail to=$&end
+meas tran m_ripple pp v(vref) from=$&tail to=$&end
+meas tran m_peak max v(vref)
 let overshoot = (m_peak - m_vref) * 1e3
 echo "vref_v = $&m_vref"
 echo "vref_ripple_v = $&m_ripple"

@@ -29,14 +29,32 @@ Xkg10 kg9 x kg10 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.5
 * minimum switch at the foot, opened by on in power-down so the stack can't fight the clamp that holds g at vdd
 Xkg11 kg10 on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* bias kick
-* four long nfets in series, about 0.7 uA at tt; it only has to start the beta multiplier
+* bias kick, twenty long nfets in series on pbias while vref is low
+* It starts the beta multiplier and lifts the first-stage tail, so the amplifier follows the kick quickly.
+* A stronger kick (four in series) let the tail drive db far past its operating point at ff_hot, and the
+* output overshot by 180 mV at 1 pF; none at all left db slewing on 0.2 uA, 70 us to wake at ss_cold.
 Xkb1 pbias x kb1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xkb2 kb1 x kb2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xkb3 kb2 x kb3 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xkb4 kb3 x kb4 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkb5 kb4 x kb5 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkb6 kb5 x kb6 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkb7 kb6 x kb7 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkb8 kb7 x kb8 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkb9 kb8 x kb9 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkb10 kb9 x kb10 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkb11 kb10 x kb11 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkb12 kb11 x kb12 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkb13 kb12 x kb13 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkb14 kb13 x kb14 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkb15 kb14 x kb15 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkb16 kb15 x kb16 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkb17 kb16 x kb17 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkb18 kb17 x kb18 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkb19 kb18 x kb19 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+Xkb20 kb19 x kb20 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * foot switch as Xkg11
-Xkb5 kb4 on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xkb21 kb20 on vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bias sense: bz is held low in power-down and rises once the beta multiplier runs
 * a copy of the bias diode (0.1 uA) pulls bz up against a 1/10 copy of the nbias diode,
@@ -75,6 +93,22 @@ Cw_kb1 kb1 vss 2f
 Cw_kb2 kb2 vss 2f
 Cw_kb3 kb3 vss 2f
 Cw_kb4 kb4 vss 2f
+Cw_kb5 kb5 vss 2f
+Cw_kb6 kb6 vss 2f
+Cw_kb7 kb7 vss 2f
+Cw_kb8 kb8 vss 2f
+Cw_kb9 kb9 vss 2f
+Cw_kb10 kb10 vss 2f
+Cw_kb11 kb11 vss 2f
+Cw_kb12 kb12 vss 2f
+Cw_kb13 kb13 vss 2f
+Cw_kb14 kb14 vss 2f
+Cw_kb15 kb15 vss 2f
+Cw_kb16 kb16 vss 2f
+Cw_kb17 kb17 vss 2f
+Cw_kb18 kb18 vss 2f
+Cw_kb19 kb19 vss 2f
+Cw_kb20 kb20 vss 2f
 * on and off are loaded in topal_pd
 
 .ends topal_startup

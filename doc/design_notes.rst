@@ -521,8 +521,26 @@ core ran on nothing. The wake-up at ss_cold with 10 pF grew from 45.2 to
      - A second stable state. At ff_hot the output settled at 0.808 V
        with ``x`` at 1.70 V and ``db`` at 38 mV, the kick alone carrying
        the core. Reverted.
+   * - 4
+     - Attempt 2 without the vref-sensed bias kick on ``pbias`` (the
+       ``bz`` kick still starts the bias)
+     - Overshoot at 1 pF 4.8, 0.8 and 1.9 mV (tt, ss_cold, ff_hot), but
+       the wake-up at ss_cold with 10 pF took 70.1 us. Without the kick
+       the tail stays at 0.2 uA, and with the core held at 70 % of its
+       current by the gate-line kick the pair sees only 19 mV, so ``db``
+       rose at 18 mV/us.
+   * - 5
+     - Attempt 2 with the bias kick as a stack of ten
+     - Overshoot 66.8 mV at ff_hot with 1 pF, wake-up 49.6 us at
+       ss_cold with 10 pF.
+   * - 6 (kept)
+     - Attempt 2 with the bias kick as a stack of twenty
+     - Wake-up 41.3, 54.6 and 33.2 us at 10 pF and 22.0, 31.6 and 18.6
+       us at 1 pF (tt, ss_cold, ff_hot). Overshoot at 1 pF 0, 0 and 3.5
+       mV. The sense node ``x`` falls exactly once in every one of these
+       runs.
 
-The overshoot at ff_hot has a different cause from the kick. When
+The overshoot of attempt 2 at ff_hot has a cause beyond the kick. When
 ``pd_n`` rises the tail charges quickly, and the pair's gate capacitance
 drags ``a`` and ``b`` up with it before the branch sources carry any
 current. The two nodes don't rise alike (``b`` carries R1 and eight pnp
@@ -532,9 +550,12 @@ drives ``db`` up. By the time the core responds ``db`` is at 0.60 V
 against its 0.507 V operating point, and the transconductor drives the
 diode at several times its current for about a microsecond. With 1 pF
 the output follows. The start-up bench shows the same thing for the 10 us
-ramp at ff_hot.
+ramp at ff_hot. The vref-sensed bias kick made it worse, because it
+pulls ``pbias`` down and runs the tail at several times its 0.2 uA while
+the kick lasts. Attempts 4 to 6 trade that boost against the wake-up
+time.
 
-.. list-table:: startup.overshoot_mv over ramps and loads (signoff sim startup, schematic, working tree committed as 88c2353)
+.. list-table:: startup.overshoot_mv over ramps and loads with attempt 2 (signoff sim startup, schematic, working tree committed as 88c2353)
    :header-rows: 1
 
    * - Ramp and load
@@ -567,9 +588,12 @@ ramp at ff_hot.
      - 0.1
 
 The first cut overshot by 48 mV at ss_cold in the 1 ms ramp with 10 pF,
-and this one by 0.2 mV. The stretch row startup_overshoot (25 mV) is
-still missed at ff_hot with the 10 us ramp and 1 pF, and stays in
-signoff/pending with its figure after the three attempts above.
+and attempt 2 by 0.2 mV. With attempt 6 every ramp and load stays under
+3.3 mV except the 100 us ramp at ff_hot with 1 pF, which overshoots by
+44.8 mV (signoff sim startup at the three corners, drawn core extracted,
+working tree committed with attempt 6). The stretch row
+startup_overshoot (25 mV) is therefore still missed there, and stays in
+signoff/pending with its figure.
 
 Design failures
 ---------------
