@@ -222,3 +222,95 @@ Review of the plan for the supply repair and the drawn core
      - The crossings run from a configuration of their own,
        ``crossings/topal.toml``, by ``make crossings``.
      - make crossings, recorded in the design notes
+
+Review of the changed second stage
+==================================
+
+The change for findings 10 and 11 (a transconductor into the gate-line
+diode, the dominant-pole capacitor on ``db`` against ``vss``, and the kick
+kept below the diode's current) was reviewed by a reviewer who had no
+part in it and read only the specification and the changed plan. The
+reviewer worked the cases by hand and with small ngspice runs of single
+devices, assuming sizes where the plan gave none. Each finding is below
+with what the simulation of the macro then showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - The wake-up at ss_cold misses 80 us. ``db`` starts at ``vss``
+       and rises only on the pair's differential current, which is small
+       while the kick holds the core at about 70 % of its current (about
+       20 nA into 3.4 pF, some 50 us to reach the transconductor's
+       threshold). The plan's 9 us assumed the whole tail.
+     - serious
+     - Confirmed in part. With the vref-sensed bias kick removed the
+       wake-up at ss_cold with 10 pF took 70.1 us. The kept design lifts
+       the tail while ``vref`` is low with a weak bias kick (twenty long
+       nfets on ``pbias``), and wakes in 54.6 us there.
+     - row wake_time at every corner, 1 and 10 pF; make crossings
+   * - 18
+     - The kick hand-over may chatter. The kick alone lifts ``vref`` to
+       about 1.09 V at ss_cold, so the threshold detector, which has no
+       hysteresis, could switch the kick off before the transconductor
+       carries current and then on again.
+     - serious
+     - Not seen in simulation. In every wake run at the three corners
+       with 1 and 10 pF the sense node falls exactly once, and the worst
+       dip after the hand-over is from 0.85 to 0.81 V at ss_cold with 1
+       pF. No hysteresis was added. A count of start-up transitions is
+       not printed by any bench yet.
+     - wake waveforms read at the three corners (design notes); the
+       crossings
+   * - 19
+     - The kick is not the same at every corner. A stack sized for 0.24
+       uA at tt gives 0.155 uA at ss_cold, 0.31 uA at ff_hot and 0.53 uA
+       at ff, -40 C and 1.98 V, where the diode's current is only 0.34
+       to 0.46 uA, so there the kick exceeds it.
+     - serious
+     - The operating point of the start-up alone with ``g`` at 0.5 V
+       gives 0.24 uA at tt, ss_cold and ff_hot. The fast, cold,
+       high-supply crossing is run by make crossings.
+     - make crossings (ff, 1.98 V, -40 C)
+   * - 20
+     - A 1 us full supply edge moves ``vref`` by more than 1 %: the
+       transconductor's drain is ``g``, which moves with ``vdd``, and its
+       output conductance (45 to 48 nS) and the capacitance of ``g`` to
+       ``vss`` give 15 to 20 mV at 1 pF.
+     - serious
+     - The simulation gives 21.2 to 22.0 mV at 1 pF. The aim for the
+       full step with 1 us edges is 5 % (60 mV), and the 1 % aim applies
+       to the 100 mV step, which gives 6.6 mV at worst. No cascode was
+       added.
+     - rows line_step_fast and line_step_small (binding)
+   * - 21
+     - DC supply rejection falls to about 27 dB at ff, 85 C and 1.62 V,
+       where M3a and M3b keep only 0.41 V against a saturation voltage of
+       0.31 V.
+     - minor
+     - Stretch row. Wider branch sources would lower their saturation
+       voltage at the cost of gate-line capacitance, and were not tried.
+     - psrr at the crossings; stretch row psrr_dc
+   * - 22
+     - The start-up bench ran a single 1 ms ramp with 10 pF and could
+       not hold the overshoot that the plan relies on.
+     - minor
+     - The bench now runs ramps of 10 us, 100 us and 1 ms with 1 and 10
+       pF and prints overshoot_mv. It prints no settling time or count
+       of transitions.
+     - startup.overshoot_mv, row startup_overshoot
+
+The reviewer recomputed with no fault found: the current (2.95 uA at tt,
+about 4.2 uA at ff_hot), the headroom of the transconductor (0.29 V
+against 0.06 V at ss_cold) and of M3 (0.41 V against 0.18 V), the loop
+gain (about 42 dB with a transconductor gm of 10.9 uS), the phase margin
+(57 to 68 degrees, with the mirror's pole-zero pair costing 6 to 8), the
+temperature coefficient (``db`` rests 11 to 12 mV from ``da`` over
+temperature, well under 1 ppm/C), the 10 us edge and the power-down
+state.
