@@ -7,19 +7,19 @@ TOPAL is a power-gated 1.2 V bandgap reference for SKY130. It sets the reference
       +-------------+------------+----------------+
       |             |            |                |
      M1            M2        M3a  M3b        topal_amp: bias, tail, mirror,
-      | a           | b          | vref       second stage, Cc
+      | a           | b          | vref       transconductor, diode on g, Cc
       |             |            +--- 1 to 10 pF  |
     Q1 (1)         R1           R2                |
       |             |            |           topal_pair: lvt inputs a, b
      vss          Q2 (8)       Q3 (2)             |
                     |            |                |
-                   vss          vss     g: amplifier output, gates of M1 to M3b
+                   vss          vss     g: gate of the diode, gates of M1 to M3b
 
    en, clk --> topal_seq --> pd_n --> topal_pd (buffer, clamps)
                          --> ready    topal_startup (senses vref and the bias)
 ```
 
-The amplifier holds the branch nodes `a` and `b` at the same voltage, so both core branches carry dVBE / R1 (0.5 uA at 27 C). The output branch is a replica at twice that current, and VREF = VBE3 + 2 (R2 / R1) dVBE with R1 of 20 res_xhigh_po units and R2 of 87. The load hangs on the output branch, outside the loop, so the loop does not see it. The design and its figures are explained in `doc/design_notes.rst`, and the review of the plan is in `doc/design_review.rst`.
+The amplifier holds the branch nodes `a` and `b` at the same voltage, so both core branches carry dVBE / R1 (0.5 uA at 27 C). The output branch is a replica at twice that current, and VREF = VBE3 + 2 (R2 / R1) dVBE with R1 of 20 res_xhigh_po units and R2 of 87. The load hangs on the output branch, outside the loop, so the loop does not see it. The amplifier's second stage is an NMOS transconductor whose current flows into a PMOS diode, one unit of the branch sources, and the diode's gate is the gate line `g`. The source-gate voltage of every branch source is therefore set by a current that does not depend on the supply, and a supply step moves `g` with `vdd` instead of landing on the output branch. The design and its figures are explained in `doc/design_notes.rst`, and the review of the plan is in `doc/design_review.rst`.
 
 ## Results
 
