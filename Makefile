@@ -1,15 +1,37 @@
-# TOPAL build and unit tests
+# TOPAL build, typical-corner benches, corner crossings and unit tests
 
 IVERILOG ?= iverilog
 PYTHON ?= python3
+SIGNOFF ?= signoff
+SIGNOFF_JOBS ?= 2
 
-.PHONY: all test
+SIM_BENCHES = vref tc power loop startup wake psrr
+
+# crossings of the specification's ranges, from crossings/topal.toml
+CROSSING_CORNERS = ss_cold_1v98,ss_hot_1v62,ff_hot_1v62,ff_cold_1v98,sf_cold_1v62,sf_hot_1v98,fs_cold_1v62,fs_hot_1v98,ff_hot_rc_high,ss_cold_rc_low
+CROSSING_BENCHES = vref power loop startup psrr wake
+# tc is a sweep of 26 transients, so it runs only at the skewed and the passive crossings
+CROSSING_TC_CORNERS = sf_cold_1v62,sf_hot_1v98,fs_cold_1v62,fs_hot_1v98,ff_hot_rc_high,ss_cold_rc_low
+
+FIGURE_TABLE = $(PYTHON) benches/figure_table.py --signoff $(SIGNOFF) --jobs $(SIGNOFF_JOBS)
+
+.PHONY: all sim crossings test
 
 all: build/rtl/topal_seq.vvp
 
 build/rtl/topal_seq.vvp: rtl/topal_seq.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+sim: all
+	$(FIGURE_TABLE) --corner tt --out build/sim signoff/topal.toml $(SIM_BENCHES)
+
+# A failure in the first call must not hide the tc sweep, so both run before the status is returned.
+crossings: all
+	status=0; \
+	$(FIGURE_TABLE) --corner $(CROSSING_CORNERS) --out build/crossings/benches crossings/topal.toml $(CROSSING_BENCHES) || status=1; \
+	$(FIGURE_TABLE) --corner $(CROSSING_TC_CORNERS) --out build/crossings/tc crossings/topal.toml tc || status=1; \
+	exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -55,20 +55,21 @@ The project needs `signoff`, the sign-off command installed on the design machin
 
 ## Set-up
 
-Build the sequencer for the wake bench and run the typical-corner benches (the main job):
+Build the sequencer for the wake bench, run the typical-corner benches and print their figures as one table (the main job):
 
 ```
-make
-for bench in vref tc power loop startup wake psrr; do signoff sim signoff/topal.toml $bench --corner tt; done
+make sim
 ```
 
 Run the tests:
 
 ```
-python3 -m pytest -q tests
+make test
 ```
 
-CI (`.ci/run`) installs what it uses, builds with `make`, runs the tests, then runs `signoff run` on every configuration in `signoff/`.
+`make sim` runs vref, tc, power, loop, startup, wake and psrr at tt without mismatch samples, on two cores (`make sim SIGNOFF_JOBS=8` takes more), and fails when a bench fails or prints no figures. `make crossings` runs the benches at the corners where the specification's ranges cross, which `crossings/topal.toml` adds, and is not part of CI.
+
+CI (`.ci/run`) installs what it uses, builds with `make`, runs `make test`, then runs `signoff run` on every configuration in `signoff/`.
 
 ## Layout of the repository
 
