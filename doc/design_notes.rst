@@ -294,6 +294,359 @@ of the three benches prints no figures unless the output lies between
 with the core off, the amplifier railed or a false numerical solution
 fails the run instead of giving a figure.
 
+Corners at the crossings
+------------------------
+
+The locked corners pair the slow process with cold and low supply, and the
+fast process with hot and high supply. ``crossings/topal.toml`` includes
+the sign-off configuration and adds ten corners where the ranges cross the
+other way, and ``make crossings`` runs the vref, power, loop, startup, psrr
+and wake benches at each of them without mismatch samples. The tc bench
+is a sweep of 26 transients, so it runs only at the four skewed and the two
+passive corners. Each skewed corner is run at the least headroom (1.62 V,
+-40 C) and at the most leakage (1.98 V, 85 C). The passive corners are
+ff_hot and ss_cold with the resistors and capacitors moved the other way.
+None of this runs in CI, because a corner in ``signoff/topal.toml`` would
+run every row there.
+
+The figures below come from ``make crossings`` at commit c7d5176
+(2026-12-25, schematic), whose circuits and benches are those of commit
+56e4df0. The run took 27 minutes on two cores. The circuits will change
+after it, so the figures belong to that commit only and the target should
+be rerun after every change to the core, the amplifier or the start-up.
+
+.. list-table:: Crossings (make crossings at commit c7d5176, schematic; pm_deg and wake_us at 1 and 10 pF)
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - Supply
+     - Temp.
+     - Res, cap
+     - vref_v
+     - idd_on_ua
+     - idd_pd_na
+     - pm_deg
+     - startup vref_v
+     - startup peak
+     - psrr_dc_db
+     - wake_us
+     - tc_ppm
+   * - ss_cold_1v98
+     - ss
+     - 1.98 V
+     - -40 C
+     - typical
+     - 1.2125
+     - 2.80
+     - 0.081
+     - 78.2, 78.2
+     - 1.2125
+     - 1.2654
+     - 61.5
+     - 14.6, 37.0
+     - not run
+   * - ss_hot_1v62
+     - ss
+     - 1.62 V
+     - 85 C
+     - typical
+     - 1.2062
+     - 4.05
+     - 0.120
+     - 75.7, 75.8
+     - 1.2062
+     - 1.2126
+     - 30.0 (stretch, missed)
+     - 14.0, 33.2
+     - not run
+   * - ff_hot_1v62
+     - ff
+     - 1.62 V
+     - 85 C
+     - typical
+     - 1.2061
+     - 4.01
+     - 0.150
+     - 75.6, 75.7
+     - 1.2061
+     - 1.2128
+     - 30.6 (stretch, missed)
+     - 12.5, 31.8
+     - not run
+   * - ff_cold_1v98
+     - ff
+     - 1.98 V
+     - -40 C
+     - typical
+     - 1.2114
+     - 2.75
+     - 0.078
+     - 78.2, 78.2
+     - 1.2114
+     - 1.2507
+     - 61.6
+     - 14.0, 36.6
+     - not run
+   * - sf_cold_1v62
+     - sf
+     - 1.62 V
+     - -40 C
+     - typical
+     - 1.2086
+     - 2.70
+     - 0.065
+     - 78.2, 78.2
+     - 1.2086
+     - 1.2770
+     - 43.6 (stretch, missed)
+     - 16.4, 39.2
+     - 44.3
+   * - sf_hot_1v98
+     - sf
+     - 1.98 V
+     - 85 C
+     - typical
+     - 1.2065
+     - 4.04
+     - 0.196
+     - 75.8, 75.8
+     - 1.2065
+     - 1.2150
+     - 56.3
+     - 12.4, 31.4
+     - 34.9
+   * - fs_cold_1v62
+     - fs
+     - 1.62 V
+     - -40 C
+     - typical
+     - 1.2124
+     - 2.77
+     - 0.066
+     - 78.2, 78.2
+     - 1.2124
+     - 1.2203
+     - 43.9 (stretch, missed)
+     - 15.5, 38.4
+     - 23.6
+   * - fs_hot_1v98
+     - fs
+     - 1.98 V
+     - 85 C
+     - typical
+     - 1.2140
+     - 4.12
+     - 0.128
+     - 75.9, 75.9
+     - 1.2140
+     - 1.2225
+     - 52.9
+     - 12.0, 29.2
+     - 14.5
+   * - ff_hot_rc_high
+     - ff
+     - 1.98 V
+     - 85 C
+     - high
+     - 1.2079
+     - 3.51
+     - 0.169
+     - 77.3, 77.3
+     - 1.2079
+     - 1.2191
+     - 56.2
+     - 13.4, 33.9
+     - failed, no figure
+   * - ss_cold_rc_low
+     - ss
+     - 1.62 V
+     - -40 C
+     - low
+     - 1.2117
+     - 3.26
+     - 0.067
+     - 76.7, 76.8
+     - 1.2117
+     - 1.2686
+     - 42.2 (stretch, missed)
+     - 14.0, 34.2
+     - 45.6
+
+Every block starts and works at every crossing, and every locked row that
+the run reaches holds there: the output lies between 1.2061 and 1.2140 V
+(the settled wake-up output equals the vref bench's at each corner and
+load), idd_pd is at most 0.20 nA, the margin at least 75.6 deg, the
+wake-up at most 39.2 us, ready_us 97.5 us and ready_error_pct at most
+8e-5 %, and tc_box at most 45.6 ppm/C where it ran. idd_on is judged at tt
+alone and reaches 4.12 uA at the hot corners. Two things fail: the tc
+bench at ff_hot_rc_high and the stretch row psrr_dc at every corner on
+1.62 V. The start-up peak, which no row bounds, also rises above 1.26 V at
+three cold corners.
+
+tc at ff_hot_rc_high gives no figure
+   ``make crossings`` (its second call, ``signoff sim crossings/topal.toml
+   tc --corner sf_cold_1v62,sf_hot_1v98,fs_cold_1v62,fs_hot_1v98,ff_hot_rc_high,ss_cold_rc_low
+   --samples 0 -j 2 --out build/crossings/tc`` at commit c7d5176) printed
+   no figure at ff_hot_rc_high, because the sweep left the started state.
+   We reran its deck with every node saved. From -40 to 40 C the 100 us
+   transient operating point of each point ends with the start-up still
+   on: at -40 C ``vref`` sits at 0.332 V, ``g`` at 1.960 V on a 1.98 V
+   supply, the sense node ``x`` at 1.980 V and ``pbias`` at 0.532 V, with
+   4.3 uA drawn. From 45 C up every point reaches the started state (1.2118
+   V at 45 C, 1.2079 V at 85 C). The state is a true solution of the
+   circuit and not a short transient. A further 500 us transient from it
+   with 10 ns steps moves ``vref``, ``g``, ``pbias`` and ``x`` by under
+   0.1 mV.
+
+   The operating point shows the cause. While ``x`` is high, the bias kick
+   (the kb stack, 1.13 uA) pulls ``pbias`` down until the bias diode Xbp1
+   carries that current on top of the 0.2 uA of Xbn2, which takes a
+   source-gate voltage of 1.45 V at this corner. The ten second-stage load
+   units copy ``pbias`` and could source ten times the kick into ``g``, so
+   the gate-line pull-down (the kg stack, 1.65 uA) can't lower ``g``. The
+   load units sit in the linear region 20 mV below ``vdd`` and carry
+   exactly what the kg stack draws (0.165 uA each). With ``g`` at ``vdd``
+   the sources M1 to M3b carry nothing, ``vref`` stays low, ``x`` stays
+   high and both kicks stay on. The second stage can't break the state
+   either: ``a`` and ``b`` sit together at 0.57 and 0.58 V, so ``db``
+   rests at 0.14 V and Xcs is off.
+
+   Whether a start lands in this state depends on whether ``g`` falls
+   before ``pbias`` does. The transient operating point applies the full
+   supply at once with every node at zero, so ``pbias`` starts at ``vss``
+   and the load is at full strength before the kg stack has moved ``g``.
+   The same deck with 10 ns steps in place of 100 ns starts (1.2114 V at
+   -40 C), and so does a 100 ns supply ramp from zero (``vref`` passes 1.1
+   V 26 us after it). At this corner the startup bench and both wake runs
+   start at -40 and 27 C as well (``signoff sim crossings/topal.toml
+   startup wake --corner ff_hot_rc_high --at temp=-40,27``: 1.2114 and
+   1.2128 V, wake_us at most 42.7 us). In the 1 ms ramp ``pbias`` follows
+   the supply and ``g`` is pulled down first, and in power-down Xcp holds
+   ``pbias`` at ``vdd``. The second state is real all the same, so a
+   supply that rises fast enough onto a fully discharged macro could
+   leave it stuck. The start-up has to be changed so that the bias kick
+   can't make the second-stage load stronger than the gate-line pull-down,
+   for example by ending the bias kick on ``bz`` alone. The circuit is left
+   as it is here, and a rerun of ``make crossings`` shows whether a change
+   of the start-up removes the state.
+
+psrr_dc misses at 1.62 V
+   The stretch row misses at every crossing on 1.62 V and holds at every
+   one on 1.98 V (same run). The loop holds the current of M1 and M2, but
+   the output branch copies it through its own drain voltage. On 1.62 V,
+   M3a and M3b keep only 0.41 V across them, and at 85 C their saturation
+   voltage is 0.29 V, so their output conductance is about 24 times that
+   of M1 and M2, which keep about 1 V. The operating points of the psrr
+   deck at each corner (ss_cold from ``signoff sim signoff/topal.toml psrr
+   --corner ss_cold`` on the same commit):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - M3a source-drain
+        - M3a saturation
+        - M3a gds
+        - M1 gds
+        - psrr_dc_db
+      * - ss_hot_1v62
+        - 0.414 V
+        - 0.290 V
+        - 32.3 nS
+        - 1.32 nS
+        - 30.0
+      * - ff_hot_1v62
+        - 0.414 V
+        - 0.285 V
+        - 29.9 nS
+        - 1.32 nS
+        - 30.6
+      * - sf_cold_1v62
+        - 0.411 V
+        - 0.189 V
+        - 6.68 nS
+        - 1.22 nS
+        - 43.6
+      * - ss_cold
+        - 0.408 V
+        - 0.178 V
+        - 5.47 nS
+        - 1.08 nS
+        - 44.6
+      * - ss_cold_1v98
+        - 0.767 V
+        - 0.190 V
+        - 1.27 nS
+        - 0.87 nS
+        - 61.5
+
+   At ss_hot_1v62 the output branch's current moves by 2 (32.3 - 1.3) nS
+   per volt of supply, and across R2 (87 units, about 490 kOhm) that
+   predicts 30.3 dB against the 30.0 dB found. At the locked ss_cold
+   corner the same sum predicts 47.3 dB against 44.6 dB, so the low
+   supply also explains most of the drop there that the loop gain left
+   open. The rejection at DC is therefore set by the headroom of the
+   output branch at low supply, and
+   a longer or cascoded output source or more headroom over ``vref``
+   would raise it. The row gates nothing, and the amplifier is being
+   changed for the supply steps of findings 10 and 11, so this is left
+   for that change and stays in signoff/pending.
+
+Start-up peak above 1.26 V at the cold corners
+   In the 1 ms ramp the output rises to 1.2770 V at sf_cold_1v62, 1.2686
+   V at ss_cold_rc_low and 1.2654 V at ss_cold_1v98 before it settles
+   (the settled values are in the table). This is the hand-over of
+   findings 11 and 15, and the overshoot figure that the startup bench
+   will print is meant to bound it.
+
+Start-up under mismatch
+-----------------------
+
+The row startup_spread runs the startup bench in 20 fixed-seed mismatch
+samples at ss_cold and ff_hot, and every sample must settle between 1.14
+and 1.26 V after the 1 ms supply ramp. ss_cold has the least drive in the
+start-up, and ff_hot the most leakage.
+
+.. list-table:: startup_spread (signoff sim signoff/topal.toml startup --corner ss_cold,ff_hot --samples 20 -j 2 at commit 74eaed2, schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Lowest
+     - Highest
+     - Mean
+     - Sigma
+     - Peak in the ramp
+   * - ss_cold
+     - 20
+     - 1.1845 V
+     - 1.2361 V
+     - 1.2103 V
+     - 13.5 mV
+     - 1.2462 to 1.2719 V
+   * - ff_hot
+     - 20
+     - 1.1842 V
+     - 1.2355 V
+     - 1.2090 V
+     - 14.1 mV
+     - 1.1908 to 1.2417 V
+
+Every sample starts and the row is met. The lowest sample lies 44 mV
+above the limit. The run took 8 min 34 s on two cores for 42 runs (the 40
+samples and the two nominal runs of startup_vref), 17 CPU minutes or about
+24 s a run, so the row adds about 2 to 3 minutes to CI on eight cores.
+
+We read the waveform of the lowest sample at ss_cold (sample 8, its deck
+rerun with the inner nodes written out). ``vref`` stays under 3 mV until
+the supply reaches 1.05 V. The sense node ``x`` rises from about 0.55 ms
+(0.9 V of supply), the kicks pull ``pbias`` to 16 mV at 0.70 ms and ``g``
+to 4 mV at 0.80 ms (1.30 V of supply), ``vref`` passes 1.1 V at 0.81 ms
+and peaks at 1.246 V at 0.85 ms, and ``x`` is back at 15 mV by 0.90 ms.
+The output stays within 1 % of its final 1.1845 V from 0.88 ms on, moves
+by under 1 nV over the last 50 us, and the macro draws 2.27 uA.
+
 Design failures
 ---------------
 
