@@ -342,10 +342,18 @@ tt and 54.8 dB at ff_hot, and misses at ss_cold with 44.6 dB (run:
 signoff run signoff/topal.toml at commit 356d71d, 2026-12-25, schematic).
 In the same run the rejection at tt is 30.8 dB at 1 kHz and 2.9 dB at
 100 kHz.
-The supply reaches the output through the output resistance of M3a and
-M3b, and the loop's gain suppresses it. At ss_cold the loop gain is only
-1.9 dB lower than at tt, so it explains a part of the 6.7 dB drop, and
-the rest is not traced yet. The row gates nothing, and it stays in
+The supply reaches the output through the output conductance of M3a and
+M3b. The loop holds the current of M1 and M2, and M3 shares their change
+of source-drain voltage, so only the difference between their output
+conductances reaches the output. That difference is large where M3 sits
+near the edge of saturation: at 1.62 V it keeps 0.41 V across it against
+a saturation voltage near 0.2 V at -40 C and 0.29 V at 85 C. Across R2
+this predicts 47.3 dB at ss_cold against the 44.6 dB found, and 30.3 dB
+at ss, 1.62 V and 85 C against 30.0 dB (corners at the crossings, below).
+The new second stage leaves this unchanged (44.1 dB at ss_cold), because
+the loop was never what limited it. Wider branch sources would lower the
+saturation voltage of M3 at the cost of gate-line capacitance and loop
+margin, and were not tried. The row gates nothing, and it stays in
 signoff/pending with its figure.
 
 Start-up and wake-up
