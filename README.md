@@ -89,7 +89,7 @@ Run the tests:
 make test
 ```
 
-`make sim` runs vref, tc, power, loop, startup, wake and psrr at tt without mismatch samples, on two cores (`make sim SIGNOFF_JOBS=8` takes more), and fails when a bench fails or prints no figures. `make crossings` runs the benches at the corners where the specification's ranges cross, which `crossings/topal.toml` adds, and is not part of CI.
+`make sim` runs vref, tc, power, loop, startup, wake, psrr and line at tt without mismatch samples, on two cores (`make sim SIGNOFF_JOBS=8` takes more), and fails when a bench fails or prints no figures. `make crossings` runs the benches at the corners where the specification's ranges cross, which `crossings/topal.toml` adds, and is not part of CI.
 
 CI (`.ci/run`) installs what it uses, builds with `make`, runs `make test`, then runs `signoff run` on every configuration in `signoff/`.
 
