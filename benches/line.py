@@ -1,12 +1,8 @@
 """Supply-step figures of the line bench, from the waveforms that its deck writes."""
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
-from waves import MeasurementError, check_flat, read_waves, settled_value
+from waves import MeasurementError, check_flat, run, settled_value
 
 WAVES = "line.txt"
 COLUMNS = ("time", "v(vref)", "v(vdd)")
@@ -82,17 +78,5 @@ def measure(waves):
     return result
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("line: SIGNOFF_DIR is not set")
-    try:
-        figures = measure(read_waves(Path(folder) / WAVES, COLUMNS))
-    except MeasurementError as error:
-        sys.exit(f"line: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    main()
+    run("line", WAVES, COLUMNS, measure)

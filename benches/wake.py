@@ -1,13 +1,9 @@
 """Wake-up figures of the wake bench, from the waveforms that its deck writes."""
 
-import os
-import sys
-from pathlib import Path
-
 import numpy as np
 
 from waves import (
-    MeasurementError, check_flat, read_waves as read_columns, rising_time, settled_value, settling_time, value_at,
+    MeasurementError, check_flat, read_waves as read_columns, rising_time, run, settled_value, settling_time, value_at,
 )
 
 WAVES = "wake.txt"
@@ -43,17 +39,5 @@ def measure(waves):
     }
 
 
-def main():
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        sys.exit("wake: SIGNOFF_DIR is not set")
-    try:
-        figures = measure(read_waves(Path(folder) / WAVES))
-    except MeasurementError as error:
-        sys.exit(f"wake: {error}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    main()
+    run("wake", WAVES, COLUMNS, measure)

@@ -1,6 +1,8 @@
 """Waveform measurements shared by the benches' scripts."""
 
 import math
+import os
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -95,3 +97,16 @@ def settling_time(time, signal, final, band=BAND):
     i = np.nonzero(outside)[0][-1]
     edge = low if signal[i] < low else high
     return float(time[i] + (edge - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i]))
+
+
+def run(bench, waves_file, columns, measure):
+    """Prints the figures that measure() takes from the waves a deck wrote into $SIGNOFF_DIR, or exits non-zero."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        sys.exit(f"{bench}: SIGNOFF_DIR is not set")
+    try:
+        figures = measure(read_waves(Path(folder) / waves_file, columns))
+    except MeasurementError as error:
+        sys.exit(f"{bench}: {error}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")

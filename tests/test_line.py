@@ -1,15 +1,15 @@
 """Tests of the line bench's measurement on signals with known answers."""
 
-import os
-import subprocess
-import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
 
 import line
 from line import MeasurementError
+from waves_files import run_script, write_waves
 
+SCRIPT = Path(line.__file__)
 US = 1e-6
 STEP = 0.01 * US
 BASE = 1.2
@@ -123,30 +123,18 @@ def test_unsettled_window_fails():
 
 # the script on files
 
-def write_waves(path, waves):
-    names = list(waves)
-    rows = [" ".join(f"{name:<18}" for name in names)]
-    rows += [" ".join(f"{value: .10e}" for value in row) for row in zip(*waves.values())]
-    path.write_text("\n".join(rows) + "\n")
-
-
-def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, line.__file__], capture_output=True, text=True, env=environment)
-
-
 def test_script_prints_figures(tmp_path):
     waves = line_waves()
     keep = slice(None, None, 20)
     write_waves(tmp_path / line.WAVES, {name: values[keep] for name, values in waves.items()})
-    result = run_script(tmp_path)
+    result = run_script(SCRIPT, tmp_path)
     assert result.returncode == 0, result.stderr
     printed = dict(row.split(" = ") for row in result.stdout.splitlines())
     assert float(printed["deviation_mv"]) == pytest.approx(40, abs=0.1)
 
 
 def test_script_fails_without_waves(tmp_path):
-    result = run_script(tmp_path)
+    result = run_script(SCRIPT, tmp_path)
     assert result.returncode != 0
     assert "can't read" in result.stderr
 
@@ -155,12 +143,12 @@ def test_script_fails_on_missing_column(tmp_path):
     waves = line_waves()
     del waves["v(vdd)"]
     write_waves(tmp_path / line.WAVES, {name: values[::50] for name, values in waves.items()})
-    result = run_script(tmp_path)
+    result = run_script(SCRIPT, tmp_path)
     assert result.returncode != 0
     assert "no column v(vdd)" in result.stderr
 
 
 def test_script_fails_on_garbled_file(tmp_path):
     (tmp_path / line.WAVES).write_text("time v(vref) v(vdd)\n0 1.2 1.62\n1e-6 nan 1.62\n2e-6 1.2 x\n")
-    result = run_script(tmp_path)
+    result = run_script(SCRIPT, tmp_path)
     assert result.returncode != 0

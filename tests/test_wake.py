@@ -11,6 +11,7 @@ import pytest
 
 import wake
 from wake import MeasurementError
+from waves_files import run_script, write_waves
 
 CASES = Path(__file__).parent / "cases"
 SCRIPT = Path(wake.__file__)
@@ -34,18 +35,6 @@ def wake_waves(supply=1.8, final=1.2, tau=5 * US, release=22 * US, ready_at=117.
         "v(pd_n)": ramp(time, 21.5 * US, 21.6 * US, 0, supply),
         "v(vdd)": np.full_like(time, supply),
     }
-
-
-def write_waves(path, waves):
-    names = list(waves)
-    rows = [" ".join(f"{name:<18}" for name in names)]
-    rows += [" ".join(f"{value: .10e}" for value in row) for row in zip(*waves.values())]
-    path.write_text("\n".join(rows) + "\n")
-
-
-def run_script(folder):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment)
 
 
 # known answers
@@ -261,7 +250,7 @@ def test_missing_file(tmp_path):
 
 def test_script_prints_figures(tmp_path):
     write_waves(tmp_path / wake.WAVES, wake_waves())
-    done = run_script(tmp_path)
+    done = run_script(SCRIPT, tmp_path)
     assert done.returncode == 0, done.stderr
     lines = done.stdout.split("\n")[:-1]
     assert [line.split(" = ")[0] for line in lines] == ["vref_v", "wake_us", "ready_us", "ready_error_pct"]
@@ -272,7 +261,7 @@ def test_script_prints_figures(tmp_path):
 def test_script_fails_on_bad_input(tmp_path, case):
     if case:
         (tmp_path / wake.WAVES).write_bytes((CASES / case).read_bytes())
-    done = run_script(tmp_path)
+    done = run_script(SCRIPT, tmp_path)
     assert done.returncode != 0
     assert "=" not in done.stdout
 
