@@ -618,6 +618,147 @@ ff_hot and ss_cold with the resistors and capacitors moved the other way.
 None of this runs in CI, because a corner in ``signoff/topal.toml`` would
 run every row there.
 
+We reran ``make crossings`` on the current design (the transconductor
+into the gate-line diode and the kick of attempt 6, with the drawn core
+extracted). It took about half an hour on five cores, because the start-up
+bench now runs three ramps at two loads. Every locked row is met at every one of
+the ten crossings. The tc sweep at ff_hot_rc_high, which latched in the
+first cut's run below, now gives 37.7 ppm/C: that latch needed the first
+cut's ten second-stage load devices on ``pbias``, which are gone.
+psrr_dc misses at every
+1.62 V crossing, for the reason given under "Supply rejection", and
+startup_overshoot misses at three crossings with 1 pF, worst 37.9 mV at
+ff, 1.98 V and -40 C with the 10 us ramp. That is the corner where the
+gate-line kick is strongest against the diode's current (0.53 uA against
+0.34 to 0.46 uA, by the estimate in the design review, finding 19).
+
+.. list-table:: Crossings with the current second stage and start-up (make crossings at commit 88cfff5, drawn core extracted; pm_deg, wake_us and the overshoot are the worst over 1 and 10 pF and the three ramps)
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temp., res and cap
+     - vref_v
+     - idd_on_ua
+     - idd_pd_na
+     - pm_deg
+     - wake_us
+     - startup vref_v
+     - overshoot_mv
+     - psrr_dc_db
+     - tc_ppm
+   * - ss_cold_1v98
+     - ss, 1.98 V, -40 C, typical
+     - 1.2129
+     - 2.32
+     - 0.193
+     - 66.3
+     - 51.1
+     - 1.2128
+     - 2.8
+     - 58.9
+     - not run
+   * - ss_hot_1v62
+     - ss, 1.62 V, 85 C, typical
+     - 1.2060
+     - 3.48
+     - 0.154
+     - 62.3
+     - 41.7
+     - 1.2060
+     - 34.1 (1p, 10u)
+     - 30.0 (stretch, missed)
+     - not run
+   * - ff_hot_1v62
+     - ff, 1.62 V, 85 C, typical
+     - 1.2058
+     - 3.48
+     - 0.182
+     - 63.4
+     - 39.3
+     - 1.2058
+     - 16.5
+     - 30.6 (stretch, missed)
+     - not run
+   * - ff_cold_1v98
+     - ff, 1.98 V, -40 C, typical
+     - 1.2117
+     - 2.30
+     - 0.181
+     - 67.4
+     - 53.4
+     - 1.2117
+     - 37.9 (1p, 10u)
+     - 58.8
+     - not run
+   * - sf_cold_1v62
+     - sf, 1.62 V, -40 C, typical
+     - 1.2088
+     - 2.28
+     - 0.152
+     - 67.7
+     - 47.1
+     - 1.2088
+     - 13.7
+     - 43.2 (stretch, missed)
+     - 45.9
+   * - sf_hot_1v98
+     - sf, 1.98 V, 85 C, typical
+     - 1.2063
+     - 3.48
+     - 0.241
+     - 62.5
+     - 39.0
+     - 1.2063
+     - 9.5
+     - 55.0
+     - 36.4
+   * - fs_cold_1v62
+     - fs, 1.62 V, -40 C, typical
+     - 1.2127
+     - 2.31
+     - 0.156
+     - 67.1
+     - 46.3
+     - 1.2127
+     - 19.9
+     - 43.5 (stretch, missed)
+     - 26.4
+   * - fs_hot_1v98
+     - fs, 1.98 V, 85 C, typical
+     - 1.2136
+     - 3.53
+     - 0.176
+     - 63.2
+     - 38.2
+     - 1.2136
+     - 29.0 (1p, 100u)
+     - 50.5
+     - 16.3
+   * - ff_hot_rc_high
+     - ff, 1.98 V, 85 C, high
+     - 1.2077
+     - 3.04
+     - 0.215
+     - 66.2
+     - 43.2
+     - 1.2077
+     - 2.2
+     - 54.5
+     - 37.7
+   * - ss_cold_rc_low
+     - ss, 1.62 V, -40 C, low
+     - 1.2120
+     - 2.71
+     - 0.160
+     - 63.7
+     - 41.9
+     - 1.2120
+     - 21.7
+     - 41.8 (stretch, missed)
+     - 47.3
+
+The first cut's run, kept for comparison, follows.
+
 The figures below come from ``make crossings`` at commit c7d5176
 (2026-12-25, schematic), whose circuits and benches are those of commit
 56e4df0. The run took 27 minutes on two cores. The circuits will change
