@@ -23,29 +23,37 @@ The amplifier holds the branch nodes `a` and `b` at the same voltage, so both co
 
 ## Results
 
-Figures from the schematic, run `signoff run signoff/topal.toml` at commit 356d71d on 2026-12-25. Each is the worst over the corners and loads that its row names. The core is not drawn yet, so rows that the specification judges on the extracted core are judged on the schematic for now.
+Figures from `signoff run` on `signoff/topal.toml` and on the three drawn-cell configurations, run at commit f04053b on 2026-12-25. Each is the worst over the corners, loads and ramps that its row names. Every row of `signoff/topal.toml` simulates the drawn core (`topal_pnp`, `topal_res`, `topal_pair`) extracted with capacitance and every other block as schematic, so the rows that the specification judges on the extracted core are judged on it. signoff's own table still words these rows "met on the schematic", while its notes list the three drawn cells as extracted. The mismatch row vref_spread, which the specification words as a schematic figure, is run the same way.
 
-| Row | Figure | Corner | Limit | State |
-|---|---|---|---|---|
-| vref_typical | 1.2133 V | tt | 1.176 to 1.224 V | met |
-| vref_corners | 1.2098 to 1.2133 V | all, 1 and 10 pF | 1.14 to 1.26 V | met |
-| vref_spread | sigma 12.1 mV, 50 samples | tt | 20 mV | met |
-| tc_box | 48.2 ppm/C | ss_cold (tt 36.2, ff_hot 26.7) | 60 ppm/C | met on the schematic, pending extraction |
-| idd_on | 3.44 uA | tt | 6 uA | met on the schematic, pending extraction |
-| idd_pd | 0.17 nA | ff_hot | 100 nA | met |
-| loop_pm | 73.9 deg | ff_hot, 1 pF | 45 deg | met on the schematic, pending extraction |
-| startup_vref | 1.2098 to 1.2133 V | all | 1.14 to 1.26 V | met |
-| wake_time | 45.2 us | ss_cold, 10 pF | 80 us | met |
-| ready_time | 97.5 us | all | 128 us | met |
-| ready_settled | 1.0e-4 % | ss_cold, 1 pF | 1 % | met |
-| psrr_dc (stretch) | 44.6 dB | ss_cold (tt 51.3, ff_hot 54.8) | 50 dB | missed, pending |
-| model_agreement | not built | tt | 2 mV | pending |
-| noise (stretch) | not built | | 30 uV rms | pending |
-| logic_bench | not built | | 0 failures | pending |
-| flow_setup, flow_hold, flow_violations | not built | | 0 ns, 0 ns, 0 | pending |
-| area_pnp, area_res, area_pair (stretch) | not drawn | | | pending |
+| Row | Figure | Corner | Limit | Margin | State |
+|---|---|---|---|---|---|
+| vref_typical | 1.2133 V | tt | 1.176 to 1.224 V | 10.7 mV | met |
+| vref_corners | 1.2096 to 1.2133 V | all, 1 and 10 pF | 1.14 to 1.26 V | 46.7 mV | met |
+| vref_spread | sigma 10.7 mV, 50 samples | tt | 20 mV | 9.3 mV | met |
+| tc_box | 50.0 ppm/C | ss_cold (tt 38.0, ff_hot 28.6) | 60 ppm/C | 10.0 ppm/C | met, extracted |
+| idd_on | 2.935 uA | tt | 6 uA | 3.07 uA | met, extracted |
+| idd_pd | 0.22 nA | ff_hot | 100 nA | 99.8 nA | met |
+| loop_pm | 59.3 deg | ff_hot, 10 pF | 45 deg | 14.3 deg | met, extracted |
+| startup_vref | 1.2096 to 1.2133 V | all | 1.14 to 1.26 V | 46.7 mV | met |
+| wake_time | 54.6 us | ss_cold, 10 pF | 80 us | 25.4 us | met |
+| ready_time | 97.5 us | all | 128 us | 30.5 us | met |
+| ready_settled | 0.0033 % | ss_cold, 10 pF | 1 % | 1.0 % | met |
+| line_step | 5.6 mV | ss_cold, 1 pF | 60 mV | 54.4 mV | met, binding |
+| line_step_fast | 22.0 mV | ss_cold, 1 pF | 60 mV | 38.0 mV | met, binding |
+| line_step_small | 6.6 mV | ss_cold, 1 pF | 12 mV | 5.4 mV | met, binding |
+| startup_spread | 1.1843 to 1.2321 V, 20 samples | ss_cold and ff_hot | 1.14 to 1.26 V | 27.9 mV | met |
+| vref_drawn_pnp, vref_drawn_res, vref_drawn_pair | 1.2096 to 1.2133 V | all | 1.14 to 1.26 V | 46.7 mV | met, DRC and LVS clean |
+| psrr_dc (stretch) | 44.1 dB | ss_cold (tt 50.4, ff_hot 53.3) | 50 dB | 5.9 dB short | missed, pending |
+| startup_overshoot (stretch) | 44.8 mV | ff_hot, 1 pF, 100 us ramp | 25 mV | 19.8 mV over | missed, pending |
+| area_pnp, area_res, area_pair | 526.6, 1983.7, 716.2 um2 | | | | drawn |
+| model_agreement | not built | tt | 2 mV | | pending |
+| noise (stretch) | not built | | 30 uV rms | | pending |
+| logic_bench | not built | | 0 failures | | pending |
+| flow_setup, flow_hold, flow_violations | not built | | 0 ns, 0 ns, 0 | | pending |
 
-ngspice drops the temperature coefficient of res_xhigh_po (a unit reads the same resistance at -40, 27 and 85 C), and a bench cannot put it back. The TC figures above therefore exclude it. The Python model will give the estimate with the kit's coefficient restored.
+The rows line_step, line_step_fast, line_step_small and startup_spread are the project's own, in `signoff/topal.toml`, and hold the supply-step repair and the start-up under mismatch. startup_overshoot stays a stretch row until it is met. The design notes give the same benches at ten corners where the specification's ranges cross (`make crossings`, not part of CI), where every locked row is met and the two stretch rows miss at some corners.
+
+ngspice drops the temperature coefficient of res_xhigh_po (a unit reads the same resistance at -40, 27 and 85 C), and a bench can't put it back. The TC figures above therefore exclude it. The Python model will give the estimate with the kit's coefficient restored.
 
 Every open item is listed in `signoff/pending`, which CI prints.
 
@@ -73,7 +81,7 @@ The pair is four fingers of 30 by 4 um in the order a1 b1 b2 a2, on one n-tap ri
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, Icarus Verilog and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, Icarus Verilog, Magic, the klayout Python module and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Set-up
 
