@@ -1100,7 +1100,22 @@ by under 1 nV over the last 50 us, and the macro draws 2.27 uA.
 Design failures
 ---------------
 
-Each failure met while building the first cut, with its cause and fix.
+Each failure met while building the first cut, with its cause and fix,
+and then those met in the supply-step repair.
+
+Start-up figures lost in the control section
+   The first start-up deck with ramps measured its final value and peak
+   with ``.meas`` lines in the netlist, whose window depends on the
+   ``ramp`` parameter. ngspice printed them, but the control section
+   could not read them as vectors, so every run failed on the overshoot
+   arithmetic. The measures now run in the control section, with the
+   window taken from the last time point of the run.
+
+Line rows refused by signoff
+   signoff refused the three line rows because their deck never uses
+   ``{vdd}``, which each corner sets. The line bench steps the supply
+   across the specification's range on purpose, so each row now says so
+   in its reason.
 
 Parent netlist not found
    Every bench failed to find ``topal_open``. The benches included only
