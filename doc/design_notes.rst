@@ -356,6 +356,30 @@ saturation voltage of M3 at the cost of gate-line capacitance and loop
 margin, and were not tried. The row gates nothing, and it stays in
 signoff/pending with its figure.
 
+.. list-table:: Attempts at psrr_dc (signoff sim psrr at the three corners, drawn core extracted, working tree after commit d5a0b94)
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - psrr_dc at tt, ss_cold, ff_hot
+     - Result
+   * - 1
+     - A res_xhigh_po_0p35 resistor of 133 um (about 2 R2) between the
+       drain of M1 and ``a`` and between M2 and ``b``, so M1 and M2 sit at
+       the source-drain voltage of M3 (within 2 mV at all three corners)
+     - 62.9, 59.2, 61.6 dB (from 50.4, 44.1, 53.3)
+     - Reverted. tc_box improved too (34.9, 40.1, 26.9 ppm/C), but M1
+       and M2 now leave saturation at a higher supply than before. In a
+       1 ms ramp the loop rails while they are starved, ``db`` winds up
+       to 0.99 V, and the output overshoots by 120 mV at tt with both
+       loads (46 mV at ff_hot, 25 mV at ss_cold).
+   * - 2
+     - The same with 66 um, half the shift
+     - 45.2 dB at ss_cold
+     - Reverted. The overshoot stays small (7.5 mV at tt in the 1 ms
+       ramp), but the rejection gains only 1.1 dB, because it needs the
+       source-drain voltages matched closely.
+
 Start-up and wake-up
 --------------------
 
