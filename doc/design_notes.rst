@@ -1,11 +1,13 @@
 Design notes
 ============
 
-These notes follow the first cut of the whole macro at transistor level:
-how each block was sized from its budget, what the simulation gave
-against that budget, and every failure met on the way with its cause and
-fix. Figures come from the schematic unless said otherwise, and each names
-the run that made it.
+These notes follow the macro from its first cut at transistor level
+through the repair of its supply path and the drawing of its core: how
+each block was sized from its budget, what the simulation gave against
+that budget, and every failure met on the way with its cause and fix.
+Figures from before the core was drawn come from the schematic, later
+ones from the drawn core extracted with every other block as schematic,
+and each names the run that made it.
 
 Core and output
 ---------------

@@ -106,11 +106,12 @@ CI (`.ci/run`) installs what it uses, builds with `make`, runs `make test`, then
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a file, and the parents `topal_open` and `topal` |
-| benches/ | ngspice decks and the wake measurement |
+| benches/ | ngspice decks, the wake and line measurements and the figure table of `make sim` |
 | rtl/ | `topal_seq` |
-| layout/ | the klayout.db script of the drawn core |
+| layout/ | the klayout.db script of the drawn core and the centroid check of its GDS |
 | signoff/ | the configurations, the copied limits and the pending list |
-| tests/ | pytest for the wake measurement, with its cases in tests/cases |
-| doc/ | design review and design notes |
+| crossings/ | the configuration of the corners where the specification's ranges cross |
+| tests/ | pytest for the measurements and the centroid check, their cases in tests/cases, and the planted faults in tests/faults |
+| doc/ | design review, design notes and the layout pictures |
 
 `circuits/topal_res.spice` is written by `circuits/topal_res.py`. Every other netlist is hand-written.
