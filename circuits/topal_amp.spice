@@ -23,7 +23,7 @@ Xmdb db da vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 
 * second stage: NMOS transconductor into a PMOS diode that sets the gate line
 * The diode is one unit of the branch sources, so g sits one source-gate voltage below vdd at every
 * frequency and a supply step reaches the sources' gates and sources alike.
-* 8/4 runs at the mirror's current density scaled to its 0.5 uA, so db rests at da
+* 8/4 at 0.5 uA puts its gate voltage about 20 mV below the mirror diode, so db rests close to da
 Xcs amp_out db vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Xdiode amp_out amp_out vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
