@@ -14,7 +14,7 @@ CROSSING_BENCHES = vref power loop startup psrr wake
 # tc is a sweep of 26 transients, so it runs only at the skewed and the passive crossings
 CROSSING_TC_CORNERS = sf_cold_1v62,sf_hot_1v98,fs_cold_1v62,fs_hot_1v98,ff_hot_rc_high,ss_cold_rc_low
 
-FIGURE_TABLE = $(PYTHON) benches/figure_table.py --signoff $(SIGNOFF) --jobs $(SIGNOFF_JOBS)
+SIM = $(SIGNOFF) sim --samples 0 -j $(SIGNOFF_JOBS)
 
 .PHONY: all sim crossings test layout layout-png
 
@@ -25,13 +25,15 @@ build/rtl/topal_seq.vvp: rtl/topal_seq.sv
 	$(IVERILOG) -g2012 -Wall -o $@ $<
 
 sim: all
-	$(FIGURE_TABLE) --corner tt --out build/sim signoff/topal.toml $(SIM_BENCHES)
+	$(SIM) --corner tt --out build/sim signoff/topal.toml $(SIM_BENCHES)
+	cat build/sim/spec/table.md
 
 # A failure in the first call must not hide the tc sweep, so both run before the status is returned.
 crossings: all
 	status=0; \
-	$(FIGURE_TABLE) --corner $(CROSSING_CORNERS) --out build/crossings/benches crossings/topal.toml $(CROSSING_BENCHES) || status=1; \
-	$(FIGURE_TABLE) --corner $(CROSSING_TC_CORNERS) --out build/crossings/tc crossings/topal.toml tc || status=1; \
+	$(SIM) --corner $(CROSSING_CORNERS) --out build/crossings/benches crossings/topal.toml $(CROSSING_BENCHES) || status=1; \
+	$(SIM) --corner $(CROSSING_TC_CORNERS) --out build/crossings/tc crossings/topal.toml tc || status=1; \
+	cat build/crossings/benches/spec/values.csv build/crossings/tc/spec/values.csv; \
 	exit $$status
 
 test:

@@ -97,7 +97,7 @@ Run the tests:
 make test
 ```
 
-`make sim` runs vref, tc, power, loop, startup, wake, psrr and line at tt without mismatch samples, on two cores (`make sim SIGNOFF_JOBS=8` takes more), and fails when a bench fails or prints no figures. `make crossings` runs the benches at the corners where the specification's ranges cross, which `crossings/topal.toml` adds, and is not part of CI.
+`make sim` runs vref, tc, power, loop, startup, wake, psrr and line at tt without mismatch samples, on two cores (`make sim SIGNOFF_JOBS=8` takes more), prints every figure as signoff reports it and then the table of rows, and fails when a bench fails. `make crossings` runs the benches at the corners where the specification's ranges cross, which `crossings/topal.toml` adds, prints each row's figure at each corner, and is not part of CI.
 
 CI (`.ci/run`) installs what it uses, builds with `make`, runs `make test`, then runs `signoff run` on every configuration in `signoff/`.
 
@@ -106,7 +106,7 @@ CI (`.ci/run`) installs what it uses, builds with `make`, runs `make test`, then
 | Folder | Contents |
 |---|---|
 | circuits/ | one SPICE subcircuit a file, and the parents `topal_open` and `topal` |
-| benches/ | ngspice decks, the wake and line measurements and the figure table of `make sim` |
+| benches/ | ngspice decks and the wake and line measurements |
 | rtl/ | `topal_seq` |
 | layout/ | the klayout.db script of the drawn core and the centroid check of its GDS |
 | signoff/ | the configurations, the copied limits and the pending list |
