@@ -11,6 +11,10 @@ Vdrv vdrv 0 {vdd}
 Vpd pd_in 0 pwl(0 {vdd} 2u {vdd} 2.1u 0 200u 0 200.1u {vdd})
 Xdrv pd_in 0 0 vdrv vdrv pd_n sky130_fd_sc_hd__inv_1
 
+* Gear integration: with the default trapezoidal rule the power-down current rang by +-6 nA from step
+* to step around its 0.22 nA mean at ff_hot.
+.option method=gear
+
 .control
 set num_threads=1
 save v(vref) i(Vdd)

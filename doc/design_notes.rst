@@ -1137,6 +1137,16 @@ Start-up figures lost in the control section
    arithmetic. The measures now run in the control section, with the
    window taken from the last time point of the run.
 
+Supply current ringing in power-down
+   Read step by step, the power bench's supply current in power-down
+   alternated between -5.97 and +6.41 nA at ff_hot, the ringing of
+   ngspice's trapezoidal rule on the macro's capacitances. Its time
+   average over the last 20 us (0.216 nA) was the right figure, but a
+   figure should not rest on averaging a numerical oscillation. The
+   bench now integrates with Gear's method, which gives 0.215 to 0.218
+   nA at every step and 0.2164 nA on average (signoff sim power at
+   ff_hot on the working tree after commit 3ed25bb).
+
 Line rows refused by signoff
    signoff refused the three line rows because their deck never uses
    ``{vdd}``, which each corner sets. The line bench steps the supply
