@@ -1147,6 +1147,13 @@ Supply current ringing in power-down
    nA at every step and 0.2164 nA on average (signoff sim power at
    ff_hot on the working tree after commit 3ed25bb).
 
+Small overshoot taken for a missing prefix
+   Run at ss_cold alone, the start-up bench's worst overshoot was 0.777
+   mV, and signoff refused the figure as one that seems to lack its
+   unit's prefix, so the row read "not measured". The start-up and line
+   benches now list their millivolt figures in ``as_printed``, since
+   figures well under 1 mV are what a good design gives there.
+
 Line rows refused by signoff
    signoff refused the three line rows because their deck never uses
    ``{vdd}``, which each corner sets. The line bench steps the supply
