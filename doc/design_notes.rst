@@ -1084,7 +1084,40 @@ samples at ss_cold and ff_hot, and every sample must settle between 1.14
 and 1.26 V after the 1 ms supply ramp. ss_cold has the least drive in the
 start-up, and ff_hot the most leakage.
 
-.. list-table:: startup_spread (signoff sim signoff/topal.toml startup --corner ss_cold,ff_hot --samples 20 -j 2 at commit 74eaed2, schematic)
+With the current second stage and start-up, and the drawn core
+extracted, the signoff run at commit f04053b gives:
+
+.. list-table:: startup_spread with the current design (signoff run signoff/topal.toml at commit f04053b)
+   :header-rows: 1
+
+   * - Corner
+     - Samples
+     - Lowest
+     - Highest
+     - Mean
+     - Sigma
+   * - ss_cold
+     - 20
+     - 1.1843 V
+     - 1.2321 V
+     - 1.2110 V
+     - 10.3 mV
+   * - ff_hot
+     - 20
+     - 1.1860 V
+     - 1.2265 V
+     - 1.2086 V
+     - 9.4 mV
+
+The lowest sample, ss_cold sample 8, was run again with its inner nodes
+written out (signoff sim startup at ss_cold with 20 samples, working
+tree after commit 3ed25bb). The kick pulls ``g`` to 70 mV at 1.21 V of
+supply, ``db`` reaches its operating level by 0.85 ms, ``x`` falls once,
+and the output settles at 1.1843 V with no overshoot.
+
+The first cut gave the figures below.
+
+.. list-table:: startup_spread (signoff sim signoff/topal.toml startup --corner ss_cold,ff_hot --samples 20 -j 2 at commit 74eaed2, schematic, first cut)
    :header-rows: 1
 
    * - Corner
