@@ -1113,7 +1113,7 @@ The lowest sample, ss_cold sample 8, was run again with its inner nodes
 written out (signoff sim startup at ss_cold with 20 samples, working
 tree after commit 3ed25bb). The kick pulls ``g`` to 70 mV at 1.21 V of
 supply, ``db`` reaches its operating level by 0.85 ms, ``x`` falls once,
-and the output settles at 1.1843 V with no overshoot.
+and the output settles at 1.1843 V, 0.24 mV under its peak.
 
 The first cut gave the figures below.
 
