@@ -1387,7 +1387,7 @@ come from the different mismatch draw that each device then gets.
 These figures belong to the first cut's amplifier. With the current
 second stage the same run (signoff run signoff/topal.toml at commit
 f04053b) gives 38.0, 50.0 and 28.6 ppm/C, 2.935 uA, 50.4, 44.1 and 53.3
-dB, a phase margin of 59.5 and 59.3 deg at ff_hot with 1 and 10 pF, and
+dB, a phase margin of 60.2 and 59.3 deg at ff_hot with 1 and 10 pF, and
 a sigma of 10.7 mV. The margin still moves a little with the load.
 
 Failures met while drawing, with their causes and fixes:
