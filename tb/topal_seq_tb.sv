@@ -1,0 +1,454 @@
+`timescale 1ns / 1ps
+
+// Behavioural model of the sequencer, the reference of topal_seq_tb
+module topal_seq_model #(
+    parameter int READY_COUNT = 96
+) (
+    input  logic clk,
+    input  logic rst_n,
+    input  logic en,
+    output logic pd_n,
+    output logic ready
+);
+
+    logic first_stage;
+    int   edges_released;
+
+    // The clear acts on the level of en and rst_n, so a clock edge while either is low clears too.
+    always @(posedge clk or negedge en or negedge rst_n) begin
+        if (!en || !rst_n) begin
+            first_stage    = 1'b0;
+            pd_n           = 1'b0;
+            ready          = 1'b0;
+            edges_released = 0;
+        end else begin
+            if (pd_n) edges_released++;
+            ready       = pd_n && edges_released >= READY_COUNT;
+            pd_n        = first_stage;
+            first_stage = 1'b1;
+        end
+    end
+
+endmodule
+
+
+// Self-checking bench of topal_seq against topal_seq_model
+module topal_seq_tb;
+
+    localparam int PERIOD = 1000;          // ns, the 1 MHz clock
+    localparam real SETTLE = 0.001;        // ns, one step of the precision
+    localparam int DEFAULT_COUNT = 96;
+    localparam int SHORT_COUNT = 5;
+    localparam int LANES = 2;
+    localparam int SHOWN_FAILURES = 40;
+    localparam real WATCHDOG_PERIODS = 200000.0;
+
+    // Clock edges fall on multiples of half a period, and the bench changes its inputs only off
+    // that grid, so no input changes in the time step of a clock edge.
+    logic clk = 1'b0;
+    logic rst_n = 1'b1;
+    logic en = 1'b0;
+    logic clock_running = 1'b1;
+
+    logic [LANES-1:0] pd_n, ready, model_pd_n, model_ready;
+
+    // lane 0 at the default count, lane 1 overridden
+    topal_seq dut (
+        .clk(clk), .rst_n(rst_n), .en(en), .pd_n(pd_n[0]), .ready(ready[0])
+    );
+    topal_seq #(.READY_COUNT(SHORT_COUNT)) dut_short (
+        .clk(clk), .rst_n(rst_n), .en(en), .pd_n(pd_n[1]), .ready(ready[1])
+    );
+    topal_seq_model #(.READY_COUNT(DEFAULT_COUNT)) model (
+        .clk(clk), .rst_n(rst_n), .en(en), .pd_n(model_pd_n[0]), .ready(model_ready[0])
+    );
+    topal_seq_model #(.READY_COUNT(SHORT_COUNT)) model_short (
+        .clk(clk), .rst_n(rst_n), .en(en), .pd_n(model_pd_n[1]), .ready(model_ready[1])
+    );
+
+    function automatic int count_of(input int lane);
+        return lane == 0 ? DEFAULT_COUNT : SHORT_COUNT;
+    endfunction
+
+    // clock, frozen at its level while clock_running is low
+    initial forever begin
+        #(PERIOD / 2);
+        if (clock_running) clk = !clk;
+    end
+
+    // checks
+    int checks = 0;
+    int failures = 0;
+    logic checking = 1'b0;
+
+    task automatic check(input logic pass, input string what);
+        checks++;
+        if (pass !== 1'b1) begin
+            failures++;
+            if (failures <= SHOWN_FAILURES) $display("FAIL at %0.3f ns: %s", $realtime, what);
+        end
+    endtask
+
+    task automatic compare_outputs;
+        for (int lane = 0; lane < LANES; lane++) begin
+            check(pd_n[lane] === model_pd_n[lane],
+                  $sformatf("lane %0d pd_n is %b, the model's is %b", lane, pd_n[lane], model_pd_n[lane]));
+            check(ready[lane] === model_ready[lane],
+                  $sformatf("lane %0d ready is %b, the model's is %b", lane, ready[lane], model_ready[lane]));
+        end
+    endtask
+
+    // DUT against the model after every clock edge, input change and output change
+    always @(posedge clk or negedge clk or en or rst_n or pd_n or ready) begin
+        #(SETTLE);
+        if (checking) compare_outputs();
+    end
+
+    // event times and edge counts
+    int posedges = 0;
+    int armed_edges = 0;
+    realtime last_posedge_at = 0.0;
+    realtime last_clear_at = 0.0;
+    int released_edges [LANES];
+    int pd_n_rises [LANES];
+    int ready_rises [LANES];
+
+    always @(posedge clk) begin
+        posedges++;
+        last_posedge_at = $realtime;
+        if (en && rst_n) armed_edges++;
+    end
+
+    always @(negedge en or negedge rst_n) begin
+        armed_edges = 0;
+        last_clear_at = $realtime;
+    end
+
+    // Each output edge is checked on its own, apart from the model: a rise comes on a clock
+    // edge after the expected number of edges, and a fall in the time step of en or rst_n falling.
+    for (genvar lane = 0; lane < LANES; lane++) begin : monitor
+        always @(posedge clk) if (pd_n[lane] === 1'b1) released_edges[lane]++;
+
+        always @(posedge pd_n[lane]) begin
+            released_edges[lane] = 0;
+            pd_n_rises[lane]++;
+            if (checking) begin
+                check($realtime == last_posedge_at, $sformatf("lane %0d pd_n rose away from a clock edge", lane));
+                check(armed_edges == 2, $sformatf("lane %0d pd_n rose on edge %0d after en and rst_n were high, not 2",
+                                                  lane, armed_edges));
+            end
+        end
+
+        always @(posedge ready[lane]) begin
+            ready_rises[lane]++;
+            if (checking) begin
+                check($realtime == last_posedge_at, $sformatf("lane %0d ready rose away from a clock edge", lane));
+                check(released_edges[lane] == count_of(lane),
+                      $sformatf("lane %0d ready rose %0d edges after pd_n, not %0d",
+                                lane, released_edges[lane], count_of(lane)));
+            end
+        end
+
+        always @(negedge pd_n[lane]) if (checking)
+            check($realtime == last_clear_at, $sformatf("lane %0d pd_n fell apart from en or rst_n (last fell at %0.3f ns)",
+                                                        lane, last_clear_at));
+
+        always @(negedge ready[lane]) if (checking)
+            check($realtime == last_clear_at, $sformatf("lane %0d ready fell apart from en or rst_n (last fell at %0.3f ns)",
+                                                        lane, last_clear_at));
+    end
+
+    // helpers
+    function automatic int phase_of(input int index);
+        case (index % 4)
+            0: return 1;
+            1: return 250;
+            2: return 650;
+            default: return 850;
+        endcase
+    endfunction
+
+    task automatic expect_low(input string when);
+        #(SETTLE);
+        for (int lane = 0; lane < LANES; lane++)
+            check(pd_n[lane] === 1'b0 && ready[lane] === 1'b0,
+                  $sformatf("lane %0d %s: pd_n %b, ready %b, both must be 0", lane, when, pd_n[lane], ready[lane]));
+    endtask
+
+    task automatic expect_state(input int lane, input logic pd_n_expected, input logic ready_expected,
+                                input string when);
+        #(SETTLE);
+        check(pd_n[lane] === pd_n_expected && ready[lane] === ready_expected,
+              $sformatf("lane %0d %s: pd_n %b, ready %b, expected %b and %b",
+                        lane, when, pd_n[lane], ready[lane], pd_n_expected, ready_expected));
+    endtask
+
+    task automatic power_down;
+        en = 1'b0;
+        repeat (3) @(posedge clk);
+    endtask
+
+    // en rising, ready exactly READY_COUNT edges after pd_n
+    task automatic case_wake;
+        int pd_n_before, ready_before;
+        for (int index = 0; index < 4; index++) begin
+            @(posedge clk);
+            #(phase_of(index));
+            pd_n_before = pd_n_rises[0];
+            ready_before = ready_rises[0];
+            en = 1'b1;
+
+            @(posedge clk);
+            expect_state(0, 1'b0, 1'b0, "one edge after en rose");
+            @(posedge clk);
+            expect_state(0, 1'b1, 1'b0, "two edges after en rose");
+            repeat (DEFAULT_COUNT - 1) @(posedge clk);
+            expect_state(0, 1'b1, 1'b0, "one edge before the count ends");
+            @(posedge clk);
+            expect_state(0, 1'b1, 1'b1, "at the end of the count");
+            check(pd_n_rises[0] == pd_n_before + 1 && ready_rises[0] == ready_before + 1,
+                  "pd_n and ready must each rise once in a wake-up");
+
+            repeat (5) @(posedge clk);
+            expect_state(0, 1'b1, 1'b1, "five edges after ready");
+            power_down();
+        end
+    endtask
+
+    // en falling at every edge of the synchroniser and the count
+    task automatic case_fall_in_count;
+        for (int edges = 0; edges <= DEFAULT_COUNT + 4; edges++) begin
+            @(posedge clk);
+            #100;
+            en = 1'b1;
+            repeat (edges) @(posedge clk);
+            #(phase_of(edges));
+            en = 1'b0;
+            expect_low($sformatf("en fell %0d edges after it rose", edges));
+            repeat (2) @(posedge clk);
+            expect_low("two edges after en fell");
+        end
+    endtask
+
+    // en pulses shorter than a period, between edges and across them
+    task automatic pulse(input int rise_phase, input int width, input int expected_rises, input string what);
+        int rises_before [LANES];
+        @(posedge clk);
+        for (int lane = 0; lane < LANES; lane++) rises_before[lane] = pd_n_rises[lane];
+        #(rise_phase);
+        en = 1'b1;
+        #(width);
+        en = 1'b0;
+        expect_low($sformatf("%s, after it fell", what));
+        repeat (3) @(posedge clk);
+        expect_low($sformatf("%s, three edges later", what));
+        for (int lane = 0; lane < LANES; lane++)
+            check(pd_n_rises[lane] - rises_before[lane] == expected_rises,
+                  $sformatf("lane %0d pd_n rose %0d times for %s, not %0d",
+                            lane, pd_n_rises[lane] - rises_before[lane], what, expected_rises));
+    endtask
+
+    integer pulse_seed = 1217;
+
+    task automatic case_short_pulse;
+        int rise_phase, width;
+        pulse(100, 300, 0, "a pulse in the high phase");
+        pulse(600, 300, 0, "a pulse in the low phase");
+        pulse(998, 1, 0, "a 1 ns pulse");
+        pulse(999, 2, 0, "a 2 ns pulse across an edge");
+        pulse(700, 400, 0, "a 400 ns pulse across an edge");
+        pulse(100, 999, 0, "a 999 ns pulse across an edge");
+        pulse(700, 1400, 1, "a pulse across two edges");
+
+        // random pulses, fixed seed
+        repeat (300) begin
+            rise_phase = 1 + $unsigned($random(pulse_seed)) % 999;
+            if (rise_phase == 500) rise_phase++;
+            width = 1 + $unsigned($random(pulse_seed)) % 999;
+            if ((rise_phase + width) % 500 == 0) width++;
+            pulse(rise_phase, width, 0, "a random pulse under a period");
+        end
+    endtask
+
+    // en toggled inside the count, which starts again from zero
+    task automatic toggle_and_restart(input int edges_in, input int low_time);
+        @(posedge clk);
+        #100;
+        en = 1'b1;
+        repeat (2 + edges_in) @(posedge clk);
+        #300;
+        en = 1'b0;
+        #(low_time);
+        en = 1'b1;
+
+        repeat (2) @(posedge clk);
+        expect_state(0, 1'b1, 1'b0, $sformatf("pd_n two edges after en rose again (%0d edges in)", edges_in));
+        repeat (DEFAULT_COUNT - 1) @(posedge clk);
+        expect_state(0, 1'b1, 1'b0, $sformatf("one edge before the restarted count ends (%0d edges in)", edges_in));
+        @(posedge clk);
+        expect_state(0, 1'b1, 1'b1, $sformatf("at the end of the restarted count (%0d edges in)", edges_in));
+        power_down();
+    endtask
+
+    task automatic case_restart;
+        toggle_and_restart(0, 50);
+        toggle_and_restart(1, 50);
+        toggle_and_restart(SHORT_COUNT - 1, 50);
+        toggle_and_restart(SHORT_COUNT, 1000);
+        toggle_and_restart(DEFAULT_COUNT / 2, 50);
+        toggle_and_restart(DEFAULT_COUNT / 2, 1000);
+        toggle_and_restart(DEFAULT_COUNT - 1, 50);
+        toggle_and_restart(DEFAULT_COUNT - 1, 2300);
+    endtask
+
+    // The system may stop the clock right after en falls (or during a reset), and the
+    // outputs must still fall at once and stay low with no edge at all.
+    task automatic stop_clock_and_clear(input int edges, input bit clock_high, input bit by_reset);
+        int posedges_before;
+        string what;
+        what = $sformatf("%s %0d edges after en rose, clock stopped %s",
+                         by_reset ? "rst_n asserted" : "en fell", edges, clock_high ? "high" : "low");
+
+        @(posedge clk);
+        #100;
+        en = 1'b1;
+        repeat (edges) @(posedge clk);
+        #(clock_high ? 300 : 700);
+        if (by_reset) rst_n = 1'b0;
+        else en = 1'b0;
+        clock_running = 1'b0;
+        posedges_before = posedges;
+        expect_low(what);
+
+        #(20 * PERIOD);
+        check(posedges == posedges_before, "the bench clock did not stop");
+        expect_low({what, ", 20 periods later"});
+
+        en = 1'b0;
+        #100;
+        rst_n = 1'b1;
+        clock_running = 1'b1;
+        repeat (3) @(posedge clk);
+        expect_low({what, ", clock running again with en low"});
+    endtask
+
+    task automatic case_clock_stopped;
+        for (int by_reset = 0; by_reset < 2; by_reset++)
+            for (int clock_high = 0; clock_high < 2; clock_high++) begin
+                stop_clock_and_clear(1, clock_high, by_reset);
+                stop_clock_and_clear(2, clock_high, by_reset);
+                stop_clock_and_clear(12, clock_high, by_reset);
+                stop_clock_and_clear(2 + DEFAULT_COUNT + 3, clock_high, by_reset);
+            end
+    endtask
+
+    // rst_n asserted at every edge of the synchroniser and the count, released with en high or low
+    task automatic case_reset;
+        for (int edges = 0; edges <= DEFAULT_COUNT + 4; edges++) begin
+            @(posedge clk);
+            #100;
+            en = 1'b1;
+            repeat (edges) @(posedge clk);
+            #(phase_of(edges));
+            rst_n = 1'b0;
+            expect_low($sformatf("rst_n asserted %0d edges after en rose", edges));
+            repeat (edges % 3) @(posedge clk);
+            #200;
+            expect_low("during the reset");
+
+            if (edges % 2) begin
+                rst_n = 1'b1;
+                repeat (2) @(posedge clk);
+                expect_state(0, 1'b1, 1'b0, "two edges after rst_n was released with en high");
+                repeat (DEFAULT_COUNT - 1) @(posedge clk);
+                expect_state(0, 1'b1, 1'b0, "one edge before the count after the reset ends");
+                @(posedge clk);
+                expect_state(0, 1'b1, 1'b1, "at the end of the count after the reset");
+            end else begin
+                en = 1'b0;
+                #100;
+                rst_n = 1'b1;
+                repeat (3) @(posedge clk);
+                expect_low("three edges after rst_n was released with en low");
+            end
+            power_down();
+        end
+    endtask
+
+    // the overridden count on its own
+    task automatic case_short_count;
+        @(posedge clk);
+        #400;
+        en = 1'b1;
+        repeat (2 + SHORT_COUNT - 1) @(posedge clk);
+        expect_state(1, 1'b1, 1'b0, "one edge before the short count ends");
+        expect_state(0, 1'b1, 1'b0, "default lane at the same edge");
+        @(posedge clk);
+        expect_state(1, 1'b1, 1'b1, "at the end of the short count");
+        expect_state(0, 1'b1, 1'b0, "default lane at the end of the short count");
+        power_down();
+    endtask
+
+    // random en, rst_n and clock stops, fixed seed, checked against the model
+    integer random_seed = 4099;
+
+    task automatic random_wait(input int longest);
+        int delay;
+        delay = 1 + $unsigned($random(random_seed)) % longest;
+        if (($time + delay) % (PERIOD / 2) == 0) delay++;
+        #(delay);
+    endtask
+
+    task automatic case_random;
+        @(posedge clk);
+        repeat (3000) begin
+            random_wait(1500);
+            case ($unsigned($random(random_seed)) % 8)
+                0, 1, 2, 3: en = !en;
+                4: begin
+                    rst_n = 1'b0;
+                    random_wait(1500);
+                    rst_n = 1'b1;
+                end
+                5: begin
+                    clock_running = 1'b0;
+                    random_wait(4000);
+                    clock_running = 1'b1;
+                end
+                default: ;
+            endcase
+        end
+        power_down();
+    endtask
+
+    initial begin
+        #(WATCHDOG_PERIODS * PERIOD);
+        $display("topal_seq_tb: still running after %0.0f clock periods", WATCHDOG_PERIODS);
+        $fatal(1);
+    end
+
+    initial begin
+        // power-on reset
+        #250;
+        rst_n = 1'b0;
+        #1000;
+        rst_n = 1'b1;
+        #100;
+        checking = 1'b1;
+        compare_outputs();
+
+        case_wake();
+        case_fall_in_count();
+        case_short_pulse();
+        case_restart();
+        case_clock_stopped();
+        case_reset();
+        case_short_count();
+        case_random();
+
+        $display("topal_seq_tb: %0d checks", checks);
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule
