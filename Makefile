@@ -16,13 +16,19 @@ CROSSING_TC_CORNERS = sf_cold_1v62,sf_hot_1v98,fs_cold_1v62,fs_hot_1v98,ff_hot_r
 
 SIM = $(SIGNOFF) sim --samples 0 -j $(SIGNOFF_JOBS)
 
+LOGIC_BENCHES = build/tb/topal_seq_tb.vvp build/tb/topal_seq_reset_tb.vvp
+
 .PHONY: all sim crossings test layout layout-png
 
-all: build/rtl/topal_seq.vvp layout
+all: build/rtl/topal_seq.vvp $(LOGIC_BENCHES) layout
 
 build/rtl/topal_seq.vvp: rtl/topal_seq.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -o $@ $<
+
+build/tb/%.vvp: tb/%.sv rtl/topal_seq.sv
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -Wall -s $* -o $@ rtl/topal_seq.sv $<
 
 sim: all
 	$(SIM) --corner tt --out build/sim signoff/topal.toml $(SIM_BENCHES)
