@@ -305,9 +305,12 @@ module topal_seq_tb;
     // outputs must still fall at once and stay low with no edge at all.
     task automatic stop_clock_and_clear(input int edges, input bit clock_high, input bit by_reset);
         int posedges_before;
-        string what;
-        what = $sformatf("%s %0d edges after en rose, clock stopped %s",
-                         by_reset ? "rst_n asserted" : "en fell", edges, clock_high ? "high" : "low");
+        string action, level, what;
+        if (by_reset) action = "rst_n asserted";
+        else action = "en fell";
+        if (clock_high) level = "high";
+        else level = "low";
+        what = $sformatf("%s %0d edges after en rose, clock stopped %s", action, edges, level);
 
         @(posedge clk);
         #100;
