@@ -1,0 +1,388 @@
+#!/usr/bin/env python3
+"""Command bench of the TOPAL model: block runs in ngspice, then the model against the macro."""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "circuits"))
+
+import topal_model as model  # noqa: E402
+import topal_res  # noqa: E402
+
+DECKS = ROOT / "model" / "decks"
+
+# temperature and current grids of the block runs
+T_START, T_STOP, T_STEP = -40, 85, 5
+I_START, I_STOP, I_STEP = 0.1e-6, 1.5e-6, 0.01e-6
+GATE_STEP = 1e-3
+VID_START, VID_STOP, VID_STEP = -4e-3, 4e-3, 10e-6
+F_START, F_STOP = 0.1, 1e5
+NOISE_BAND = (0.1, 10.0)
+
+# mismatch copies and the yield run
+COPIES = 200
+YIELD_SAMPLES = 10000
+YIELD_SEED = 1
+FULL_CHECKS = 100
+VREF_WINDOW = (1.176, 1.224)
+TC_LIMIT = 60.0
+
+RESISTOR_UNIT = "sky130_fd_pr__res_xhigh_po_1p41"
+PNP_UNIT = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
+SOURCE_UNIT = "sky130_fd_pr__pfet_01v8 w=3 l=15 ad=0.87 as=0.87 pd=6.58 ps=6.58"
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    try:
+        env = {name: os.environ[f"SIGNOFF_{name}"] for name in ("DIR", "HEADER", "NETLIST", "TEMP", "VDD", "CORNER")}
+    except KeyError as missing:
+        raise BenchError(f"{missing.args[0]} is not set; the bench runs under signoff") from None
+    for name in ("HEADER", "NETLIST"):
+        if not Path(env[name]).is_file():
+            raise BenchError(f"{env[name]} does not exist")
+    return env
+
+
+def write_deck(name, folder, tokens):
+    text = (DECKS / f"{name}.sp").read_text()
+    for key, value in tokens.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise BenchError(f"deck {name}: no value for {', '.join(sorted(set(left)))}")
+    path = Path(folder) / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+def run_ngspice(deck, folder):
+    log = Path(folder) / f"{deck.stem}.log"
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0 or re.search(r"^\s*Error\b", text, re.MULTILINE):
+        raise BenchError(f"ngspice failed on {deck.name}, see {log}")
+    return text
+
+
+def read_columns(path, columns):
+    """A wrdata file with vector names: the sweep column, then `columns` vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} was not written")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if len(header) != columns + 1:
+        raise BenchError(f"{path}: expected {columns + 1} columns, header has {len(header)}")
+    try:
+        data = np.array([[float(x) for x in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from None
+    if data.ndim != 2 or data.shape[1] != columns + 1 or not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: rows are short or not finite")
+    return data
+
+
+def by_temperature(data, temps, inner):
+    """Split a nested sweep (inner sweep, then temperature) into [temperature, inner point]."""
+    if data.shape[0] != len(temps) * inner:
+        raise BenchError(f"sweep has {data.shape[0]} rows, expected {len(temps)} by {inner}")
+    return data.reshape(len(temps), inner, data.shape[1])
+
+
+def grid(start, stop, step):
+    return np.round(np.arange(start, stop + step / 2, step), 12)
+
+
+def pwl(temps, values):
+    return ", ".join(f"{t:g}, {v:.6f}" for t, v in zip(temps, values))
+
+
+def characterise(env, folder):
+    temps = grid(T_START, T_STOP, T_STEP)
+    currents = grid(I_START, I_STOP, I_STEP)
+    base = {"HEADER": env["HEADER"], "NETLIST": env["NETLIST"], "ROOT": ROOT,
+            "T_START": T_START, "T_STOP": T_STOP, "T_STEP": T_STEP,
+            "I_START": I_START, "I_STOP": I_STOP, "I_STEP": I_STEP}
+
+    # pnp units at the core current and twice it
+    run_ngspice(write_deck("pnp", folder, base), folder)
+    pnp = by_temperature(read_columns(Path(folder) / "pnp.txt", 3), temps, len(currents))
+    vbe1, vbe2, vbe3 = pnp[:, :, 1], pnp[:, :, 2], pnp[:, :, 3]
+
+    # first estimate of the core, for the drain and input voltages of the next runs
+    ptat_current = 0.5e-6 * (temps + model.KELVIN) / (27 + model.KELVIN)
+    core = np.array([np.interp(np.log(i), np.log(currents), v) for i, v in zip(ptat_current, vbe1)])
+
+    # resistors
+    tokens = dict(base, V_E2=f"{core.mean() - 0.05:.4f}", V_E3=f"{core.mean():.4f}")
+    run_ngspice(write_deck("res", folder, tokens), folder)
+    res = by_temperature(read_columns(Path(folder) / "res.txt", 2), temps, len(currents))
+    r1 = (res[:, :, 1] - float(tokens["V_E2"])) / currents
+    r2 = (res[:, :, 2] - float(tokens["V_E3"])) / (2 * currents)
+
+    # branch sources against the gate line
+    vdd = float(env["VDD"])
+    gates = grid(0.0, vdd - 0.2, GATE_STEP)
+    tokens = dict(base, CORE_PWL=pwl(temps, core), V_OUT="1.21",
+                  G_START=gates[0], G_STOP=gates[-1], G_STEP=GATE_STEP)
+    run_ngspice(write_deck("branch", folder, tokens), folder)
+    branch = by_temperature(read_columns(Path(folder) / "branch.txt", 3), temps, len(gates))
+
+    # amplifier transfer around zero input difference
+    differences = grid(VID_START, VID_STOP, VID_STEP)
+    tokens = dict(base, CORE_PWL=pwl(temps, core), D_START=VID_START, D_STOP=VID_STOP, D_STEP=VID_STEP)
+    run_ngspice(write_deck("amp", folder, tokens), folder)
+    amp = by_temperature(read_columns(Path(folder) / "amp.txt", 2), temps, len(differences))
+
+    # the gate falls as the input difference rises; np.interp needs the gate rising
+    amp_gate = amp[:, :, 1]
+    if np.any(np.diff(amp_gate, axis=1) > 0):
+        raise BenchError("the amplifier's output does not fall monotonically with its input difference")
+
+    return model.Corner(
+        temps=temps, core_current=currents, vbe1=vbe1, vbe2=vbe2, vbe3=vbe3, r1=r1, r2=r2,
+        gate=gates, i1=branch[:, :, 1], i2=branch[:, :, 2], i3=branch[:, :, 3],
+        input_difference=differences, amp_gate=amp_gate,
+    )
+
+
+def transistor_curve(env, folder, temps):
+    base = {"HEADER": env["HEADER"], "NETLIST": env["NETLIST"], "ROOT": ROOT,
+            "T_START": T_START, "T_STOP": T_STOP, "T_STEP": T_STEP}
+    run_ngspice(write_deck("macro_tc", folder, base), folder)
+    data = read_columns(Path(folder) / "macro_tc.txt", 4)
+    if data.shape[0] != len(temps) or not np.allclose(data[:, 0], temps):
+        raise BenchError("the macro's temperature sweep does not cover the grid")
+    vref = data[:, 1]
+    if vref.min() < 1.1 or vref.max() > 1.3:
+        raise BenchError("the macro left its started state in the temperature sweep")
+    return vref
+
+
+def resistor_body(env, folder):
+    """Body share of a resistor unit and the body's temperature coefficients from the kit."""
+    models = next((line.split(None, 1)[1].strip() for line in Path(env["HEADER"]).read_text().splitlines()
+                   if line.lower().startswith(".include") and line.strip().endswith("models_resistors.spice")), None)
+    if models is None:
+        raise BenchError("the header includes no models_resistors.spice")
+    text = Path(models).read_text()
+    start = text.find(".subckt  sky130_fd_pr__res_xhigh_po ")
+    end = text.find(".ends sky130_fd_pr__res_xhigh_po", start)
+    match = re.search(r"\.model\s+resbody\s+r\s+tc1\s*=\s*\{([^}]*)\}\s+tc2\s*=\s*(\S+)\s+tnom\s*=\s*(\S+)",
+                      text[start:end]) if start >= 0 and end > start else None
+    if match is None:
+        raise BenchError(f"no res_xhigh_po body model in {models}")
+    tc1_expression, tc2, tnom = match.group(1), float(match.group(2)), float(match.group(3))
+
+    deck = Path(folder) / "unit.sp"
+    deck.write_text(
+        "TOPAL resistor unit, body and heads\n"
+        f".include {env['HEADER']}\n"
+        f"Xunit top 0 0 {RESISTOR_UNIT} l={topal_res.UNIT_LENGTH_UM}\n"
+        "Itest 0 top 1u\n"
+        f"Btc1 tc1 0 V = {{{tc1_expression}}}\n"
+        "Rtc1 tc1 0 1\n"
+        ".control\nop\n"
+        "let unit = v(top) / 1u\n"
+        "let head = @r.xunit.x0.rend1[resistance]\n"
+        "let tc1 = v(tc1)\n"
+        'echo "unit_ohm = $&unit"\necho "head_ohm = $&head"\necho "tc1 = $&tc1"\n'
+        ".endc\n.end\n"
+    )
+    text = run_ngspice(deck, folder)
+    values = {}
+    for name in ("unit_ohm", "head_ohm", "tc1"):
+        found = re.search(rf"^{name} = (\S+)", text, re.MULTILINE)
+        if found is None:
+            raise BenchError(f"unit.sp printed no {name}")
+        values[name] = float(found.group(1))
+    body = values["unit_ohm"] - 2 * values["head_ohm"]
+    if not 0 < body < values["unit_ohm"]:
+        raise BenchError("resistor unit: body resistance out of range")
+    return body, body / values["unit_ohm"], values["tc1"], tc2, tnom
+
+
+def noise(env, folder, body_unit_ohm):
+    base = {"HEADER": env["HEADER"], "NETLIST": env["NETLIST"], "ROOT": ROOT,
+            "F_START": F_START, "F_STOP": F_STOP}
+    text = run_ngspice(write_deck("macro_noise", folder, base), folder)
+    found = re.search(r"^vref_op_v = (\S+)", text, re.MULTILINE)
+    if found is None or not 1.1 < float(found.group(1)) < 1.3:
+        raise BenchError("the macro's noise run is not at its started operating point")
+    density = read_columns(Path(folder) / "noise.txt", 1)
+    transfer_r1 = read_columns(Path(folder) / "transfer_r1.txt", 1)
+    transfer_r2 = read_columns(Path(folder) / "transfer_r2.txt", 1)
+    freq = density[:, 0]
+    if not (np.allclose(transfer_r1[:, 0], freq) and np.allclose(transfer_r2[:, 0], freq)):
+        raise BenchError("noise and transfer runs are on different frequencies")
+
+    temp = float(env["TEMP"])
+    r1_body = topal_res.R1_UNITS * body_unit_ohm
+    r2_body = topal_res.R2_UNITS * body_unit_ohm
+    bodies = np.hypot(model.resistor_noise(temp, r1_body, transfer_r1[:, 1]),
+                      model.resistor_noise(temp, r2_body, transfer_r2[:, 1]))
+    total = np.hypot(density[:, 1], bodies)
+    return freq, density[:, 1], total
+
+
+def mismatch_deck(folder, env, point, amp_target, core_voltage):
+    """COPIES separate instances of each matched unit, with the kit's mismatch switched on."""
+    lines = ["TOPAL matched units with mismatch", f".include {env['HEADER']}", f".include {env['NETLIST']}",
+             ".param MC_MM_SWITCH=1", "Vdd vdd 0 {vdd}", f"Vcore core 0 {core_voltage:.6f}",
+             f"Vgate gate 0 {point.gate:.6f}", f"Vtarget target 0 {amp_target:.6f}"]
+    unit_current = point.core_current
+    unit_ohm_current = 1e-6
+    for k in range(COPIES):
+        lines += [
+            f"Xq{k} 0 0 e{k} {PNP_UNIT}", f"Iq{k} 0 e{k} {unit_current:.6e}",
+            f"Xr{k} r{k} 0 0 {RESISTOR_UNIT} l={topal_res.UNIT_LENGTH_UM}", f"Ir{k} 0 r{k} {unit_ohm_current:.6e}",
+            f"Xm{k} d{k} gate vdd vdd {SOURCE_UNIT}", f"Vm{k} d{k} core 0",
+            f"Xpair{k} tail{k} ina{k} core da{k} db{k} topal_pair",
+            f"Xamp{k} vdd 0 tail{k} da{k} db{k} out{k} pbias{k} nbias{k} topal_amp",
+            # the amplifier drives its own input until its output sits on the loop's gate voltage
+            f"Efb{k} ina{k} core out{k} target 1",
+        ]
+    lines += [".control", "op", "set wr_singlescale", "set wr_vecnames"]
+    for group, vectors in (("q", "v(e{k})"), ("r", "v(r{k})"), ("m", "i(Vm{k})"), ("a", "v(ina{k})")):
+        for start in range(0, COPIES, 50):
+            names = " ".join(vectors.format(k=k) for k in range(start, min(start + 50, COPIES)))
+            lines.append(f"wrdata mismatch_{group}{start}.txt {names}")
+    lines += [".endc", ".end"]
+    deck = Path(folder) / "mismatch.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    return deck
+
+
+def mismatch_values(folder, group, core_voltage):
+    values = []
+    for start in range(0, COPIES, 50):
+        data = read_columns(Path(folder) / f"mismatch_{group}{start}.txt", min(50, COPIES - start))
+        values.extend(data[0, 1:])
+    values = np.array(values)
+    if group == "a":
+        values = values - core_voltage
+    return values
+
+
+def unit_spread(env, folder, corner, corner_index, corner_temp):
+    point = model.solve_point(corner, corner_index, corner_temp=corner_temp)
+    core_voltage = np.interp(np.log(point.core_current), np.log(corner.core_current), corner.vbe1[corner_index])
+    run_ngspice(mismatch_deck(folder, env, point, point.gate, core_voltage), folder)
+    vbe = mismatch_values(folder, "q", core_voltage)
+    ohm = mismatch_values(folder, "r", core_voltage) / 1e-6
+    source = mismatch_values(folder, "m", core_voltage)
+    offset = mismatch_values(folder, "a", core_voltage)
+    if np.any(np.abs(offset - np.median(offset)) > 0.05):
+        raise BenchError("an amplifier copy did not settle on the loop's gate voltage")
+    return model.UnitSpread(
+        pnp_vbe=float(np.std(vbe, ddof=1)),
+        resistor=float(np.std(ohm, ddof=1) / np.mean(ohm)),
+        source=float(np.std(source, ddof=1) / np.mean(source)),
+        offset=float(np.std(offset, ddof=1)),
+    )
+
+
+def main():
+    env = environment()
+    folder = env["DIR"]
+    (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
+    corner_temp = float(env["TEMP"])
+
+    corner = characterise(env, folder)
+    np.savez(Path(folder) / "corner.npz", **vars(corner))
+    temps = corner.temps
+    corner_index = int(np.argmin(np.abs(temps - corner_temp)))
+
+    modelled = model.vref_curve(corner, corner_temp=corner_temp)
+    transistors = transistor_curve(env, folder, temps)
+    agreement = model.largest_difference(modelled, transistors)
+
+    body_ohm, body_share, tc1, tc2, tnom = resistor_body(env, folder)
+    scale = model.resistor_scale(temps, body_share, tc1, tc2, tnom)
+    silicon = model.vref_curve(corner, resistor_scale=scale, corner_temp=corner_temp)
+
+    freq, macro_density, density = noise(env, folder, body_ohm)
+    noise_rms = model.integrated_noise(freq, density, *NOISE_BAND)
+    macro_rms = model.integrated_noise(freq, macro_density, *NOISE_BAND)
+
+    spread = unit_spread(env, folder, corner, corner_index, corner_temp)
+    sigmas = model.sample_sigmas(spread, topal_res.R1_UNITS, topal_res.R2_UNITS)
+    slopes = model.sensitivities(corner, corner_temp, {name: 2 * value for name, value in sigmas.items()})
+    samples = model.draw_samples(spread, YIELD_SAMPLES, YIELD_SEED, topal_res.R1_UNITS, topal_res.R2_UNITS,
+                                 corner_temp)
+    curves = model.sample_curves(modelled, slopes, samples)
+    figures = model.yield_figures(temps, curves, VREF_WINDOW, TC_LIMIT, at_temp=corner_temp)
+    silicon_figures = model.yield_figures(temps, model.sample_curves(silicon, slopes, samples), VREF_WINDOW,
+                                          TC_LIMIT, at_temp=corner_temp)
+
+    # first-order sample curves against full solutions of the first samples
+    full = np.array([
+        model.vref_curve(corner, model.Mismatch(**{name: float(values[k]) for name, values in samples.items()}),
+                         corner_temp=corner_temp)
+        for k in range(FULL_CHECKS)
+    ])
+    linear_error = model.largest_difference(full, curves[:FULL_CHECKS])
+    full_sigma = np.std(full[:, corner_index], ddof=1)
+    linear_sigma = np.std(curves[:FULL_CHECKS, corner_index], ddof=1)
+
+    np.savetxt(Path(folder) / "model_vref.csv", np.column_stack([temps, transistors, modelled, silicon]),
+               delimiter=",", header="temp_c,vref_transistors_v,vref_model_v,vref_silicon_v", comments="")
+    np.savetxt(Path(folder) / "model_noise.csv", np.column_stack([freq, macro_density, density]),
+               delimiter=",", header="freq_hz,macro_v_per_rthz,with_bodies_v_per_rthz", comments="")
+
+    point = model.solve_point(corner, corner_index, corner_temp=corner_temp)
+    slope = np.gradient(corner.amp_gate[corner_index], corner.input_difference)
+    amp_gain = -np.interp(point.input_difference, corner.input_difference, slope)
+    figures_out = {
+        "agreement_mv": agreement * 1e3,
+        "noise_uv": noise_rms * 1e6,
+        "noise_without_bodies_uv": macro_rms * 1e6,
+        "vref_model_v": point.vref,
+        "vbe3_v": point.vbe3,
+        "delta_vbe_mv": point.delta_vbe * 1e3,
+        "gain_k": point.gain_k,
+        "input_difference_uv": point.input_difference * 1e6,
+        "amp_gain": amp_gain,
+        "offset_gain": -slopes["offset"][corner_index],
+        "tc_transistors_ppm": model.box_tc_ppm(temps, transistors),
+        "tc_model_ppm": model.box_tc_ppm(temps, modelled),
+        "tc_silicon_ppm": model.box_tc_ppm(temps, silicon),
+        "vref_silicon_v": np.interp(corner_temp, temps, silicon),
+        "body_share": body_share,
+        "sigma_pnp_uv": spread.pnp_vbe * 1e6,
+        "sigma_resistor_pct": spread.resistor * 100,
+        "sigma_source_pct": spread.source * 100,
+        "sigma_offset_uv": spread.offset * 1e6,
+        "yield_sigma_mv": figures["vref_sigma"] * 1e3,
+        "yield_tc_worst_ppm": figures["tc_worst"],
+        "yield_window_pct": figures["share_window"] * 100,
+        "yield_tc_pct": figures["share_tc"] * 100,
+        "yield_pct": figures["share_both"] * 100,
+        "yield_tc_silicon_pct": silicon_figures["share_tc"] * 100,
+        "yield_silicon_pct": silicon_figures["share_both"] * 100,
+        "yield_linear_error_mv": linear_error * 1e3,
+        "full_sigma_mv": full_sigma * 1e3,
+        "linear_sigma_mv": linear_sigma * 1e3,
+    }
+    for name, value in figures_out.items():
+        print(f"{name} = {float(value):.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, ValueError, OSError) as error:
+        print(f"model bench: {error}", file=sys.stderr)
+        sys.exit(1)

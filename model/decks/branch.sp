@@ -1,0 +1,23 @@
+TOPAL branch sources against the gate line over temperature
+.include @HEADER@
+.include @NETLIST@
+
+Vdd vdd 0 {vdd}
+Xbranch vdd 0 g a b vref topal_branch
+Vg g 0 0
+
+* drains at the core and output voltages that the loop sets at each temperature
+Va a a_drive 0
+Ba a_drive 0 V = pwl(temper, @CORE_PWL@)
+Vb b b_drive 0
+Bb b_drive 0 V = pwl(temper, @CORE_PWL@)
+Vout vref out_drive 0
+Bout out_drive 0 V = @V_OUT@
+
+.control
+dc Vg @G_START@ @G_STOP@ @G_STEP@ temp @T_START@ @T_STOP@ @T_STEP@
+set wr_singlescale
+set wr_vecnames
+wrdata branch.txt i(Va) i(Vb) i(Vout)
+.endc
+.end
