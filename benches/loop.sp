@@ -44,6 +44,9 @@ let t = (tv*ti - 1)/(tv + ti + 2)
 let tmag = mag(t)
 let tdb = db(t)
 let tdeg = cph(t)*180/pi
+set wr_singlescale
+set wr_vecnames
+wrdata loop.txt tdb tdeg
 let gain_db = tdb[0]
 * T is real and positive at DC, so the margin is 180 deg plus the phase at crossover.
 * The sweep starts at 10 mHz, well below the dominant pole near 13 Hz.

@@ -25,6 +25,9 @@ if vref_op > 1.1 & vref_op < 1.3
 end
 ac dec 10 1 10meg
 let rej = -db(v(vref))
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt rej
 let psrr_dc = rej[0]
 meas ac psrr_1k find rej at=1e3
 meas ac psrr_100k find rej at=1e5

@@ -20,6 +20,9 @@ Xdrv pd_in 0 0 vdd vdd pd_n sky130_fd_sc_hd__inv_1
 set num_threads=1
 save v(vref) v(vdd)
 run
+set wr_singlescale
+set wr_vecnames
+wrdata startup.txt v(vref) v(vdd)
 * the last 50 us set the final value, which the peak is measured against
 let end = time[length(time) - 1]
 let tail = end - 50u
