@@ -44,9 +44,6 @@ let t = (tv*ti - 1)/(tv + ti + 2)
 let tmag = mag(t)
 let tdb = db(t)
 let tdeg = cph(t)*180/pi
-set wr_singlescale
-set wr_vecnames
-wrdata loop.txt tdb tdeg
 let gain_db = tdb[0]
 * T is real and positive at DC, so the margin is 180 deg plus the phase at crossover.
 * The sweep starts at 10 mHz, well below the dominant pole near 13 Hz.
@@ -57,6 +54,9 @@ let pm_deg = 180 + m_ph
 if $started = 0
   echo "loop: the operating point is not the started state, so no figures are printed"
 else
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop.txt tdb tdeg
   echo "gain_db = $&gain_db"
   echo "ugf_hz = $&m_ugf"
   echo "dc_deg = $&dc_deg"

@@ -25,15 +25,15 @@ if vref_op > 1.1 & vref_op < 1.3
 end
 ac dec 10 1 10meg
 let rej = -db(v(vref))
-set wr_singlescale
-set wr_vecnames
-wrdata psrr.txt rej
 let psrr_dc = rej[0]
 meas ac psrr_1k find rej at=1e3
 meas ac psrr_100k find rej at=1e5
 if $started = 0
   echo "psrr: the operating point is not the started state, so no figures are printed"
 else
+  set wr_singlescale
+  set wr_vecnames
+  wrdata psrr.txt rej
   echo "psrr_dc_db = $&psrr_dc"
   echo "psrr_1k_db = $&psrr_1k"
   echo "psrr_100k_db = $&psrr_100k"
