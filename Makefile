@@ -16,7 +16,7 @@ CROSSING_TC_CORNERS = sf_cold_1v62,sf_hot_1v98,fs_cold_1v62,fs_hot_1v98,ff_hot_r
 
 SIM = $(SIGNOFF) sim --samples 0 -j $(SIGNOFF_JOBS)
 
-.PHONY: all sim crossings test layout layout-png
+.PHONY: all sim crossings plots test layout layout-png
 
 all: build/rtl/topal_seq.vvp layout
 
@@ -35,6 +35,10 @@ crossings: all
 	$(SIM) --corner $(CROSSING_TC_CORNERS) --out build/crossings/tc crossings/topal.toml tc || status=1; \
 	cat build/crossings/benches/spec/values.csv build/crossings/tc/spec/values.csv; \
 	exit $$status
+
+# datasheet plots in doc/, each from its own run under build/plots (not part of CI)
+plots: all
+	$(PYTHON) doc/plots.py -j $(SIGNOFF_JOBS) $(PLOTS)
 
 test:
 	$(PYTHON) -m pytest -q tests
