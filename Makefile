@@ -18,7 +18,7 @@ SIM = $(SIGNOFF) sim --samples 0 -j $(SIGNOFF_JOBS)
 
 LOGIC_BENCHES = build/tb/topal_seq_tb.vvp build/tb/topal_seq_reset_tb.vvp
 
-.PHONY: all sim crossings test layout layout-png
+.PHONY: all sim crossings plots test layout layout-png
 
 all: build/rtl/topal_seq.vvp $(LOGIC_BENCHES) layout
 
@@ -41,6 +41,10 @@ crossings: all
 	$(SIM) --corner $(CROSSING_TC_CORNERS) --out build/crossings/tc crossings/topal.toml tc || status=1; \
 	cat build/crossings/benches/spec/values.csv build/crossings/tc/spec/values.csv; \
 	exit $$status
+
+# datasheet plots in doc/, each from its own run under build/plots (not part of CI)
+plots: all
+	$(PYTHON) doc/plots.py -j $(SIGNOFF_JOBS) $(PLOTS)
 
 test:
 	$(PYTHON) -m pytest -q tests

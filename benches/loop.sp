@@ -54,6 +54,9 @@ let pm_deg = 180 + m_ph
 if $started = 0
   echo "loop: the operating point is not the started state, so no figures are printed"
 else
+  set wr_singlescale
+  set wr_vecnames
+  wrdata loop.txt tdb tdeg
   echo "gain_db = $&gain_db"
   echo "ugf_hz = $&m_ugf"
   echo "dc_deg = $&dc_deg"

@@ -31,6 +31,9 @@ meas ac psrr_100k find rej at=1e5
 if $started = 0
   echo "psrr: the operating point is not the started state, so no figures are printed"
 else
+  set wr_singlescale
+  set wr_vecnames
+  wrdata psrr.txt rej
   echo "psrr_dc_db = $&psrr_dc"
   echo "psrr_1k_db = $&psrr_1k"
   echo "psrr_100k_db = $&psrr_100k"
