@@ -285,7 +285,73 @@ def plot_startup(jobs):
     return Entry("plot_startup.png", run, {"loads": load_label(load), "ramps": "10 us, 100 us, 1 ms"})
 
 
+def read_csv(path, names):
+    """The named columns of a comma-separated file with one header line, as the model bench writes them."""
+    path = Path(path)
+    if not path.is_file():
+        raise PlotError(f"{path} is missing")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 3:
+        raise PlotError(f"{path} holds no data")
+    header = lines[0].split(",")
+    for name in names:
+        if header.count(name) != 1:
+            raise PlotError(f"{path} has {header.count(name)} columns named {name}, not one")
+    columns = {name: np.empty(len(lines) - 1) for name in names}
+    for number, line in enumerate(lines[1:], start=2):
+        row = line.split(",")
+        if len(row) != len(header):
+            raise PlotError(f"line {number} of {path} has {len(row)} values, not {len(header)}")
+        for name in names:
+            try:
+                columns[name][number - 2] = float(row[header.index(name)])
+            except ValueError:
+                raise PlotError(f"column {name} of {path} holds '{row[header.index(name)]}' on line {number}") from None
+    for name in names:
+        if not np.all(np.isfinite(columns[name])):
+            raise PlotError(f"column {name} of {path} holds a value that is not finite")
+    if np.any(np.diff(columns[names[0]]) <= 0):
+        raise PlotError(f"{names[0]} does not rise throughout {path}")
+    return columns
+
+
+def plot_tc(jobs):
+    run = simulate("model", CORNERS, jobs)
+    figure, axis = plt.subplots(figsize=SIZE)
+    names = ("temp_c", "vref_transistors_v", "vref_model_v", "vref_silicon_v")
+
+    for corner in CORNERS:
+        curve = read_csv(run.data(corner, "model_vref.csv"), names)
+        colour = COLOURS[corner]
+        axis.plot(curve["temp_c"], curve["vref_transistors_v"], color=colour, label=f"{corner}, transistors")
+        axis.plot(curve["temp_c"], curve["vref_model_v"], color=colour, linestyle="--", label=f"{corner}, model")
+        axis.plot(curve["temp_c"], curve["vref_silicon_v"], color=colour, linestyle=":",
+                  label=f"{corner}, model with the resistor TC")
+
+    axis.set_xlabel("temperature (C)")
+    axis.set_ylabel("vref (V)")
+    axis.legend(fontsize="small", ncol=3, loc="lower center")
+    save(figure, "plot_tc.png")
+    return Entry("plot_tc.png", run, {"loads": "10 pF, fixed in the decks"})
+
+
+def plot_noise(jobs):
+    corner = "tt"
+    run = simulate("model", (corner,), jobs)
+    curve = read_csv(run.data(corner, "model_noise.csv"), ("freq_hz", "with_bodies_v_per_rthz"))
+    figure, axis = plt.subplots(figsize=SIZE)
+    axis.loglog(curve["freq_hz"], curve["with_bodies_v_per_rthz"] * 1e9, color=COLOURS[corner], label=f"{corner}, 10 pF")
+    axis.axvspan(0.1, 10, color="0.9")
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("output noise (nV/rtHz)")
+    axis.legend()
+    save(figure, "plot_noise.png")
+    return Entry("plot_noise.png", run, {"loads": "10 pF, fixed in the deck", "estimate": "from .noise"})
+
+
 PLOTS = {
+    "tc": plot_tc,
+    "noise": plot_noise,
     "wake": plot_wake,
     "loop": plot_loop,
     "psrr": plot_psrr,

@@ -132,13 +132,10 @@ def characterise(env, folder):
     r1 = (res[:, :, 1] - float(tokens["V_E2"])) / currents
     r2 = (res[:, :, 2] - float(tokens["V_E3"])) / (2 * currents)
 
-    # branch sources against the gate line
+    # branch sources against the gate line, with the drains at the first estimate
     vdd = float(env["VDD"])
     gates = grid(0.0, vdd - 0.2, GATE_STEP)
-    tokens = dict(base, CORE_PWL=pwl(temps, core), V_OUT="1.21",
-                  G_START=gates[0], G_STOP=gates[-1], G_STEP=GATE_STEP)
-    run_ngspice(write_deck("branch", folder, tokens), folder)
-    branch = by_temperature(read_columns(Path(folder) / "branch.txt", 3), temps, len(gates))
+    branch = run_branch(folder, base, temps, gates, core, np.full(len(temps), 1.21))
 
     # amplifier transfer around zero input difference
     differences = grid(VID_START, VID_STOP, VID_STEP)
@@ -151,11 +148,25 @@ def characterise(env, folder):
     if np.any(np.diff(amp_gate, axis=1) > 0):
         raise BenchError("the amplifier's output does not fall monotonically with its input difference")
 
-    return model.Corner(
+    corner = model.Corner(
         temps=temps, core_current=currents, vbe1=vbe1, vbe2=vbe2, vbe3=vbe3, r1=r1, r2=r2,
         gate=gates, i1=branch[:, :, 1], i2=branch[:, :, 2], i3=branch[:, :, 3],
         input_difference=differences, amp_gate=amp_gate,
     )
+
+    # again with the drains where the solved loop puts them, since M3 sees the output on its drain
+    points = [model.solve_point(corner, k) for k in range(len(temps))]
+    core = np.array([np.interp(np.log(p.core_current), np.log(currents), vbe1[k]) for k, p in enumerate(points)])
+    branch = run_branch(folder, base, temps, gates, core, np.array([p.vref for p in points]))
+    corner.i1, corner.i2, corner.i3 = branch[:, :, 1], branch[:, :, 2], branch[:, :, 3]
+    return corner
+
+
+def run_branch(folder, base, temps, gates, core, output):
+    tokens = dict(base, CORE_PWL=pwl(temps, core), V_OUT=f"pwl(temper, {pwl(temps, output)})",
+                  G_START=gates[0], G_STOP=gates[-1], G_STEP=GATE_STEP)
+    run_ngspice(write_deck("branch", folder, tokens), folder)
+    return by_temperature(read_columns(Path(folder) / "branch.txt", 3), temps, len(gates))
 
 
 def transistor_curve(env, folder, temps):

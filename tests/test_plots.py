@@ -119,7 +119,7 @@ def test_main_exits_on_missing_data(monkeypatch, tmp_path):
 
 def test_unknown_plot_name():
     with pytest.raises(SystemExit) as exit_status:
-        plots.main(["noise"])
+        plots.main(["no_such_plot"])
     assert exit_status.value.code != 0
 
 
@@ -138,3 +138,19 @@ def test_record_keeps_other_plots(monkeypatch, tmp_path):
     assert [block.split("\n")[0] for block in blocks[1:]] == ["plot_wake.png", "plot_psrr.png"]
     assert "commit: def5678 with local changes\ndate: 2026-01-02" in blocks[1]
     assert "corners: tt, ff_hot" in blocks[2] and "commit: abc1234\ndate: 2026-01-01" in blocks[2]
+
+
+def test_reads_model_csv():
+    columns = plots.read_csv(CASES / "plots_model_vref.csv", ("temp_c", "vref_model_v", "vref_silicon_v"))
+    assert list(columns["temp_c"]) == [-40.0, -35.0, -30.0]
+    assert columns["vref_model_v"][1] == 1.2091
+    assert columns["vref_silicon_v"][2] == 1.2116
+
+
+def test_model_csv_garbled_and_missing(tmp_path):
+    with pytest.raises(plots.PlotError, match="holds '1.2O91'"):
+        plots.read_csv(CASES / "plots_model_vref_garbled.csv", ("temp_c", "vref_model_v"))
+    with pytest.raises(plots.PlotError, match="missing"):
+        plots.read_csv(tmp_path / "model_vref.csv", ("temp_c",))
+    with pytest.raises(plots.PlotError, match="columns named"):
+        plots.read_csv(CASES / "plots_model_vref.csv", ("temp_c", "vref_v"))
