@@ -89,10 +89,11 @@ class Run:
     bench: str
     corners: tuple
     command: list
+    name: str = ""
 
     @property
     def folder(self):
-        return ROOT / RUNS / self.bench
+        return ROOT / RUNS / (self.name or self.bench)
 
     def data(self, corner, file_name, **params):
         """Path of a data file that the run at this corner and these parameters wrote."""
@@ -100,12 +101,16 @@ class Run:
         return self.folder / "spec" / self.bench / name / file_name
 
 
-def simulate(bench, corners, jobs, **params):
-    """Runs one bench at the corners and every combination of the parameters, into build/plots/BENCH."""
+def simulate(bench, corners, jobs, name="", **params):
+    """Runs one bench at the corners and every combination of the parameters, into build/plots/NAME.
+
+    NAME defaults to the bench, and two plots of one bench need names of their own, because
+    signoff empties the folder that it runs in.
+    """
     command = [SIGNOFF, "sim", CONFIG, bench, "--corner", ",".join(corners), "--samples", "0", "-j", str(jobs)]
     for key, values in params.items():
         command += ["--at", f"{key}={','.join(values)}"]
-    command += ["--out", f"{RUNS}/{bench}"]
+    command += ["--out", f"{RUNS}/{name or bench}"]
 
     print("plots:", shlex.join(command), flush=True)
     try:
@@ -114,7 +119,7 @@ def simulate(bench, corners, jobs, **params):
         raise PlotError(f"can't run {SIGNOFF}: {error}") from None
     if result.returncode != 0:
         raise PlotError(f"signoff sim of {bench} exited with {result.returncode}")
-    return Run(bench, tuple(corners), command)
+    return Run(bench, tuple(corners), command, name)
 
 
 # records
@@ -316,7 +321,7 @@ def read_csv(path, names):
 
 
 def plot_tc(jobs):
-    run = simulate("model", CORNERS, jobs)
+    run = simulate("model", CORNERS, jobs, name="model_tc")
     figure, axis = plt.subplots(figsize=SIZE)
     names = ("temp_c", "vref_transistors_v", "vref_model_v", "vref_silicon_v")
 
@@ -330,14 +335,15 @@ def plot_tc(jobs):
 
     axis.set_xlabel("temperature (C)")
     axis.set_ylabel("vref (V)")
-    axis.legend(fontsize="small", ncol=3, loc="lower center")
-    save(figure, "plot_tc.png")
+    handles, labels = axis.get_legend_handles_labels()
+    figure.legend(handles, labels, loc="lower center", ncol=3, fontsize="small")
+    save(figure, "plot_tc.png", bottom=0.2)
     return Entry("plot_tc.png", run, {"loads": "10 pF, fixed in the decks"})
 
 
 def plot_noise(jobs):
     corner = "tt"
-    run = simulate("model", (corner,), jobs)
+    run = simulate("model", (corner,), jobs, name="model_noise")
     curve = read_csv(run.data(corner, "model_noise.csv"), ("freq_hz", "with_bodies_v_per_rthz"))
     figure, axis = plt.subplots(figsize=SIZE)
     axis.loglog(curve["freq_hz"], curve["with_bodies_v_per_rthz"] * 1e9, color=COLOURS[corner], label=f"{corner}, 10 pF")
