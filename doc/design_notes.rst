@@ -1414,3 +1414,257 @@ Wide-metal spacing at the emitter holes
    cut into the base contacts instead. A 4.45 um pitch makes every strip
    of the sheet 3.02 um wide, and the holes keep 0.3 um from each
    emitter, over the 0.28 um that wide metal needs.
+
+Model
+-----
+
+The model in ``model/topal_model.py`` solves the closed loop at each
+temperature from block characteristics that its command bench
+(``model/bench.py``) simulates at the same corner through signoff's
+header and netlist. The amplifier holds V(a) - V(b) at the input
+difference vid that puts its output on the gate voltage the sources
+need, so
+
+.. code-block:: text
+
+   I2 R1 = dVBE - vid,      dVBE = VBE1(I1) - VBE2(I2)
+   VREF  = VBE3(I3) + K (dVBE - vid),      K = I3 R2 / (I2 R1)
+
+with every quantity on the right taken from a block run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block run
+     - What it gives
+   * - ``decks/pnp.sp``
+     - VBE of Q1, of the eight units of Q2 and of the two of Q3 over the
+       core current (0.1 to 1.5 uA, Q3 at twice it) and -40 to 85 C, so the
+       kit's high injection, emitter resistance and NF terms are all in
+   * - ``decks/res.sp``
+     - R1 and R2 at the same currents, with their voltage coefficients
+   * - ``decks/branch.sp``
+     - the currents of M1, M2 and M3a with M3b against the gate line, with
+       the drains where the loop puts them (run twice, the second time at
+       the solved output)
+   * - ``decks/amp.sp``
+     - the gate line against the input difference, at the core voltage of
+       each temperature, so the amplifier's finite gain and systematic
+       offset are both in vid
+   * - ``decks/macro_tc.sp``
+     - the whole macro's own temperature sweep, the curve the model is
+       held to
+   * - ``decks/macro_noise.sp``
+     - ``.noise`` of the whole macro, and the transfer of a current across
+       R1 and across R2 to the output
+
+Before the bench was written we estimated the three terms that separate
+the transistors from the ideal core. An input difference reaches the
+output times K plus the shift of VBE3 with the current, 8.70 + 1/ln 8 =
+9.18 (the usual 1 + K rounds the second term up to 1). At zero input
+the amplifier puts ``g`` at 0.453 V at tt, while the sources need 0.51 V
+for 0.5 uA, so with a gain near 300 the loop rests at about -0.19 mV, or
+-1.7 mV at the output. M3a and M3b see 0.59 V across them against 1.08 V
+for M1, so the output branch carries 1.9966 times the core current in
+place of 2 (branch block with fixed drains), which costs 0.9 mV. These
+add to about 2.6 mV, more than the 2 mV that the model is allowed, so
+the model carries each of them. The bench gives 9.17 for the offset
+gain, vid = -164.8 uV at an amplifier gain of 334 (-1.5 mV at the
+output) and K = 8.685 against 2 R2 / R1 = 8.699.
+
+The model agrees with the macro's sweep to 0.116 mV at tt (run: signoff
+sim signoff/topal.toml model --corner tt, working tree committed as
+bc75300). Its box TC is 37.73 ppm/C against the transistors' 37.96. The
+first version of the bench held the drains of M3a and M3b at 1.21 V in
+the branch run. That was fine for the design (0.112 mV), but with the
+planted fault below, where the output sits at 1.277 V, the disagreement
+grew to 0.60 mV. The branch run is now repeated with the drains at the
+solved output and core voltages, which gives 0.130 mV under the fault.
+
+Silicon estimate
+~~~~~~~~~~~~~~~~
+
+ngspice keeps the temperature coefficients of the res_xhigh_po heads
+but holds each body at its tnom value. The bench reads the body model's
+tc1 expression, tc2 and tnom from the kit's resistor models, has ngspice
+evaluate tc1 at the corner (-2.47e-3 at 2000 ohm/sq), and takes the
+body's share of a unit (97.6 % at tt) from one unit and its head. Each
+resistor is then scaled by 1 + share (tc1 dT + tc2 dT^2) and the loop is
+solved again. R1 and R2 keep their ratio, so only the core current
+moves, falling faster than PTAT as the body resistance rises with cold.
+At tt the estimate is 30.06 ppm/C against 37.96 in ngspice, with the
+same output at 27 C (1.2134 V). The corner figures are in the README.
+K = 8.7 was chosen where the worse of the two curves is lowest, and it
+stays there: at every corner the worse of the two is the ngspice curve
+or lies within a few ppm/C of it.
+
+Yield before trim
+~~~~~~~~~~~~~~~~~
+
+The bench measures the kit's mismatch on 200 separate instances of each
+matched unit, with the kit's mismatch switch on (``.param
+MC_MM_SWITCH=1`` after the header) and the unit at its own bias: a pnp
+unit at the core current, a resistor unit at 1 uA, a source unit at the
+solved gate voltage, and the whole amplifier (pair, mirror, second stage
+and bias) driven by its own feedback onto the loop's gate voltage. At tt
+this gives 469 uV for a pnp unit's VBE, 2.04 % for a resistor unit,
+0.63 % for a source unit and 979 uV for the amplifier's input offset.
+10,000 samples (fixed seed) are built from unit draws (eight for Q2, two
+for Q3, 20 and 87 for R1 and R2, one for each source) and each sample's
+curve is the nominal one plus its deviations times the model's slopes,
+taken as secants over two sigma.
+
+.. list-table:: Output sigma at 27 C by source, tt (run as above)
+   :header-rows: 1
+
+   * - Source
+     - Plan
+     - Model
+   * - Amplifier input offset
+     - 10 mV
+     - 9.0 mV
+   * - Q1 against Q2 and Q3
+     - 4 mV
+     - 4.5 mV
+   * - R1 and R2
+     - 3 mV
+     - 2.6 mV
+   * - M1, M2, M3a and M3b
+     - 3 mV
+     - 5.5 mV
+   * - Root sum of squares
+     - 12 mV
+     - 11.8 mV
+
+The sources come out above the plan because an error of M2 acts twice:
+it moves dVBE through the current ratio of Q1 and Q2, and it moves the
+ratio of the output current to the core current. M2 alone gives 0.76 V
+per unit of relative error, or 4.8 mV. The 10,000 samples give a sigma
+of 11.8 mV, against 10.7 mV in the 50-sample transistor run (signoff run
+at commit f04053b), whose own sigma is uncertain by about 10 %. Full
+solutions of the first 100 samples differ from the first-order curves by
+0.79 mV at most and give a sigma of 10.45 mV against 10.49 mV, so the
+first-order step costs nothing that matters here.
+
+Before trim, 81.9 % of the samples lie inside the typical window of
+1.176 to 1.224 V. The nominal output sits 10.7 mV under the top of the
+window, less than one sigma, which is what the 4-bit trim is for. 91.5 %
+meet the 60 ppm/C limit in ngspice terms and 94.1 % with the resistor
+coefficient restored. The worst sample's TC is 108 ppm/C: a pnp
+mismatch adds a PTAT term to the output, about 13 ppm/C for one sigma.
+
+Planted fault
+~~~~~~~~~~~~~
+
+The planted fault ``m3b_length`` enters M3b with a 12 um channel in
+place of 15 um. The output branch then carries about 12 % more than
+twice the core current. The vref bench reads 1.2774 V at tt, outside the
+typical window, so row vref_typical catches it (signoff sim vref on a
+patched copy at commit 6823e97). The model sees the same slip through
+its branch run: its output moves to 1.2773 V, K to 9.770 and its TC to
+146 ppm/C, while it still agrees with the macro to 0.130 mV.
+
+Output noise
+------------
+
+ngspice's ``.noise`` of the whole macro gives the output density, and the
+model integrates it from 0.1 to 10 Hz. The poly resistors are not silent
+in ngspice but nearly so: a chain of 20 units reads 6.7 nV/rtHz, which is
+the thermal noise of the heads alone (20 times 136 ohm), against 43
+nV/rtHz for the whole 113 kOhm. The bodies are behavioural resistors,
+which ngspice treats as noiseless. The bench therefore adds their
+thermal noise from the transfer of a current across R1 and across R2 to
+the output (1.03 and 0.49 V/uA). In 0.1 to 10 Hz this changes nothing
+that shows (62.110 against 62.124 uV), because flicker noise rules
+there.
+
+At tt the density is 80 uV/rtHz at 0.1 Hz, 28.7 at 1 Hz and 10.5 at 10
+Hz, and the band holds 62.1 uV rms against the stretch aim of 30 uV. At
+1 Hz the mirror load gives 66 % of the power (the two 4.5 by 20 um NMOS
+devices), M2 22 % and the four pair fingers 5 %. M2 weighs ten times M1
+because its noise current flows into R1 plus the emitter resistance of
+Q2 (165 kOhm) while M1's sees only Q1 (52 kOhm).
+
+Three changes were tried on circuits outside the project (scratch noise
+bench and the row benches at the three corners on trial netlists on top
+of commit f88989f). None was kept:
+
+1. Each side of the mirror as two 4.5 by 20 um devices in series, with
+   the transconductor shrunk to 4 by 4 um to match the mirror's higher
+   gate voltage: 46.7 uV at tt. The phase margin fell to 55.2 deg at
+   ff_hot and the wake-up stayed within 56.3 us, but the start-up at
+   ff_hot with 1 pF overshot by 213 mV (10 us ramp) and 149 mV (100 us
+   ramp), against 3.2 and 44.8 mV.
+2. 200 kOhm of degeneration under each of M1, M2, M3a, M3b and the gate
+   diode, 650 kOhm under each mirror device and 130 kOhm under the
+   transconductor: 30.5 uV at tt. The loop gain fell to 25.6 dB at ff_hot
+   and M3a and M3b ran out of headroom at 1.62 V and 85 C, so tc_box at
+   ss_cold read 75.2 ppm/C against the 60 ppm/C limit.
+3. The mirror degeneration alone, with the transconductor at 2 by 4 um:
+   41.2 uV. tc_box improved (33.6, 48.6 and 14.6 ppm/C) and the phase
+   margin too (63.5 deg at worst), but psrr_dc at ff_hot fell from 53.3
+   to 47.1 dB with the lower loop gain, and the start-up at ff_hot with 1
+   pF and a 10 us ramp overshot by 236 mV.
+
+Every change that lowers the mirror's noise raises its gate voltage, so
+the transconductor must be made weaker to keep ``db`` on ``da``, and then
+``db`` must slew further before the second stage lets go of ``g`` when
+the output overshoots at start-up. Degenerating the sources instead
+costs the output branch the headroom it needs at 1.62 V. Reaching 30 uV
+needs about four times less flicker power from the mirror and M2
+together, which this topology gives only with a start-up that holds the
+output through the longer slew, or with larger devices whose gate
+capacitance moves the mirror and gate-line poles below the crossover.
+The noise row stays open at 62.1 uV rms, and the datasheet gives that
+figure as an estimate from ``.noise``.
+
+Sequencer sign-off
+------------------
+
+``tb/topal_seq_tb.sv`` runs two sequencers (the default READY_COUNT of
+96 and an override of 5) beside a behavioural model written from the
+sequencer's description, and compares them 1 ps after every clock edge,
+input change and output change. Its cases cover a wake-up at four clock
+phases, ``en`` falling at every edge of the count, short pulses (7 fixed,
+300 random), ``en`` toggled inside the count, the clock stopped high or
+low after ``en`` falls or ``rst_n`` is asserted, ``rst_n`` at every edge of
+the count, and 3000 random events. ``tb/topal_seq_reset_tb.sv`` starts
+128 copies with ``clk``, ``en`` and ``rst_n`` at 0, 1, x or z and fails on
+any unknown output after reset. ``tb/logic.py`` builds and runs both and
+prints their summed failures: 0 of 197,574 and 28,416 checks (signoff sim
+logic at commit 995252d). The planted fault ``seq_en_sync_clear`` makes
+the clear from ``en`` wait for a clock edge and gives 3883 failures, 24 of
+them in the clock-stopped case.
+
+``flow/run.py`` takes ``topal_seq`` through the stock OpenROAD flow on
+sky130hd with CORNERS = slow fast (the kit's ss_100C_1v60 and
+ff_n40C_1v95 Liberty, since the kit has none at 1.62 or 1.98 V), a 5 %
+derate on cells and nets and a 60 by 60 um die. It prints 496.95 ns of
+setup slack (slow), 0.192 ns of hold slack (fast) and no routing or
+antenna violation (signoff sim flow at commit b01cd17, 47 to 51 s). The
+clear from ``en`` and ``rst_n`` is timed as a reset path: both inputs get
+the same 0 to 500 ns budget against ``clk`` as the other ports, with no
+false path, so the release is checked as recovery and removal at every
+flop. The worst removal slack is 0.45 ns at fast (``en`` to ``count[5]``),
+read in an OpenROAD session on the final design outside the flow. The
+datasheet gives what this asks of the system.
+
+Failures met while building the model and its plots:
+
+Gate line not found in the macro's sweep
+   The first macro sweep saved ``v(xdut.xcore.g)``, but ``g`` is a port of
+   ``topal_open`` and so is named at the parent, ``v(xdut.g)``. ngspice
+   stopped at the last point with "no such vector" and the bench failed,
+   as it must.
+
+Noise plot run by its test
+   A test of the plot script gave "noise" as a plot name that does not
+   exist. Once the noise plot was added, the test ran the real model
+   bench for 150 s and wrote a PNG. The test now uses a name that cannot
+   become a plot.
+
+Two plots in one run folder
+   The temperature and noise plots both ran the model bench into
+   ``build/plots/model``, and signoff empties its folder before a run, so
+   the second run removed the data of the first. Each now has a folder
+   of its own.

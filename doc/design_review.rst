@@ -38,8 +38,8 @@ limits in ``signoff/topal.limits.toml`` already carry these changes.
      - serious
      - The model takes VBE3(T) and dVBE(T) from block runs of the pnp
        units at their own branch currents.
-     - row model_agreement (the model is not built yet, see
-       signoff/pending)
+     - row model_agreement (model bench, 0.12 mV at tt); the pnp block
+       run in ``model/decks/pnp.sp``
    * - 3
      - CI steers toward the wrong ratio for silicon. With the kit's
        resistor coefficient present the flat point is 1.199 V, so the
@@ -48,7 +48,8 @@ limits in ``signoff/topal.limits.toml`` already carry these changes.
      - The model restores the kit's tc1 and tc2 and prints the silicon
        estimate beside the ngspice figure. The README states that the CI
        figure lacks the resistor coefficient.
-     - model bench (pending); README results table
+     - model bench figure tc_silicon_ppm at every corner; README results
+       table and datasheet
    * - 4
      - The gate line carries about 3 pF from four long PMOS sources, so
        a 0.3 uA second stage put its pole near 0.4 MHz and gave 34 to 39
@@ -64,8 +65,8 @@ limits in ``signoff/topal.limits.toml`` already carry these changes.
      - serious
      - A low ``en`` clears the synchroniser, the counter, ``pd_n`` and
        ``ready`` asynchronously. Only the rising edge is synchronised.
-     - logic bench case with the clock stopped after ``en`` falls
-       (pending)
+     - logic bench case with the clock stopped after ``en`` falls (row
+       logic_bench); planted fault seq_en_sync_clear
    * - 6
      - ``ready`` and the clamp on ``vref`` fall on the same edge, so a
        regulator that holds its reference on ``ready`` falling could
@@ -74,8 +75,8 @@ limits in ``signoff/topal.limits.toml`` already carry these changes.
      - Timing contract: the reference is valid from ``ready`` rising
        until ``en`` falls, and the system holds its reference before it
        lowers ``en``.
-     - datasheet timing table; logic bench check of the asynchronous
-       fall (pending)
+     - datasheet timing table; logic bench check that ``pd_n`` and
+       ``ready`` fall in the same time step as ``en``
    * - 7
      - Judging the wake-up only against its own final value passes a
        macro that settles at a wrong level, for example with the bias
