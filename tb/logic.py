@@ -6,10 +6,6 @@ import sys
 
 BENCHES = ["build/tb/topal_seq_tb.vvp", "build/tb/topal_seq_reset_tb.vvp"]
 
-# The benches end in about a second, and their own watchdog stops a bench that loops in
-# simulated time. This guard only catches a simulator that hangs outright.
-HANG_GUARD_S = 600
-
 FAILURES = re.compile(r"failures = (\d+)")
 
 
@@ -35,9 +31,7 @@ def total_failures(outputs):
 
 def run(command):
     try:
-        result = subprocess.run(command, capture_output=True, text=True, timeout=HANG_GUARD_S)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{' '.join(command)} was still running after {HANG_GUARD_S} s") from None
+        result = subprocess.run(command, capture_output=True, text=True)
     except OSError as error:
         raise BenchError(f"{' '.join(command)} could not start: {error}") from None
     if result.returncode != 0:

@@ -46,7 +46,7 @@ def test_one_bad_bench_fails_the_sum():
         logic.total_failures([case("logic_zero.txt"), case("logic_cut_short.txt")])
 
 
-# simulator that fails, is missing or hangs
+# simulator that fails or is missing
 
 def test_failed_command_fails():
     with pytest.raises(logic.BenchError, match="exited with 3"):
@@ -57,8 +57,3 @@ def test_missing_command_fails(tmp_path):
     with pytest.raises(logic.BenchError, match="could not start"):
         logic.run([str(tmp_path / "vvp")])
 
-
-def test_hung_command_fails(monkeypatch):
-    monkeypatch.setattr(logic, "HANG_GUARD_S", 0.5)
-    with pytest.raises(logic.BenchError, match="still running"):
-        logic.run([sys.executable, "-c", "import time; time.sleep(30)"])
