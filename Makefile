@@ -6,7 +6,7 @@ PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 SIGNOFF_JOBS ?= 2
 
-SIM_BENCHES = vref tc power loop startup wake psrr line
+SIM_BENCHES = vref tc power loop startup wake psrr line zout model logic flow
 
 # crossings of the specification's ranges, from crossings/topal.toml
 CROSSING_CORNERS = ss_cold_1v98,ss_hot_1v62,ff_hot_1v62,ff_cold_1v98,sf_cold_1v62,sf_hot_1v98,fs_cold_1v62,fs_hot_1v98,ff_hot_rc_high,ss_cold_rc_low

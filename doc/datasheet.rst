@@ -1,0 +1,410 @@
+TOPAL datasheet
+===============
+
+TOPAL is a 1.2 V bandgap reference for SKY130 that sets the reference
+input of the always-on linear regulators in a battery power-management
+chip. It draws about 3 uA while enabled and well under 1 nA in
+power-down, and a small sequencer (``topal_seq``) on the system's 1 MHz
+clock releases power-down when ``en`` rises and raises ``ready`` once the
+output has settled. The output is a high-impedance node meant for a
+capacitive regulator input of 1 to 10 pF.
+
+The core is a two-branch bandgap with the error amplifier holding the
+branch nodes equal. Q1 is one pnp_05v5 unit and Q2 eight, so both core
+branches carry dVBE / R1 (0.5 uA at 27 C), and an output branch at twice
+that current drives R2 into Q3, giving VREF = VBE3 + K dVBE with K = 2 R2
+/ R1 = 8.7. The load sits on the output branch, outside the loop. The
+design is explained in ``doc/design_notes.rst``.
+
+Every figure below comes from a named run. "Extracted" means the drawn
+core (``topal_pnp``, ``topal_res``, ``topal_pair``) extracted with
+capacitance and every other block as schematic with estimated wire
+loads, which is how every row of ``signoff/topal.toml`` is simulated.
+"Model" means the Python model in ``model/``, whose parameters come from
+block runs at the same corner.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Block
+     - Direction
+     - Description
+   * - ``vdd``
+     - topal
+     - supply
+     - 1.62 to 1.98 V
+   * - ``vss``
+     - topal
+     - ground
+     -
+   * - ``pd_n``
+     - topal
+     - input
+     - low for power-down, from ``topal_seq``
+   * - ``vref``
+     - topal
+     - output
+     - the reference, for a capacitive load of 1 to 10 pF
+   * - ``clk``
+     - topal_seq
+     - input
+     - 1 MHz from the system
+   * - ``rst_n``
+     - topal_seq
+     - input
+     - low clears the sequencer at once
+   * - ``en``
+     - topal_seq
+     - input
+     - high requests the reference, low powers it down at once
+   * - ``pd_n``
+     - topal_seq
+     - output
+     - to the macro
+   * - ``ready``
+     - topal_seq
+     - output
+     - high while the reference is valid
+
+``vref`` must see no DC load. Its output resistance is 518 kOhm at tt
+(440 to 593 kOhm over the corners), so a leakage of 1 nA moves the
+output by about 0.5 mV.
+
+Timing of en, pd_n and ready
+----------------------------
+
+A rising ``en`` passes two flip-flops on ``clk``, and the second one
+raises ``pd_n``. ``ready`` rises exactly 96 clock cycles after ``pd_n``
+(the parameter READY_COUNT). A low ``en`` or ``rst_n`` clears the
+synchroniser, the count, ``pd_n`` and ``ready`` at once, without a clock
+edge, so the macro powers down even if the system stops the clock right
+after lowering ``en``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Time
+     - Source
+   * - ``en`` rising to ``pd_n`` rising
+     - 2 clock edges (1 to 2 us at 1 MHz)
+     - logic bench
+   * - ``pd_n`` rising to ``ready`` rising
+     - 96 clock cycles
+     - logic bench
+   * - ``en`` rising to ``ready`` rising
+     - 97.5 us at 1 MHz, 128 us at most
+     - wake bench, transistors and sequencer
+   * - ``en`` rising to ``vref`` within 1 % of final
+     - 18.6 to 54.6 us, 80 us at most
+     - wake bench
+   * - ``vref`` error when ``ready`` rises
+     - 0.0033 % at most
+     - wake bench
+   * - ``en`` or ``rst_n`` falling to ``pd_n`` and ``ready`` falling
+     - no clock edge needed (asynchronous clear)
+     - logic bench
+
+The reference is valid from ``ready`` rising until ``en`` falls. ``ready``
+and the power-down clamp on ``vref`` act on the same edge, so a regulator
+must hold its own reference before the system lowers ``en``, and must
+never use ``ready`` falling as the moment to sample it.
+
+The system drives ``en`` and ``rst_n`` as follows:
+
+* Their falling edges may come at any time, with the clock running or
+  stopped. A low must last at least the minimum clear pulse of the
+  flip-flops (0.42 ns in the kit's slow Liberty). We ask for one clock
+  period (1 us), the shortest low that the logic bench's restart cases
+  use with a running clock.
+* The sequencer's timing is signed off with both rising edges launched
+  from a rising edge of ``clk`` and arriving within 500 ns of it (recovery
+  and removal at every flop, worst removal slack 0.45 ns at the fast
+  corner). A system that drives ``en`` from the same 1 MHz domain meets
+  this directly.
+* A rising ``en`` from another clock domain is tolerated by design. At the
+  release only the synchroniser's first stage has a data input that
+  differs from its cleared value, so a release close to a clock edge can
+  only delay ``pd_n`` by one cycle. The same holds for ``rst_n`` released
+  while ``en`` is high.
+
+.. figure:: plot_wake.png
+
+   Wake-up at tt, ss_cold and ff_hot with 10 pF: ``en``, ``pd_n``,
+   ``ready`` and ``vref`` (run recorded in ``doc/plots.txt``).
+
+Electrical characteristics
+--------------------------
+
+The three corners are tt (1.8 V, 27 C), ss_cold (slow process, 1.62 V,
+-40 C, high resistance and capacitance) and ff_hot (fast process, 1.98
+V, 85 C, low resistance and capacitance). Typical is tt. Min and max are
+over the three corners and both loads unless the condition says
+otherwise. Figures are from signoff run on ``signoff/topal.toml`` at
+commit ae7b070 and from the model bench in that run, except the output
+resistance (signoff sim signoff/topal.toml zout at the three corners,
+working tree committed as 882974b) and the enabled current at ff_hot, which the power bench
+printed in the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 22 9 9 9 8 13
+
+   * - Parameter
+     - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Output voltage
+     - tt, 27 C, settled
+     -
+     - 1.2133
+     -
+     - V
+     - extracted
+   * - Output voltage after a wake-up
+     - each corner, 1 and 10 pF
+     - 1.2096
+     - 1.2133
+     - 1.2133
+     - V
+     - extracted
+   * - Output spread, one sigma
+     - tt, 50 mismatch samples
+     -
+     - 10.7
+     -
+     - mV
+     - extracted
+   * - Temperature coefficient, box, -40 to 85 C
+     - ngspice (no resistor TC)
+     - 28.6
+     - 38.0
+     - 50.0
+     - ppm/C
+     - extracted
+   * - Temperature coefficient, box, -40 to 85 C
+     - resistor TC restored
+     - 22.7
+     - 30.1
+     - 36.6
+     - ppm/C
+     - model
+   * - Supply current, enabled
+     - sequencer excluded
+     -
+     - 2.935
+     - 4.12
+     - uA
+     - extracted
+   * - Supply current, power-down
+     - sequencer excluded
+     -
+     - 0.16
+     - 0.22
+     - nA
+     - extracted
+   * - Output resistance
+     - DC
+     - 440
+     - 518
+     - 593
+     - kOhm
+     - extracted
+   * - Loop phase margin
+     - 1 and 10 pF
+     - 59.3
+     - 64.1
+     - 70.2
+     - deg
+     - extracted
+   * - Loop crossover
+     - 1 and 10 pF
+     - 76.3
+     - 107.0
+     - 142.1
+     - kHz
+     - extracted
+   * - Supply rejection at DC
+     - 10 pF
+     - 44.1
+     - 50.4
+     - 53.3
+     - dB
+     - extracted
+   * - Output noise, 0.1 to 10 Hz
+     - estimate from .noise
+     - 61.4
+     - 62.1
+     - 63.5
+     - uV rms
+     - model
+   * - Output after a 1 ms supply ramp
+     - enabled during the ramp
+     - 1.2096
+     - 1.2133
+     - 1.2133
+     - V
+     - extracted
+   * - Drawn core area
+     - pnp array, resistors, pair
+     -
+     - 3226.5
+     -
+     - um2
+     - layout
+
+The TC figures in ngspice leave out the temperature coefficient of the
+res_xhigh_po body, which ngspice drops. The model puts the kit's
+coefficient back, and its estimate is the better guide to silicon.
+
+.. figure:: plot_tc.png
+
+   Output against temperature at the three corners: the transistors'
+   sweep, the model, and the model with the resistor coefficient
+   restored (run recorded in ``doc/plots.txt``).
+
+.. figure:: plot_loop.png
+
+   Loop gain and phase at the three corners with 1 and 10 pF.
+
+Supply steps and start-up
+-------------------------
+
+The gate line of the current sources follows ``vdd`` through a diode, so
+supply steps reach the output only through the amplifier's finite speed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply step
+     - Worst output deviation
+     - Corner
+   * - 1.62 to 1.98 V and back, 10 us edges
+     - 5.6 mV
+     - ss_cold, 1 pF
+   * - 1.62 to 1.98 V and back, 1 us edges
+     - 22.0 mV
+     - ss_cold, 1 pF
+   * - 100 mV in 1 us
+     - 6.6 mV
+     - ss_cold, 1 pF
+
+With 10 pF the deviations are smaller (7.3 mV at most for the 1 us
+edges). After a 1 us edge with 1 pF the output is back within 1 % 2.5
+to 3.5 us after the edge begins, and the 10 us and 100 mV steps never
+take it out of that band.
+
+.. figure:: plot_line.png
+
+   The output during the supply steps at ss_cold with 1 pF.
+
+.. figure:: plot_psrr.png
+
+   Supply rejection against frequency with 10 pF. It falls to about 30
+   dB near 100 kHz, the loop's crossover.
+
+With the macro enabled during a supply ramp from 0 V, the output settles
+at its reference at every corner and ramp. On the 1 ms ramp it
+overshoots by 2.1 mV at most and on the 10 us ramp by 3.2 mV. On the
+faster ramps it can pause near 0.9 V while the start-up hands over to
+the loop. At ff_hot with 1 pF and a 100 us ramp it overshoots by 44.8
+mV (more than 25 mV for 0.7 us), rings down to 1.139 V and is within 1 %
+of its final value 5.5 us after the peak (the start-up waveform behind
+``plot_startup.png``). In 20 mismatch samples at ss_cold and at ff_hot
+the output after a 1 ms ramp lies between 1.1843 and 1.2321 V.
+
+.. figure:: plot_startup.png
+
+   Supply ramps of 10 us, 100 us and 1 ms at tt and ff_hot with 1 pF.
+
+Output noise
+------------
+
+The output noise density is 80 uV/rtHz at 0.1 Hz, 28.7 at 1 Hz and 10.5
+at 10 Hz at tt, and the band from 0.1 to 10 Hz holds about 62 uV rms.
+This is an estimate from ngspice's ``.noise``, with the thermal noise of
+the resistor bodies, which ngspice treats as silent, added by the model.
+It is dominated by the flicker noise of the amplifier's NMOS mirror load
+and of the core source M2, and it is about twice the aim of 30 uV rms
+(design notes, "Output noise").
+
+.. figure:: plot_noise.png
+
+   Output noise density at tt (estimate from .noise).
+
+Yield before trim
+-----------------
+
+From 10,000 fixed-seed mismatch samples of the model at tt, built from
+the kit's mismatch of the pair, mirror, sources, pnp units and resistor
+units: the output sigma is 11.8 mV (10.7 mV in the 50-sample transistor
+run), 81.9 % of parts lie inside 1.176 to 1.224 V, 91.5 % meet 60 ppm/C
+in ngspice terms and 94.1 % with the resistor coefficient restored. The
+nominal output sits 10.7 mV below the top of the window, so a trim of
+the output voltage is needed for production.
+
+Drawn core
+----------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Size
+     - Area
+   * - ``topal_pnp``
+     - Q1, Q2 (8), Q3 (2) and 14 dummies, 5 by 5 common centroid
+     - 24.18 by 21.78 um
+     - 526.6 um2
+   * - ``topal_res``
+     - R1 (20 units) and R2 (87 units) interdigitated, with end dummies
+     - 208.59 by 9.51 um
+     - 1983.7 um2
+   * - ``topal_pair``
+     - lvt input pair, a1 b1 b2 a2
+     - 22.25 by 32.19 um
+     - 716.2 um2
+
+Each drawn cell is DRC clean (KLayout and Magic) and matches its
+schematic in LVS. The amplifier's other devices, the branch sources,
+the start-up and the power-down switches are not drawn yet.
+
+.. figure:: layout_topal_pnp.png
+
+   The pnp array.
+
+.. figure:: layout_topal_res.png
+
+   The split resistors.
+
+.. figure:: layout_topal_pair.png
+
+   The input pair.
+
+Not characterised
+-----------------
+
+* The output trim, which is not built.
+* Any DC load on ``vref``, and loads outside 1 to 10 pF.
+* Supplies outside 1.62 to 1.98 V and temperatures outside -40 to 85
+  C. The sequencer is timed at the kit's Liberty corners (1.60 V and 100
+  C, 1.95 V and -40 C), which lie next to these ranges.
+* The blocks that are not drawn (amplifier, sources, start-up,
+  power-down), which are simulated as schematics with estimated wire
+  loads.
+* The spread of the temperature coefficient in transistors. Only the
+  model gives it.
+* Noise in the time domain, since ngspice's devices are silent in a
+  transient, and the noise of the sequencer's clock, which ngspice can't
+  analyse.
+* Skewed process corners (sf, fs) and passives against transistors,
+  which were run once outside the sign-off (design notes, "Corners at
+  the crossings") but are not part of it.

@@ -23,37 +23,55 @@ The amplifier holds the branch nodes `a` and `b` at the same voltage, so both co
 
 ## Results
 
-Figures from `signoff run` on `signoff/topal.toml` and on the three drawn-cell configurations, run at commit f04053b on 2026-12-25. Each is the worst over the corners, loads and ramps that its row names. Every row of `signoff/topal.toml` simulates the drawn core (`topal_pnp`, `topal_res`, `topal_pair`) extracted with capacitance and every other block as schematic, so the rows that the specification judges on the extracted core are judged on it. signoff's own table still words these rows "met on the schematic", while its notes list the three drawn cells as extracted. The mismatch row vref_spread, which the specification words as a schematic figure, is run the same way.
+Figures from `signoff run` on `signoff/topal.toml` and on the three drawn-cell configurations, run at commit ae7b070 on 2026-12-25 (all four ended SIGNOFF PASS). Each is the worst over the corners, loads and ramps that its row names. Every row of `signoff/topal.toml` simulates the drawn core (`topal_pnp`, `topal_res`, `topal_pair`) extracted with capacitance and every other block as schematic, so the rows that the specification judges on the extracted core are judged on it. signoff's own table still words these rows "met on the schematic", while its notes list the three drawn cells as extracted (listed in `signoff/pending` as a tool row). The mismatch row vref_spread, which the specification words as a schematic figure, is run the same way. Model figures come from the model bench (`model/bench.py`), which simulates its blocks in that same run.
 
-| Row | Figure | Corner | Limit | Margin | State |
-|---|---|---|---|---|---|
-| vref_typical | 1.2133 V | tt | 1.176 to 1.224 V | 10.7 mV | met |
-| vref_corners | 1.2096 to 1.2133 V | all, 1 and 10 pF | 1.14 to 1.26 V | 46.7 mV | met |
-| vref_spread | sigma 10.7 mV, 50 samples | tt | 20 mV | 9.3 mV | met |
-| tc_box | 50.0 ppm/C | ss_cold (tt 38.0, ff_hot 28.6) | 60 ppm/C | 10.0 ppm/C | met, extracted |
-| idd_on | 2.935 uA | tt | 6 uA | 3.07 uA | met, extracted |
-| idd_pd | 0.22 nA | ff_hot | 100 nA | 99.8 nA | met |
-| loop_pm | 59.3 deg | ff_hot, 10 pF | 45 deg | 14.3 deg | met, extracted |
-| startup_vref | 1.2096 to 1.2133 V | all | 1.14 to 1.26 V | 46.7 mV | met |
-| wake_time | 54.6 us | ss_cold, 10 pF | 80 us | 25.4 us | met |
-| ready_time | 97.5 us | all | 128 us | 30.5 us | met |
-| ready_settled | 0.0033 % | ss_cold, 10 pF | 1 % | 1.0 % | met |
-| line_step | 5.6 mV | ss_cold, 1 pF | 60 mV | 54.4 mV | met, binding |
-| line_step_fast | 22.0 mV | ss_cold, 1 pF | 60 mV | 38.0 mV | met, binding |
-| line_step_small | 6.6 mV | ss_cold, 1 pF | 12 mV | 5.4 mV | met, binding |
-| startup_spread | 1.1843 to 1.2321 V, 20 samples | ss_cold and ff_hot | 1.14 to 1.26 V | 27.9 mV | met |
-| vref_drawn_pnp, vref_drawn_res, vref_drawn_pair | 1.2096 to 1.2133 V | all | 1.14 to 1.26 V | 46.7 mV | met, DRC and LVS clean |
-| psrr_dc (stretch) | 44.1 dB | ss_cold (tt 50.4, ff_hot 53.3) | 50 dB | 5.9 dB short | missed, pending |
-| startup_overshoot (stretch) | 44.8 mV | ff_hot, 1 pF, 100 us ramp | 25 mV | 19.8 mV over | missed, pending |
-| area_pnp, area_res, area_pair | 526.6, 1983.7, 716.2 um2 | | | | drawn |
-| model_agreement | not built | tt | 2 mV | | pending |
-| noise (stretch) | not built | | 30 uV rms | | pending |
-| logic_bench | not built | | 0 failures | | pending |
-| flow_setup, flow_hold, flow_violations | not built | | 0 ns, 0 ns, 0 | | pending |
+| Row | Figure | Corner | Limit | Margin | Source | State |
+|---|---|---|---|---|---|---|
+| vref_typical | 1.2133 V | tt | 1.176 to 1.224 V | 10.7 mV | extracted | met |
+| vref_corners | 1.2096 to 1.2133 V | all, 1 and 10 pF | 1.14 to 1.26 V | 46.7 mV | extracted | met |
+| vref_spread | sigma 10.7 mV, 50 samples | tt | 20 mV | 9.3 mV | extracted | met |
+| tc_box | 50.0 ppm/C | ss_cold (tt 38.0, ff_hot 28.6) | 60 ppm/C | 10.0 ppm/C | extracted | met |
+| idd_on | 2.935 uA | tt | 6 uA | 3.07 uA | extracted | met |
+| idd_pd | 0.216 nA | ff_hot | 100 nA | 99.8 nA | extracted | met |
+| loop_pm | 59.3 deg | ff_hot, 10 pF | 45 deg | 14.3 deg | extracted | met |
+| startup_vref | 1.2096 to 1.2133 V | all | 1.14 to 1.26 V | 46.7 mV | extracted | met |
+| wake_time | 54.6 us | ss_cold, 10 pF | 80 us | 25.4 us | extracted | met |
+| ready_time | 97.5 us | all | 128 us | 30.5 us | extracted | met |
+| ready_settled | 0.0033 % | ss_cold, 10 pF | 1 % | 1.0 % | extracted | met |
+| model_agreement | 0.116 mV | tt (ss_cold 0.111, ff_hot 0.093) | 2 mV | 1.88 mV | model | met |
+| logic_bench | 0 failures | RTL | 0 | 0 | logic bench | met |
+| flow_setup | 496.95 ns | slow | 0 ns | 496.95 ns | routed, sky130hd | met |
+| flow_hold | 0.192 ns | fast | 0 ns | 0.192 ns | routed, sky130hd | met |
+| flow_violations | 0 | | 0 | 0 | routed, sky130hd | met |
+| line_step | 5.6 mV | ss_cold, 1 pF | 60 mV | 54.4 mV | extracted | met, binding |
+| line_step_fast | 22.0 mV | ss_cold, 1 pF | 60 mV | 38.0 mV | extracted | met, binding |
+| line_step_small | 6.6 mV | ss_cold, 1 pF | 12 mV | 5.4 mV | extracted | met, binding |
+| startup_spread | 1.1843 to 1.2321 V, 20 samples | ss_cold and ff_hot | 1.14 to 1.26 V | 27.9 mV | extracted | met |
+| vref_drawn_pnp, vref_drawn_res, vref_drawn_pair | 1.2096 to 1.2133 V | all | 1.14 to 1.26 V | 46.7 mV | one cell extracted | met, DRC and LVS clean |
+| psrr_dc (stretch) | 44.1 dB | ss_cold (tt 50.4, ff_hot 53.3) | 50 dB | 5.9 dB short | extracted | missed, pending |
+| noise (stretch) | 63.5 uV rms | ss_cold (tt 62.1, ff_hot 61.4) | 30 uV rms | 33.5 uV over | model, estimate from .noise | missed, pending |
+| startup_overshoot (stretch) | 44.8 mV | ff_hot, 1 pF, 100 us ramp | 25 mV | 19.8 mV over | extracted | missed, pending |
+| area_pnp, area_res, area_pair | 526.6, 1983.7, 716.2 um2 | | | | layout | drawn |
 
-The rows line_step, line_step_fast, line_step_small and startup_spread are the project's own, in `signoff/topal.toml`, and hold the supply-step repair and the start-up under mismatch. startup_overshoot stays a stretch row until it is met. The design notes give the same benches at ten corners where the specification's ranges cross (`make crossings`, not part of CI), where every locked row is met and the two stretch rows miss at some corners.
+The rows line_step, line_step_fast, line_step_small and startup_spread are the project's own, in `signoff/topal.toml`, and hold the supply-step repair and the start-up under mismatch. startup_overshoot stays a stretch row until it is met. The design notes give the same benches at ten corners where the specification's ranges cross (`make crossings`, not part of CI), where every locked row is met and the two stretch rows miss at some corners. The four planted faults (`signoff/topal.toml`, patches in `tests/faults/`) were each caught in the run: cc_small by loop_pm, m3b_length by vref_typical, seq_en_sync_clear by logic_bench and pnp_q1_off_centre by the layout test.
 
-ngspice drops the temperature coefficient of res_xhigh_po (a unit reads the same resistance at -40, 27 and 85 C), and a bench can't put it back. The TC figures above therefore exclude it. The Python model will give the estimate with the kit's coefficient restored.
+### The model
+
+`model/topal_model.py` solves VREF = VBE3 + K (dVBE - vid) at each temperature from block runs at the same corner: the pnp array at its branch currents, the resistors, the branch sources against the gate line and the amplifier's transfer, which carries its finite gain and offset in vid. It agrees with the macro's own temperature sweep to 0.116 mV at tt.
+
+ngspice drops the temperature coefficient of the res_xhigh_po body (a unit reads the same resistance at -40, 27 and 85 C), and a bench can't put it back, so every TC figure in the table above lacks it. The model restores the kit's coefficient and gives the silicon estimate beside the ngspice figure:
+
+| Corner | tc_box in ngspice (transistors) | Model, ngspice terms | Model with the resistor TC restored |
+|---|---|---|---|
+| tt | 38.0 ppm/C | 37.7 ppm/C | 30.1 ppm/C |
+| ss_cold | 50.0 ppm/C | 49.7 ppm/C | 22.7 ppm/C |
+| ff_hot | 28.6 ppm/C | 28.0 ppm/C | 36.6 ppm/C |
+
+Yield before trim comes from 10,000 fixed-seed samples of the model, built from the kit's mismatch of the pair, mirror, sources, pnp units and resistor units as measured on 200 separate instances of each. At tt the output sigma is 11.8 mV, against 10.7 mV in the 50-sample transistor run of row vref_spread. 81.9 % of the samples lie inside the typical window of 1.176 to 1.224 V, 91.5 % meet 60 ppm/C in ngspice terms and 94.1 % with the resistor coefficient restored.
+
+The output noise from 0.1 to 10 Hz is an estimate from ngspice's `.noise` of the whole macro, with the thermal noise of the resistor bodies (which ngspice treats as silent) added by the model: 62.1 uV rms at tt.
+
+The datasheet for users of the macro is `doc/datasheet.rst`, with plots drawn by `doc/plots.py` (`make plots`) from the runs that `doc/plots.txt` records.
 
 Every open item is listed in `signoff/pending`, which CI prints.
 
@@ -81,11 +99,11 @@ The pair is four fingers of 30 by 4 um in the order a1 b1 b2 a2, on one n-tap ri
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, Icarus Verilog, Magic, the klayout Python module and the SKY130 kit under `$PDK_ROOT`. The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, Icarus Verilog, Magic, KLayout and its Python module, the stock OpenROAD flow at `$FLOW_HOME` (OpenROAD, Yosys) and the SKY130 kit under `$PDK_ROOT`. Python needs numpy, scipy, matplotlib and pytest (`requirements.txt`). The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Set-up
 
-Build the sequencer for the wake bench, run the typical-corner benches and print their figures as one table (the main job):
+Build the sequencer, its testbenches and the drawn core, run every bench at the typical corner and print the figures as one table (the main job):
 
 ```
 make sim
@@ -97,7 +115,7 @@ Run the tests:
 make test
 ```
 
-`make sim` runs vref, tc, power, loop, startup, wake, psrr and line at tt without mismatch samples, on two cores (`make sim SIGNOFF_JOBS=8` takes more), prints every figure as signoff reports it and then the table of rows, and fails when a bench fails. `make crossings` runs the benches at the corners where the specification's ranges cross, which `crossings/topal.toml` adds, prints each row's figure at each corner, and is not part of CI.
+`make sim` runs vref, tc, power, loop, startup, wake, psrr, line, zout, the model bench, the logic bench and the flow at tt without mismatch samples, on two cores (`make sim SIGNOFF_JOBS=8` takes more), prints every figure as signoff reports it and then the table of rows, and fails when a bench fails. `make plots` redraws the datasheet plots from fresh runs and records them in `doc/plots.txt`. `make crossings` runs the benches at the corners where the specification's ranges cross, which `crossings/topal.toml` adds, prints each row's figure at each corner, and is not part of CI.
 
 CI (`.ci/run`) installs what it uses, builds with `make`, runs `make test`, then runs `signoff run` on every configuration in `signoff/`.
 
@@ -107,11 +125,14 @@ CI (`.ci/run`) installs what it uses, builds with `make`, runs `make test`, then
 |---|---|
 | circuits/ | one SPICE subcircuit a file, and the parents `topal_open` and `topal` |
 | benches/ | ngspice decks and the wake and line measurements |
+| model/ | the Python model, its command bench and the block decks that the bench fills in |
 | rtl/ | `topal_seq` |
+| tb/ | the sequencer's self-checking testbench, its reset test and the logic bench script |
+| flow/ | the OpenROAD flow configuration and constraints of `topal_seq`, and the script that runs it |
 | layout/ | the klayout.db script of the drawn core and the centroid check of its GDS |
 | signoff/ | the configurations, the copied limits and the pending list |
 | crossings/ | the configuration of the corners where the specification's ranges cross |
-| tests/ | pytest for the measurements and the centroid check, their cases in tests/cases, and the planted faults in tests/faults |
-| doc/ | design review, design notes and the layout pictures |
+| tests/ | pytest for the model, the measurements, the flow and logic readers, the plots and the centroid check, their cases in tests/cases, and the planted faults in tests/faults |
+| doc/ | datasheet, design review, design notes, the plot script with its record, and the plots and layout pictures |
 
-`circuits/topal_res.spice` is written by `circuits/topal_res.py`. Every other netlist is hand-written.
+`circuits/topal_res.spice` is written by `circuits/topal_res.py`, and `doc/plots.txt` and the `doc/plot_*.png` files by `doc/plots.py`. Every other netlist is hand-written.
