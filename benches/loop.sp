@@ -46,7 +46,7 @@ let tdb = db(t)
 let tdeg = cph(t)*180/pi
 let gain_db = tdb[0]
 * T is real and positive at DC, so the margin is 180 deg plus the phase at crossover.
-* The sweep starts at 10 mHz, well below the dominant pole near 13 Hz.
+* The sweep starts at 10 mHz, well below the dominant pole near 1 kHz.
 let dc_deg = tdeg[0]
 meas ac m_ugf when tmag=1 fall=1
 meas ac m_ph find tdeg when tmag=1 fall=1
