@@ -158,7 +158,7 @@ module topal_seq_tb;
                                                         lane, last_clear_at));
     end
 
-    // helpers
+    // bench functions
     function automatic int phase_of(input int index);
         case (index % 4)
             0: return 1;
@@ -167,6 +167,15 @@ module topal_seq_tb;
             default: return 850;
         endcase
     endfunction
+
+    // en raised just after an edge, then the given number of edges, ending off the clock grid
+    task automatic raise_en_and_count(input int edges);
+        @(posedge clk);
+        #100;
+        en = 1'b1;
+        repeat (edges) @(posedge clk);
+        #(phase_of(edges));
+    endtask
 
     task automatic expect_low(input string when);
         #(SETTLE);
@@ -218,11 +227,7 @@ module topal_seq_tb;
     // en falling at every edge of the synchroniser and the count
     task automatic case_fall_in_count;
         for (int edges = 0; edges <= DEFAULT_COUNT + 4; edges++) begin
-            @(posedge clk);
-            #100;
-            en = 1'b1;
-            repeat (edges) @(posedge clk);
-            #(phase_of(edges));
+            raise_en_and_count(edges);
             en = 1'b0;
             expect_low($sformatf("en fell %0d edges after it rose", edges));
             repeat (2) @(posedge clk);
@@ -348,11 +353,7 @@ module topal_seq_tb;
     // rst_n asserted at every edge of the synchroniser and the count, released with en high or low
     task automatic case_reset;
         for (int edges = 0; edges <= DEFAULT_COUNT + 4; edges++) begin
-            @(posedge clk);
-            #100;
-            en = 1'b1;
-            repeat (edges) @(posedge clk);
-            #(phase_of(edges));
+            raise_en_and_count(edges);
             rst_n = 1'b0;
             expect_low($sformatf("rst_n asserted %0d edges after en rose", edges));
             repeat (edges % 3) @(posedge clk);
