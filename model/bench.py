@@ -248,10 +248,14 @@ def noise(env, folder, body_unit_ohm):
     return freq, density[:, 1], total
 
 
-def mismatch_deck(folder, env, point, amp_target, core_voltage):
-    """COPIES separate instances of each matched unit, with the kit's mismatch switched on."""
+def mismatch_deck(folder, env, point, amp_target, core_voltage, temp):
+    """COPIES separate instances of each matched unit, with the kit's mismatch switched on.
+
+    The units run at the grid temperature whose solved bias they are given, which at tt is 25 C
+    beside the corner's 27 C; a later .temp overrides the header's.
+    """
     lines = ["TOPAL matched units with mismatch", f".include {env['HEADER']}", f".include {env['NETLIST']}",
-             ".param MC_MM_SWITCH=1", "Vdd vdd 0 {vdd}", f"Vcore core 0 {core_voltage:.6f}",
+             ".param MC_MM_SWITCH=1", f".temp {temp:g}", "Vdd vdd 0 {vdd}", f"Vcore core 0 {core_voltage:.6f}",
              f"Vgate gate 0 {point.gate:.6f}", f"Vtarget target 0 {amp_target:.6f}"]
     unit_current = point.core_current
     unit_ohm_current = 1e-6
@@ -290,7 +294,7 @@ def mismatch_values(folder, group, core_voltage):
 def unit_spread(env, folder, corner, corner_index, corner_temp):
     point = model.solve_point(corner, corner_index, corner_temp=corner_temp)
     core_voltage = np.interp(np.log(point.core_current), np.log(corner.core_current), corner.vbe1[corner_index])
-    run_ngspice(mismatch_deck(folder, env, point, point.gate, core_voltage), folder)
+    run_ngspice(mismatch_deck(folder, env, point, point.gate, core_voltage, corner.temps[corner_index]), folder)
     vbe = mismatch_values(folder, "q", core_voltage)
     ohm = mismatch_values(folder, "r", core_voltage) / 1e-6
     source = mismatch_values(folder, "m", core_voltage)
