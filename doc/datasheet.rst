@@ -342,10 +342,11 @@ and of the core source M2, and it is about twice the aim of 30 uV rms
 Yield before trim
 -----------------
 
-From 10,000 fixed-seed mismatch samples of the model at tt, built from
+From 10,000 fixed-seed mismatch samples of the model at tt (signoff sim
+of the model bench at commit f62566a), built from
 the kit's mismatch of the pair, mirror, sources, pnp units and resistor
 units: the output sigma is 11.8 mV (10.7 mV in the 50-sample transistor
-run), 81.9 % of parts lie inside 1.176 to 1.224 V, 91.5 % meet 60 ppm/C
+run), 81.9 % of parts lie inside 1.176 to 1.224 V, 91.4 % meet 60 ppm/C
 in ngspice terms and 94.1 % with the resistor coefficient restored. The
 nominal output sits 10.7 mV below the top of the window, so a trim of
 the output voltage is needed for production.

@@ -1506,15 +1506,18 @@ matched unit, with the kit's mismatch switch on (``.param
 MC_MM_SWITCH=1`` after the header) and the unit at its own bias: a pnp
 unit at the core current, a resistor unit at 1 uA, a source unit at the
 solved gate voltage, and the whole amplifier (pair, mirror, second stage
-and bias) driven by its own feedback onto the loop's gate voltage. At tt
-this gives 469 uV for a pnp unit's VBE, 2.04 % for a resistor unit,
-0.63 % for a source unit and 979 uV for the amplifier's input offset.
+and bias) driven by its own feedback onto the loop's gate voltage, all
+at the grid temperature whose bias they get (25 C at tt). At tt this
+gives 466 uV for a pnp unit's VBE, 2.04 % for a resistor unit, 0.64 %
+for a source unit and 980 uV for the amplifier's input offset (run:
+signoff sim signoff/topal.toml model at the three corners, commit
+f62566a, which the rest of this section uses).
 10,000 samples (fixed seed) are built from unit draws (eight for Q2, two
 for Q3, 20 and 87 for R1 and R2, one for each source) and each sample's
 curve is the nominal one plus its deviations times the model's slopes,
 taken as secants over two sigma.
 
-.. list-table:: Output sigma at 27 C by source, tt (run as above)
+.. list-table:: Output sigma at 25 C by source, tt
    :header-rows: 1
 
    * - Source
@@ -1531,7 +1534,7 @@ taken as secants over two sigma.
      - 2.6 mV
    * - M1, M2, M3a and M3b
      - 3 mV
-     - 5.5 mV
+     - 5.6 mV
    * - Root sum of squares
      - 12 mV
      - 11.8 mV
@@ -1539,16 +1542,16 @@ taken as secants over two sigma.
 The sources come out above the plan because an error of M2 acts twice:
 it moves dVBE through the current ratio of Q1 and Q2, and it moves the
 ratio of the output current to the core current. M2 alone gives 0.76 V
-per unit of relative error, or 4.8 mV. The 10,000 samples give a sigma
+per unit of relative error, or 4.9 mV. The 10,000 samples give a sigma
 of 11.8 mV, against 10.7 mV in the 50-sample transistor run (signoff run
 at commit f04053b), whose own sigma is uncertain by about 10 %. Full
 solutions of the first 100 samples differ from the first-order curves by
-0.79 mV at most and give a sigma of 10.45 mV against 10.49 mV, so the
+0.80 mV at most and give a sigma of 10.47 mV against 10.51 mV, so the
 first-order step costs nothing that matters here.
 
 Before trim, 81.9 % of the samples lie inside the typical window of
 1.176 to 1.224 V. The nominal output sits 10.7 mV under the top of the
-window, less than one sigma, which is what the 4-bit trim is for. 91.5 %
+window, less than one sigma, which is what the 4-bit trim is for. 91.4 %
 meet the 60 ppm/C limit in ngspice terms and 94.1 % with the resistor
 coefficient restored. The worst sample's TC is 108 ppm/C: a pnp
 mismatch adds a PTAT term to the output, about 13 ppm/C for one sigma.
@@ -1662,6 +1665,15 @@ Noise plot run by its test
    exist. Once the noise plot was added, the test ran the real model
    bench for 150 s and wrote a PNG. The test now uses a name that cannot
    become a plot.
+
+Mismatched units at the wrong temperature
+   At tt the bench solves the loop on its 5 C grid and took the bias of
+   the 25 C point for the mismatched units, but ran them at the header's
+   27 C. The mean VBE of the pnp copies read 3.5 mV below Q1's at the
+   same current, which is what gave it away. The mismatch deck now sets
+   ``.temp`` to the grid temperature after the header. The unit sigmas
+   moved by under 1 % (pnp 468.7 to 466.0 uV) and the yield sigma from
+   11.81 to 11.84 mV.
 
 Two plots in one run folder
    The temperature and noise plots both ran the model bench into

@@ -67,7 +67,7 @@ ngspice drops the temperature coefficient of the res_xhigh_po body (a unit reads
 | ss_cold | 50.0 ppm/C | 49.7 ppm/C | 22.7 ppm/C |
 | ff_hot | 28.6 ppm/C | 28.0 ppm/C | 36.6 ppm/C |
 
-Yield before trim comes from 10,000 fixed-seed samples of the model, built from the kit's mismatch of the pair, mirror, sources, pnp units and resistor units as measured on 200 separate instances of each. At tt the output sigma is 11.8 mV, against 10.7 mV in the 50-sample transistor run of row vref_spread. 81.9 % of the samples lie inside the typical window of 1.176 to 1.224 V, 91.5 % meet 60 ppm/C in ngspice terms and 94.1 % with the resistor coefficient restored.
+Yield before trim comes from 10,000 fixed-seed samples of the model, built from the kit's mismatch of the pair, mirror, sources, pnp units and resistor units as measured on 200 separate instances of each (signoff sim of the model bench at commit f62566a, after a fix to the temperature of those instances). At tt the output sigma is 11.8 mV, against 10.7 mV in the 50-sample transistor run of row vref_spread. 81.9 % of the samples lie inside the typical window of 1.176 to 1.224 V, 91.4 % meet 60 ppm/C in ngspice terms and 94.1 % with the resistor coefficient restored.
 
 The output noise from 0.1 to 10 Hz is an estimate from ngspice's `.noise` of the whole macro, with the thermal noise of the resistor bodies (which ngspice treats as silent) added by the model: 62.1 uV rms at tt.
 
