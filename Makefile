@@ -1,10 +1,15 @@
 # TOPAL build, benches and unit tests
 
 IVERILOG ?= iverilog
-PYTHON ?= python3
 PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 SIGNOFF_JOBS ?= 2
+
+# The project's own Python environment. An externally managed system Python refuses pip (PEP 668), so every target
+# that needs numpy, scipy, matplotlib or pytest runs from this one, and signoff's bench scripts find it first on PATH.
+VENV = build/venv
+PYTHON = $(VENV)/bin/python
+export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 SIM_BENCHES = vref tc power loop startup wake psrr line zout model logic flow
 
@@ -18,7 +23,15 @@ SIM = $(SIGNOFF) sim --samples 0 -j $(SIGNOFF_JOBS)
 
 LOGIC_BENCHES = build/tb/topal_seq_tb.vvp build/tb/topal_seq_reset_tb.vvp
 
-.PHONY: all sim crossings plots test layout layout-png
+.PHONY: all sim crossings plots test signoff layout layout-png venv
+
+$(PYTHON): requirements.txt
+	rm -rf $(VENV)
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
+venv: $(PYTHON)
 
 all: build/rtl/topal_seq.vvp $(LOGIC_BENCHES) layout
 
@@ -30,12 +43,12 @@ build/tb/%.vvp: tb/%.sv rtl/topal_seq.sv
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -Wall -s $* -o $@ rtl/topal_seq.sv $<
 
-sim: all
+sim: all $(PYTHON)
 	$(SIM) --corner tt --out build/sim signoff/topal.toml $(SIM_BENCHES)
 	cat build/sim/spec/table.md
 
 # A failure in the first call must not hide the tc sweep, so both run before the status is returned.
-crossings: all
+crossings: all $(PYTHON)
 	status=0; \
 	$(SIM) --corner $(CROSSING_CORNERS) --out build/crossings/benches crossings/topal.toml $(CROSSING_BENCHES) || status=1; \
 	$(SIM) --corner $(CROSSING_TC_CORNERS) --out build/crossings/tc crossings/topal.toml tc || status=1; \
@@ -43,11 +56,23 @@ crossings: all
 	exit $$status
 
 # datasheet plots in doc/, each from its own run under build/plots (not part of CI)
-plots: all
+plots: all $(PYTHON)
 	$(PYTHON) doc/plots.py -j $(SIGNOFF_JOBS) $(PLOTS)
 
-test:
+test: all $(PYTHON)
 	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/, as CI runs it; the last line of each run is its verdict
+signoff: all $(PYTHON)
+	status=0; \
+	for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    mkdir -p build/ci; \
+	    log=build/ci/$$(basename $$config .toml).log; \
+	    $(SIGNOFF) run $$config 2>&1 | tee $$log || status=1; \
+	    case "$$(tail -n 1 $$log)" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	done; \
+	exit $$status
 
 layout:
 	$(PYTHON_EXE) layout/topal_core.py

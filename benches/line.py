@@ -75,6 +75,7 @@ def measure(waves):
 
     high, low, step = figures["10us_rise"][0], figures["10us_fall"][0], figures["10us_rise"][3]
     result["line_mv_per_v"] = (high - low) / step * 1e3
+    result["dc_shift_mv"] = (high - low) * 1e3
     return result
 
 

@@ -3,7 +3,8 @@
 import numpy as np
 
 from waves import (
-    MeasurementError, check_flat, read_waves as read_columns, rising_time, run, settled_value, settling_time, value_at,
+    MeasurementError, check_flat, dip, overshoot, read_waves as read_columns, rising_time, run, settled_value, settling_time,
+    value_at,
 )
 
 WAVES = "wake.txt"
@@ -36,6 +37,8 @@ def measure(waves):
         "wake_us": (settled - en_rise) * 1e6,
         "ready_us": (ready_rise - en_rise) * 1e6,
         "ready_error_pct": abs(value_at(time, vref, ready_rise) - vref_v) / vref_v * 100,
+        "overshoot_mv": overshoot(time, vref, vref_v, en_rise) * 1e3,
+        "dip_mv": dip(time, vref, vref_v, en_rise) * 1e3,
     }
 
 

@@ -99,6 +99,27 @@ def settling_time(time, signal, final, band=BAND):
     return float(time[i] + (edge - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i]))
 
 
+def overshoot(time, signal, final, after):
+    """Largest excursion of the signal above its final value after the time `after`, 0 if none."""
+    inside = time >= after
+    if not inside.any():
+        raise MeasurementError(f"{after:g} s lies outside the run")
+    return max(0.0, float(np.max(signal[inside] - final)))
+
+
+def dip(time, signal, final, after, band=0.05):
+    """Largest fall below the final value once the signal has first come within band * final of it, 0 if none.
+
+    A fall is measured from the highest level reached since then, counted no higher than the final value, so a
+    rise that is still approaching the final value is no dip.
+    """
+    near = np.nonzero((time >= after) & (np.abs(signal - final) <= abs(final) * band))[0]
+    if not len(near):
+        raise MeasurementError(f"the signal never comes within {band:.0%} of {final:g}")
+    rest = signal[near[0]:]
+    return max(0.0, float(np.max(np.minimum(np.maximum.accumulate(rest), final) - rest)))
+
+
 def run(bench, waves_file, columns, measure):
     """Prints the figures that measure() takes from the waves a deck wrote into $SIGNOFF_DIR, or exits non-zero."""
     folder = os.environ.get("SIGNOFF_DIR")

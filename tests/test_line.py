@@ -152,3 +152,13 @@ def test_script_fails_on_garbled_file(tmp_path):
     (tmp_path / line.WAVES).write_text("time v(vref) v(vdd)\n0 1.2 1.62\n1e-6 nan 1.62\n2e-6 1.2 x\n")
     result = run_script(SCRIPT, tmp_path)
     assert result.returncode != 0
+
+
+# settled shift across the supply range
+
+@pytest.mark.parametrize("slope", [0.0139, -0.0052])
+def test_dc_shift_is_high_minus_low(slope):
+    """The settled output at 1.98 V minus that at 1.62 V, with its sign, for either sign of the slope."""
+    waves = line_waves()
+    waves["v(vref)"] = waves["v(vref)"] + (slope - SLOPE) * (waves["v(vdd)"] - 1.62)
+    assert line.measure(waves)["dc_shift_mv"] == pytest.approx(slope * 360, abs=0.01)

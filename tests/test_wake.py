@@ -253,7 +253,7 @@ def test_script_prints_figures(tmp_path):
     done = run_script(SCRIPT, tmp_path)
     assert done.returncode == 0, done.stderr
     lines = done.stdout.split("\n")[:-1]
-    assert [line.split(" = ")[0] for line in lines] == ["vref_v", "wake_us", "ready_us", "ready_error_pct"]
+    assert [line.split(" = ")[0] for line in lines] == ["vref_v", "wake_us", "ready_us", "ready_error_pct", "overshoot_mv", "dip_mv"]
     assert float(lines[2].split(" = ")[1]) == pytest.approx(97.5, abs=1e-4)
 
 
