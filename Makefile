@@ -11,11 +11,11 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-SIM_BENCHES = vref tc power loop startup wake psrr line zout model logic flow
+SIM_BENCHES = vref tc power loop startup wake wake_pd psrr line zout model logic flow
 
 # crossings of the specification's ranges, from crossings/topal.toml
 CROSSING_CORNERS = ss_cold_1v98,ss_hot_1v62,ff_hot_1v62,ff_cold_1v98,sf_cold_1v62,sf_hot_1v98,fs_cold_1v62,fs_hot_1v98,ff_hot_rc_high,ss_cold_rc_low
-CROSSING_BENCHES = vref power loop startup psrr wake
+CROSSING_BENCHES = vref power loop startup psrr wake wake_pd line
 # tc is a sweep of 26 transients, so it runs only at the skewed and the passive crossings
 CROSSING_TC_CORNERS = sf_cold_1v62,sf_hot_1v98,fs_cold_1v62,fs_hot_1v98,ff_hot_rc_high,ss_cold_rc_low
 
@@ -23,6 +23,7 @@ SIM = $(SIGNOFF) sim --samples 0 -j $(SIGNOFF_JOBS)
 
 LOGIC_BENCHES = build/tb/topal_seq_tb.vvp build/tb/topal_seq_reset_tb.vvp
 
+.DEFAULT_GOAL := all
 .PHONY: all sim crossings plots test signoff layout layout-png venv
 
 $(PYTHON): requirements.txt
