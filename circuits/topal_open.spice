@@ -12,7 +12,7 @@ Xpair tail a b da db topal_pair
 Xamp vdd vss tail da db amp_out pbias nbias topal_amp
 
 * start-up and power-down
-Xstartup vdd vss on off vref g pbias nbias bz topal_startup
+Xstartup vdd vss on off vref g pbias nbias bz tail topal_startup
 Xpd vdd vss pd_n on off g pbias nbias db vref bz a b topal_pd
 
 .ends topal_open
