@@ -40,4 +40,18 @@ Cw_da da vss 4f
 Cw_db db vss 6f
 Cw_amp_out amp_out vss 2f
 
+* drive limit on the second stage
+* A replica of the transconductor is compared with a copy of the diode, and its excess is mirrored into da. While the
+* branch sources have headroom both carry the same current and the limit is idle; when the supply can't carry the
+* drive that db asks for (a ramp below about 1.4 V), Xcs falls into triode and the limit holds db near the level
+* that the diode current needs, so db can't wind up before the loop takes over.
+* about 1/4 of Xcs against 1/2.9 of the diode, so the limit acts once Xcs would carry 1.3 to 1.5 times the diode
+* current (ss_cold to ff_hot); a tighter ratio is left to mismatch, which would let it inject into da when settled
+Xsense limit db vss vss sky130_fd_pr__nfet_01v8 w=2.2 l=4 ad=0.638 as=0.638 pd=4.98 ps=4.98
+Xlimit limit amp_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* excess mirrored four times into da
+Xexcess limit limit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xinject da limit vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cw_limit limit vss 3f
+
 .ends topal_amp
