@@ -10,26 +10,37 @@ Xbn1 nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58
 Xbn2 pbias nbias bias_src vss sky130_fd_pr__nfet_01v8 w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Xbr bias_src vss vss sky130_fd_pr__res_xhigh_po_0p69 l=166
 
-* first-stage tail, 0.2 uA
-* two units of the bias diode's own width: a wider pfet here sits 25 mV higher in Vth and copied only 0.14 uA
+* first-stage tail, 0.8 uA
+* units of the bias diode's own width: a wider pfet here sits 25 mV higher in Vth and copied only 0.14 uA
+* The tail, the mirror area and Cc scale together, so db slews and the loop crosses over as with 0.2 uA.
 Xtail1 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xtail2 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtail3 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtail4 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtail5 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtail6 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtail7 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xtail8 tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* mirror load, 90 um2 a side for matching
-* long L puts its gm/I below the pair's, so its offset adds little at the input
-Xmda da da vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
-Xmdb db da vss vss sky130_fd_pr__nfet_01v8 w=4.5 l=20 ad=1.305 as=1.305 pd=9.58 ps=9.58
+* mirror load, two 12.5/14 in series a side (350 um2) for flicker noise and matching
+* W/L of 0.45 at 0.4 uA keeps the gate about 35 mV above the 0.2 uA design's, so the pair keeps its drain
+* headroom at ff_hot; its 3.4 pF of gate on da puts the mirror pole near 340 kHz at tt, above the crossover
+Xmda1 da da da_low vss sky130_fd_pr__nfet_01v8 w=12.5 l=14 ad=3.625 as=3.625 pd=25.58 ps=25.58
+Xmda2 da_low da vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=14 ad=3.625 as=3.625 pd=25.58 ps=25.58
+Xmdb1 db da db_low vss sky130_fd_pr__nfet_01v8 w=12.5 l=14 ad=3.625 as=3.625 pd=25.58 ps=25.58
+Xmdb2 db_low da vss vss sky130_fd_pr__nfet_01v8 w=12.5 l=14 ad=3.625 as=3.625 pd=25.58 ps=25.58
 
 * second stage: NMOS transconductor into a PMOS diode that sets the gate line
 * The diode is one unit of the branch sources, so g sits one source-gate voltage below vdd at every
 * frequency and a supply step reaches the sources' gates and sources alike.
-* 8/4 at 0.5 uA puts its gate voltage about 20 mV below the mirror diode, so db rests close to da
-Xcs amp_out db vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* 3/4 at 0.5 uA puts its gate voltage within 10 mV of the mirror diode's, so db rests on da
+Xcs amp_out db vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xdiode amp_out amp_out vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * compensation: dominant pole on the first-stage output, referred to vss so no supply step reaches db
-* about 3.2 pF puts the crossover near 110 kHz, below the gate-line pole at the diode (about 0.4 MHz)
-Xcc db vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+* about 12.8 pF puts the crossover near 90 kHz, below the gate-line pole at the diode (about 0.4 MHz)
+* A smaller Cc lets db outrun da at start-up, before the larger mirror conducts, and the output overshoots.
+Xcc db vss sky130_fd_pr__cap_mim_m3_1 w=80 l=80
 
 * wire load
 Cw_pbias pbias vss 6f
@@ -38,6 +49,8 @@ Cw_bias_src bias_src vss 2f
 Cw_tail tail vss 4f
 Cw_da da vss 4f
 Cw_db db vss 6f
+Cw_da_low da_low vss 2f
+Cw_db_low db_low vss 2f
 Cw_amp_out amp_out vss 2f
 
 .ends topal_amp
