@@ -23,6 +23,7 @@ T_START, T_STOP, T_STEP = -40, 85, 5
 I_START, I_STOP, I_STEP = 0.1e-6, 1.5e-6, 0.01e-6
 GATE_STEP = 1e-3
 VID_START, VID_STOP, VID_STEP = -4e-3, 4e-3, 10e-6
+GATE_TOLERANCE = 1e-3
 F_START, F_STOP = 0.1, 1e5
 NOISE_BAND = (0.1, 10.0)
 
@@ -144,9 +145,12 @@ def characterise(env, folder):
     amp = by_temperature(read_columns(Path(folder) / "amp.txt", 2), temps, len(differences))
 
     # the gate falls as the input difference rises; np.interp needs the gate rising
+    # ngspice solves each point to about 1 mV on a node near 1.2 V (reltol), so where the amplifier is saturated
+    # the gate can step up by a fraction of that. We allow such steps and take the running minimum.
     amp_gate = amp[:, :, 1]
-    if np.any(np.diff(amp_gate, axis=1) > 0):
+    if np.any(np.diff(amp_gate, axis=1) > GATE_TOLERANCE):
         raise BenchError("the amplifier's output does not fall monotonically with its input difference")
+    amp_gate = np.minimum.accumulate(amp_gate, axis=1)
 
     corner = model.Corner(
         temps=temps, core_current=currents, vbe1=vbe1, vbe2=vbe2, vbe3=vbe3, r1=r1, r2=r2,
