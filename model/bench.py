@@ -23,7 +23,7 @@ T_START, T_STOP, T_STEP = -40, 85, 5
 I_START, I_STOP, I_STEP = 0.1e-6, 1.5e-6, 0.01e-6
 GATE_STEP = 1e-3
 VID_START, VID_STOP, VID_STEP = -4e-3, 4e-3, 10e-6
-GATE_NOISE = 0.1e-3
+GATE_TOLERANCE = 1e-3
 F_START, F_STOP = 0.1, 1e5
 NOISE_BAND = (0.1, 10.0)
 
@@ -145,10 +145,11 @@ def characterise(env, folder):
     amp = by_temperature(read_columns(Path(folder) / "amp.txt", 2), temps, len(differences))
 
     # the gate falls as the input difference rises; np.interp needs the gate rising
-    # The second stage's drive limit flattens the transfer where g nears vss, a few mV from the operating point,
-    # and ngspice leaves steps of tens of uV there, so rises under GATE_NOISE are taken as flat.
+    # Where the amplifier is saturated, or the second stage's drive limit holds g near vss, the transfer is flat and
+    # ngspice solves each point only to its tolerance, so the gate can step up by a fraction of a millivolt there.
+    # We allow such steps and take the running minimum.
     amp_gate = amp[:, :, 1]
-    if np.any(np.diff(amp_gate, axis=1) > GATE_NOISE):
+    if np.any(np.diff(amp_gate, axis=1) > GATE_TOLERANCE):
         raise BenchError("the amplifier's output does not fall monotonically with its input difference")
     amp_gate = np.minimum.accumulate(amp_gate, axis=1)
 
