@@ -13,8 +13,10 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 
 SIM_BENCHES = vref tc power loop startup wake wake_pd psrr line zout model logic flow
 
-# crossings of the specification's ranges, from crossings/topal.toml
-CROSSING_CORNERS = ss_cold_1v98,ss_hot_1v62,ff_hot_1v62,ff_cold_1v98,sf_cold_1v62,sf_hot_1v98,fs_cold_1v62,fs_hot_1v98,ff_hot_rc_high,ss_cold_rc_low
+# crossings of the specification's ranges, from crossings/topal.toml, as name:supply:temperature
+CROSSINGS = ss_cold_1v98:1.98:-40 ss_hot_1v62:1.62:85 ff_hot_1v62:1.62:85 ff_cold_1v98:1.98:-40 \
+	sf_cold_1v62:1.62:-40 sf_hot_1v98:1.98:85 fs_cold_1v62:1.62:-40 fs_hot_1v98:1.98:85 \
+	ff_hot_rc_high:1.98:85 ss_cold_rc_low:1.62:-40
 CROSSING_BENCHES = vref power loop startup psrr wake wake_pd line
 # tc is a sweep of 26 transients, so it runs only at the skewed and the passive crossings
 CROSSING_TC_CORNERS = sf_cold_1v62,sf_hot_1v98,fs_cold_1v62,fs_hot_1v98,ff_hot_rc_high,ss_cold_rc_low
@@ -48,12 +50,18 @@ sim: all $(PYTHON)
 	$(SIM) --corner tt --out build/sim signoff/topal.toml $(SIM_BENCHES)
 	cat build/sim/spec/table.md
 
-# A failure in the first call must not hide the tc sweep, so both run before the status is returned.
+# Each crossing runs at its own supply and temperature: the rows that sweep both at the three corners would
+# otherwise run that sweep again at every crossing. A failure at one crossing must not hide the others.
 crossings: all $(PYTHON)
 	status=0; \
-	$(SIM) --corner $(CROSSING_CORNERS) --out build/crossings/benches crossings/topal.toml $(CROSSING_BENCHES) || status=1; \
+	for crossing in $(CROSSINGS); do \
+	    name=$${crossing%%:*}; rest=$${crossing#*:}; supply=$${rest%%:*}; temp=$${rest#*:}; \
+	    $(SIM) --corner $$name --at vdd=$$supply --at temp=$$temp --out build/crossings/$$name \
+	        crossings/topal.toml $(CROSSING_BENCHES) || status=1; \
+	done; \
 	$(SIM) --corner $(CROSSING_TC_CORNERS) --out build/crossings/tc crossings/topal.toml tc || status=1; \
-	cat build/crossings/benches/spec/values.csv build/crossings/tc/spec/values.csv; \
+	for crossing in $(CROSSINGS); do cat build/crossings/$${crossing%%:*}/spec/values.csv; done; \
+	cat build/crossings/tc/spec/values.csv; \
 	exit $$status
 
 # datasheet plots in doc/, each from its own run under build/plots (not part of CI)

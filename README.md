@@ -99,7 +99,7 @@ The pair is four fingers of 30 by 4 um in the order a1 b1 b2 a2, on one n-tap ri
 
 ## Tools
 
-The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, Icarus Verilog, Magic, KLayout and its Python module, the stock OpenROAD flow at `$FLOW_HOME` (OpenROAD, Yosys) and the SKY130 kit under `$PDK_ROOT`. Python needs numpy, scipy, matplotlib and pytest (`requirements.txt`). The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+The project needs `signoff`, the sign-off command installed on the design machine, together with ngspice, Icarus Verilog, Magic, KLayout and its Python module, the stock OpenROAD flow at `$FLOW_HOME` (OpenROAD, Yosys) and the SKY130 kit under `$PDK_ROOT`. Python needs numpy, scipy, matplotlib and pytest (`requirements.txt`), which `make` installs into its own environment under `build/venv` on first use, because an externally managed system Python refuses `pip install` (PEP 668). Debian's `python3-venv` must be present for that. The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ## Set-up
 
@@ -115,9 +115,9 @@ Run the tests:
 make test
 ```
 
-`make sim` runs vref, tc, power, loop, startup, wake, psrr, line, zout, the model bench, the logic bench and the flow at tt without mismatch samples, on two cores (`make sim SIGNOFF_JOBS=8` takes more), prints every figure as signoff reports it and then the table of rows, and fails when a bench fails. `make plots` redraws the datasheet plots from fresh runs and records them in `doc/plots.txt`. `make crossings` runs the benches at the corners where the specification's ranges cross, which `crossings/topal.toml` adds, prints each row's figure at each corner, and is not part of CI.
+Both commands create the Python environment `build/venv` from `requirements.txt` if it is missing and run from it, with its `bin` first on the path, so signoff's bench scripts use it too. `make sim` runs vref, tc, power, loop, startup, wake, wake_pd, psrr, line, zout, the model bench, the logic bench and the flow at tt without mismatch samples, on two cores (`make sim SIGNOFF_JOBS=8` takes more), prints every figure as signoff reports it and then the table of rows, and fails when a bench fails. `make plots` redraws the datasheet plots from fresh runs and records them in `doc/plots.txt`. `make crossings` runs the benches at the corners where the specification's ranges cross, which `crossings/topal.toml` adds, prints each row's figure at each corner, and is not part of CI.
 
-CI (`.ci/run`) installs what it uses, builds with `make`, runs `make test`, then runs `signoff run` on every configuration in `signoff/`.
+CI (`.ci/run`) installs the Debian packages it uses, builds with `make`, runs `make test`, then `make signoff`, which runs `signoff run` on every configuration in `signoff/` from the same environment.
 
 ## Layout of the repository
 
