@@ -17,10 +17,13 @@ SIM_BENCHES = vref tc power loop startup wake wake_pd psrr line zout model logic
 CROSSINGS = ss_cold_1v98:1.98:-40 ss_hot_1v62:1.62:85 ff_hot_1v62:1.62:85 ff_cold_1v98:1.98:-40 \
 	sf_cold_1v62:1.62:-40 sf_hot_1v98:1.98:85 fs_cold_1v62:1.62:-40 fs_hot_1v98:1.98:85 \
 	ff_hot_rc_high:1.98:85 ss_cold_rc_low:1.62:-40
-CROSSING_BENCHES = vref power loop startup psrr wake wake_pd line
+CROSSING_BENCHES = vref power loop startup psrr wake wake_pd
 # tc is a sweep of 26 transients, so it runs only at the skewed and the passive crossings
+CROSSING_CORNERS = $(subst $(space),$(comma),$(foreach crossing,$(CROSSINGS),$(firstword $(subst :, ,$(crossing)))))
 CROSSING_TC_CORNERS = sf_cold_1v62,sf_hot_1v98,fs_cold_1v62,fs_hot_1v98,ff_hot_rc_high,ss_cold_rc_low
 
+comma = ,
+space = $(subst ,, )
 SIM = $(SIGNOFF) sim --samples 0 -j $(SIGNOFF_JOBS)
 
 LOGIC_BENCHES = build/tb/topal_seq_tb.vvp build/tb/topal_seq_reset_tb.vvp
@@ -51,7 +54,8 @@ sim: all $(PYTHON)
 	cat build/sim/spec/table.md
 
 # Each crossing runs at its own supply and temperature: the rows that sweep both at the three corners would
-# otherwise run that sweep again at every crossing. A failure at one crossing must not hide the others.
+# otherwise run that sweep again at every crossing. The line bench sets its own supply, so it runs apart.
+# A failure at one crossing must not hide the others.
 crossings: all $(PYTHON)
 	status=0; \
 	for crossing in $(CROSSINGS); do \
@@ -59,9 +63,10 @@ crossings: all $(PYTHON)
 	    $(SIM) --corner $$name --at vdd=$$supply --at temp=$$temp --out build/crossings/$$name \
 	        crossings/topal.toml $(CROSSING_BENCHES) || status=1; \
 	done; \
+	$(SIM) --corner $(CROSSING_CORNERS) --out build/crossings/line crossings/topal.toml line || status=1; \
 	$(SIM) --corner $(CROSSING_TC_CORNERS) --out build/crossings/tc crossings/topal.toml tc || status=1; \
 	for crossing in $(CROSSINGS); do cat build/crossings/$${crossing%%:*}/spec/values.csv; done; \
-	cat build/crossings/tc/spec/values.csv; \
+	cat build/crossings/line/spec/values.csv build/crossings/tc/spec/values.csv; \
 	exit $$status
 
 # datasheet plots in doc/, each from its own run under build/plots (not part of CI)

@@ -315,3 +315,211 @@ gain (about 42 dB with a transconductor gm of 10.9 uS), the phase margin
 temperature coefficient (``db`` rests 11 to 12 mV from ``da`` over
 temperature, well under 1 ppm/C), the 10 us edge and the power-down
 state.
+
+Review of the landed design
+===========================
+
+The landed design (every locked row met at the three corners with the
+core drawn, all four configurations SIGNOFF PASS at commit 22373e4) was
+read again as at a design review, and then run outside CI between the
+corners with the drawn core extracted: wakes by ``en``, supply ramps and
+supply levels at the three processes, both ends of the temperature range
+and both ends of the supply range, some with 20 mismatch samples. Supply
+steps with 1 us edges, brown-outs to 1.0 and 0.3 V, re-enables after 300
+ns, 5 us and 1 ms and start-up under mismatch all held. The findings
+continue the numbering above. A review of the plan for the output trim
+followed (findings 28 to 37), and the three of its findings that bear on
+this change (28, 32 and 36) are listed here too. The rest belong to the
+trim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A wake at a flat supply overshoots and then nearly collapses where
+       the gate-line kick is strongest. At ff, -40 C and 1.98 V with 1 pF
+       ``vref`` rises to about 1.32 V, falls to about 0.75 V, sits there
+       for about 20 us and settles 31 to 38 us after ``en`` (90 to 142 mV
+       over final in 20 mismatch samples). Finding 19 foresaw the cause,
+       a kick of 0.53 uA against a diode current of 0.34 to 0.46 uA, but
+       no bench printed the overshoot or the dip, so the crossings passed
+       it. The new short wake bench reads a dip of 428 to 443 mV at
+       1.98 V and -40 C at all three processes, and 38 to 77 mV at 85 C.
+     - serious
+     - The gate-line kick is two copies of the bias diode (0.2 uA),
+       switched by ``x`` and by the bias-alive sense ``bz``, a fixed 40 to 50
+       % of the diode current at every corner, so the loop never winds
+       down. The bias kick on ``pbias`` is replaced by one bias unit into
+       the tail. Worst dip 1.29 mV, worst overshoot 24.45 mV (ff, 1.62 V,
+       85 C, 1 pF) in signoff run at commit 24712d2. The waveform at ff,
+       -40 C, 1.98 V with 1 pF is read in the design notes.
+     - rows wake_overshoot and wake_dip (bench wake_pd, supply, temperature
+       and load swept at each corner); planted fault kick_unbounded
+   * - 24
+     - Fast supply ramps overshoot between the corners: a 10 us ramp with
+       1 pF gave 85 mV at ff, -40 C and 1.98 V (64 to 115 mV with
+       mismatch) and 60 mV at fs, 85 C and 1.62 V, while the stretch row
+       at the three corners read 44.8 mV. The swept start-up bench reads
+       48.3 mV at ff, 1.62 V and 85 C with the 10 us ramp.
+     - serious
+     - The same kick, with the amplifier of finding 27. Worst
+       overshoot 22.4 mV (ff, 1.98 V, 85 C, 100 us ramp, 1 pF), 15.4 mV on
+       the 1 ms ramp (signoff run at commit 24712d2).
+     - row startup_overshoot with supply and temperature swept;
+       startup_overshoot_slow for the 1 ms ramp
+   * - 25
+     - The settled output moves with the supply at hot: 11.6 mV/V at fs
+       and 85 C, 9.6 at ff and 6.5 at ss (up to 4.2 mV between 1.62 and
+       1.98 V), against 2.3 to 2.8 mV/V at -40 C. psrr_dc, taken at each
+       corner's own supply, reads 53 dB at ff_hot (1.98 V) and can't see
+       it. M3a and M3b sit near the edge of saturation at 1.62 V and 85 C
+       (finding 21).
+     - serious
+     - 972 kOhm between M1 and ``a`` and between M2 and ``b`` put M1
+       and M2 at M3's source-drain voltage (7 mV more), and a drive limit
+       on the second stage keeps ``db`` from winding up in a supply ramp.
+       line_dc 0.26 to 0.60 mV, psrr_dc 56.6 to 63.1 dB, tc_box at
+       ss_cold 41.1 ppm/C from 50.0 (signoff run at commit 24712d2).
+     - row line_dc (dc_shift_mv of the line bench at -40 and 85 C at each
+       corner); psrr_dc
+   * - 26
+     - The two set-up commands of the README did not set up: ``make test``
+       and ``make sim`` used whatever ``python3`` was on the path, and
+       ``.ci/run`` installed numpy, scipy, matplotlib and pytest with
+       ``pip``, which an externally managed Python refuses (PEP 668).
+     - minor
+     - ``make`` creates ``build/venv`` from ``requirements.txt`` and runs
+       the tests, benches and plots from it, with its ``bin`` first on the
+       path so signoff's bench scripts use it too. ``.ci/run`` calls
+       ``make test`` and ``make signoff``.
+     - ``.ci/run`` in a fresh clone with an empty HOME (the run of the final commit)
+   * - 27
+     - The untrimmed spread and the noise share a cause, and a trim that
+       scales R2 multiplies it. The NMOS mirror gives 66 % of the noise at
+       1 Hz and, with the pair, most of the 11.8 mV sigma. Such a trim
+       turns a constant error E into a slope of E / 300 K: 33 ppm/C for a
+       12 mV correction.
+     - serious
+     - The mirror has four times the area on four times the tail
+       current, with Cc four times larger, so its share of the noise
+       falls: 42.9 uV at worst from 63.5. The pair gives most of the
+       offset, so vref_spread moves only from 10.7 to 10.2 mV sigma. The
+       trim's TC budget is left to the trim.
+     - row vref_spread (sigma printed in the README); stretch row noise;
+       the model's yield
+   * - 28
+     - A trim to 1.200 V would break tc_box (K from 8.7 to 8.45, about 63
+       ppm/C at tt and 78 at ss_cold in ngspice), and even a trim to the
+       nominal leaves -c / 300 K of slope for a constant error c. Four
+       times the mirror area halves the offset but puts a pole near 110
+       kHz on the 107 kHz crossover, about 15 degrees of margin lost.
+     - serious
+     - The trim target is the code-0000 nominal. The mirror change was
+       budgeted against loop_pm before it was built: the tail and Cc were raised with the mirror, so the crossover
+       (65 to 116 kHz) and the mirror's pole (near 340 kHz at tt) stay
+       apart, and loop_pm is 61.8 deg at worst.
+     - row loop_pm; the trim rows when the trim is built
+   * - 32
+     - A tap at the top of R2 or a cascode on M3 competes for the 0.41 V
+       that M3a and M3b have at 1.62 V. M3 needs about 0.29 V at 85 C, a
+       cascode about 0.49 V in all.
+     - serious
+     - The headroom repair takes the drain-level route and adds nothing
+       above ``vref``: M1 and M2's drains are brought to M3's level instead (finding
+       25), and the trim must keep that match (finding 39).
+     - row line_dc; tc_box at ss_cold
+   * - 36
+     - The design notes said one unit of R2 moves VREF by about 2.8 mV.
+       It is 2/20 of 55.9 mV, 5.6 mV, and a trim code computed from the
+       old figure would be doubled.
+     - minor
+     - Corrected in the design notes.
+     - the trim bench's nominal step, when the trim is built
+
+Review of the change for findings 23 to 27
+==========================================
+
+One fresh reviewer read the specification and the changed plan (the
+kick copied from the bias, the drain resistors with the drive limit, and
+the mirror, tail and Cc raised four times) and worked the cases by hand
+and with small decks of the kit's models. The table gives each finding
+with what the simulation of the macro then showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or what the simulation showed
+     - Covered by
+   * - 38
+     - The drain resistors hold only if the 0.35 um stripe tracks R2's
+       1.41 um units. With the kit's separate res_xhigh_po_0p35 model a
+       stripe reads 94.9 kOhm (759 kOhm for eight), which would put the
+       drains of M1 and M2 112 mV below ``vref``, and the stripe moves
+       7.7 % at the resistor corners against R2's 15 %, for a line shift
+       of 1.5 to 2.1 mV at 85 C.
+     - serious
+     - Not reproduced with the models that signoff loads
+       (``libs.tech/combined``), where ``res_xhigh_po_0p35`` is the generic
+       res_xhigh_po at w = 0.35 um (121.5 kOhm a stripe). The operating
+       point puts the drains 6.5, 4.6 and 7.3 mV below ``vref`` at tt,
+       ss_cold (high resistance) and ff_hot (low resistance), and line_dc
+       holds at every corner. A systematic width bias of the narrow
+       stripe remains a silicon risk, recorded in the design notes, and
+       building the resistors from R2's own unit removes it at about 6000
+       um2.
+     - row line_dc; operating point of the psrr deck at the three corners
+   * - 39
+     - The 4-bit trim moves ``vref`` while the drains of M1 and M2 stay,
+       so their match is lost: at 85 C a trim of +60 mV gives a line
+       shift of +3.7 mV at tt and +3.95 mV at ff, and any part that needs
+       40 mV or more fails line_dc once trimmed.
+     - serious, once the trim is built
+     - The trim must move the drain resistors with R2 (matching units
+       switched alike) or keep its range inside what line_dc allows. It
+       is budgeted with the trim.
+     - line_dc at the extreme trim codes, when the trim is built
+   * - 40
+     - The plan's resistor coefficient (-2.47e-3/K) does not match a
+       1.41 um unit in the kit's ``libs.tech/ngspice`` models, where the
+       instance's tc1 of -1.47e-3 applies, and a flat unit would hide a
+       slope of about 30 ppm/C.
+     - serious until checked
+     - In the models that signoff loads the unit reads the same
+       resistance at -40, 27 and 85 C (field note), so the benches see no
+       resistor coefficient. The model bench restores the kit's body
+       coefficient and reports the silicon estimate beside the ngspice
+       figure. This bears on the whole design, not on the change.
+     - model bench, silicon estimate
+   * - 41
+     - The mirror alone can't meet the noise row: with its share cut by
+       four the band keeps about 44 uV, and the rest already holds 36 uV.
+     - minor (stretch row)
+     - Confirmed: 43 uV at tt. The branch sources would have to change,
+       which costs the output branch's headroom. The row stays open.
+     - stretch row noise
+   * - 42
+     - The drive limit's replica carries 0.19 to 0.25 of the
+       transconductor, not 0.27, so the limit trips at 1.45 to 1.68 times
+       the diode current.
+     - minor
+     - The design notes give the ratio as found. The limit idles when
+       settled at every corner (its node within 0.1 to 0.2 V of ``vdd``)
+       and keeps the 1 ms ramp under the 25 mV row.
+     - startup_overshoot_slow
+   * - 43
+     - The 12.5 um wide mirror devices lie outside the width bins of the
+       kit's binned nfet_01v8 models for L of 8 to 20 um.
+     - minor
+     - The models that signoff loads are the kit's continuous ones, which
+       have no bins. No change.
+     - every bench

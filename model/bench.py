@@ -5,6 +5,7 @@ import os
 import re
 import subprocess
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -164,14 +165,37 @@ def characterise(env, folder):
     core = np.array([np.interp(np.log(p.core_current), np.log(currents), vbe1[k]) for k, p in enumerate(points)])
     branch = run_branch(folder, base, temps, gates, core, np.array([p.vref for p in points]))
     corner.i1, corner.i2, corner.i3 = branch[:, :, 1], branch[:, :, 2], branch[:, :, 3]
-    return corner
+
+    # resistance between the drain of M1 and a, at the solved gate
+    drain = np.array([np.interp(p.gate, gates, branch[k, :, 4]) for k, p in enumerate(points)])
+    current = np.array([np.interp(p.gate, gates, branch[k, :, 1]) for k, p in enumerate(points)])
+    if np.any(current <= 0):
+        raise BenchError("M1 carries no current at the solved gate voltage")
+    drain_ohm = (drain - core) / current
+    return corner, base, drain_ohm
+
+
+def silicon_corner(folder, base, corner, scale, drain_ohm, corner_temp):
+    """The corner with the branch sources run again where silicon puts their drains.
+
+    The drain resistors of M1 and M2 are res_xhigh_po too, and ngspice holds their bodies flat like those of R1 and
+    R2. With the coefficient restored their drop follows the core current's change, so the branch run is repeated
+    with a and b moved by the extra drop, which puts the drains of M1 and M2 where the restored resistors would.
+    """
+    temps = corner.temps
+    points = [model.solve_point(corner, k, resistor_scale=scale[k], corner_temp=corner_temp) for k in range(len(temps))]
+    core = np.array([np.interp(np.log(p.core_current), np.log(corner.core_current), corner.vbe1[k])
+                     for k, p in enumerate(points)])
+    extra = np.array([p.core_current * drain_ohm[k] * (scale[k] - 1) for k, p in enumerate(points)])
+    branch = run_branch(folder, base, temps, corner.gate, core + extra, np.array([p.vref for p in points]))
+    return replace(corner, i1=branch[:, :, 1], i2=branch[:, :, 2], i3=branch[:, :, 3])
 
 
 def run_branch(folder, base, temps, gates, core, output):
     tokens = dict(base, CORE_PWL=pwl(temps, core), V_OUT=f"pwl(temper, {pwl(temps, output)})",
                   G_START=gates[0], G_STOP=gates[-1], G_STEP=GATE_STEP)
     run_ngspice(write_deck("branch", folder, tokens), folder)
-    return by_temperature(read_columns(Path(folder) / "branch.txt", 3), temps, len(gates))
+    return by_temperature(read_columns(Path(folder) / "branch.txt", 4), temps, len(gates))
 
 
 def transistor_curve(env, folder, temps):
@@ -320,7 +344,7 @@ def main():
     (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     corner_temp = float(env["TEMP"])
 
-    corner = characterise(env, folder)
+    corner, base, drain_ohm = characterise(env, folder)
     np.savez(Path(folder) / "corner.npz", **vars(corner))
     temps = corner.temps
     corner_index = int(np.argmin(np.abs(temps - corner_temp)))
@@ -331,7 +355,8 @@ def main():
 
     body_ohm, body_share, tc1, tc2, tnom = resistor_body(env, folder)
     scale = model.resistor_scale(temps, body_share, tc1, tc2, tnom)
-    silicon = model.vref_curve(corner, resistor_scale=scale, corner_temp=corner_temp)
+    silicon = model.vref_curve(silicon_corner(folder, base, corner, scale, drain_ohm, corner_temp),
+                               resistor_scale=scale, corner_temp=corner_temp)
 
     freq, macro_density, density = noise(env, folder, body_ohm)
     noise_rms = model.integrated_noise(freq, density, *NOISE_BAND)

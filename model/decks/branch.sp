@@ -18,6 +18,6 @@ Bout out_drive 0 V = @V_OUT@
 dc Vg @G_START@ @G_STOP@ @G_STEP@ temp @T_START@ @T_STOP@ @T_STEP@
 set wr_singlescale
 set wr_vecnames
-wrdata branch.txt i(Va) i(Vb) i(Vout)
+wrdata branch.txt i(Va) i(Vb) i(Vout) v(xbranch.m1_drain)
 .endc
 .end

@@ -23,37 +23,41 @@ The amplifier holds the branch nodes `a` and `b` at the same voltage, so both co
 
 ## Results
 
-Figures from `signoff run` on `signoff/topal.toml` and on the three drawn-cell configurations, run at commit ae7b070 on 2026-12-25 (all four ended SIGNOFF PASS). Each is the worst over the corners, loads and ramps that its row names. Every row of `signoff/topal.toml` simulates the drawn core (`topal_pnp`, `topal_res`, `topal_pair`) extracted with capacitance and every other block as schematic, so the rows that the specification judges on the extracted core are judged on it. signoff's own table still words these rows "met on the schematic", while its notes list the three drawn cells as extracted (listed in `signoff/pending` as a tool row). The mismatch row vref_spread, which the specification words as a schematic figure, is run the same way. Model figures come from the model bench (`model/bench.py`), which simulates its blocks in that same run.
+Figures from `signoff run` on `signoff/topal.toml` at commit 24712d2 on 2026-12-26 (SIGNOFF PASS, every row met). Each is the worst over the corners, loads, supplies, temperatures and ramps that its row names. Every row of `signoff/topal.toml` simulates the drawn core (`topal_pnp`, `topal_res`, `topal_pair`) extracted with capacitance and every other block as schematic, so the rows that the specification judges on the extracted core are judged on it. signoff's own table still words these rows "met on the schematic", while its notes list the three drawn cells as extracted (listed in `signoff/pending` as a tool row). The mismatch row vref_spread, which the specification words as a schematic figure, is run the same way. Model figures come from the model bench (`model/bench.py`), which simulates its blocks in that same run. The drawn cells themselves are unchanged since commit bdcb8f6, and their configurations (DRC, LVS and the vref row with one cell extracted) pass in the CI run of the final commit.
 
 | Row | Figure | Corner | Limit | Margin | Source | State |
 |---|---|---|---|---|---|---|
-| vref_typical | 1.2133 V | tt | 1.176 to 1.224 V | 10.7 mV | extracted | met |
-| vref_corners | 1.2096 to 1.2133 V | all, 1 and 10 pF | 1.14 to 1.26 V | 46.7 mV | extracted | met |
-| vref_spread | sigma 10.7 mV, 50 samples | tt | 20 mV | 9.3 mV | extracted | met |
-| tc_box | 50.0 ppm/C | ss_cold (tt 38.0, ff_hot 28.6) | 60 ppm/C | 10.0 ppm/C | extracted | met |
-| idd_on | 2.935 uA | tt | 6 uA | 3.07 uA | extracted | met |
-| idd_pd | 0.216 nA | ff_hot | 100 nA | 99.8 nA | extracted | met |
-| loop_pm | 59.3 deg | ff_hot, 10 pF | 45 deg | 14.3 deg | extracted | met |
-| startup_vref | 1.2096 to 1.2133 V | all | 1.14 to 1.26 V | 46.7 mV | extracted | met |
-| wake_time | 54.6 us | ss_cold, 10 pF | 80 us | 25.4 us | extracted | met |
+| vref_typical | 1.2123 V | tt | 1.176 to 1.224 V | 11.7 mV | extracted | met |
+| vref_corners | 1.2083 to 1.2123 V | all, 1 and 10 pF | 1.14 to 1.26 V | 47.7 mV | extracted | met |
+| vref_spread | sigma 10.2 mV, 50 samples | tt | 20 mV | 9.8 mV | extracted | met |
+| tc_box | 41.1 ppm/C | ss_cold (tt 36.2, ff_hot 30.2) | 60 ppm/C | 18.9 ppm/C | extracted | met |
+| idd_on | 3.655 uA | tt | 6 uA | 2.35 uA | extracted | met |
+| idd_pd | 0.121 nA | ff_hot | 100 nA | 99.9 nA | extracted | met |
+| loop_pm | 61.8 deg | ff_hot, 10 pF | 45 deg | 16.8 deg | extracted | met |
+| startup_vref | 1.2083 to 1.2123 V | all | 1.14 to 1.26 V | 47.7 mV | extracted | met |
+| wake_time | 71.2 us | ss_cold, 10 pF | 80 us | 8.8 us | extracted | met |
 | ready_time | 97.5 us | all | 128 us | 30.5 us | extracted | met |
-| ready_settled | 0.0033 % | ss_cold, 10 pF | 1 % | 1.0 % | extracted | met |
-| model_agreement | 0.116 mV | tt (ss_cold 0.111, ff_hot 0.093) | 2 mV | 1.88 mV | model | met |
+| ready_settled | 0.014 % | ss_cold, 10 pF | 1 % | 0.99 % | extracted | met |
+| model_agreement | 0.115 mV | tt | 2 mV | 1.89 mV | model | met |
 | logic_bench | 0 failures | RTL | 0 | 0 | logic bench | met |
 | flow_setup | 496.95 ns | slow | 0 ns | 496.95 ns | routed, sky130hd | met |
 | flow_hold | 0.192 ns | fast | 0 ns | 0.192 ns | routed, sky130hd | met |
 | flow_violations | 0 | | 0 | 0 | routed, sky130hd | met |
-| line_step | 5.6 mV | ss_cold, 1 pF | 60 mV | 54.4 mV | extracted | met, binding |
-| line_step_fast | 22.0 mV | ss_cold, 1 pF | 60 mV | 38.0 mV | extracted | met, binding |
-| line_step_small | 6.6 mV | ss_cold, 1 pF | 12 mV | 5.4 mV | extracted | met, binding |
-| startup_spread | 1.1843 to 1.2321 V, 20 samples | ss_cold and ff_hot | 1.14 to 1.26 V | 27.9 mV | extracted | met |
-| vref_drawn_pnp, vref_drawn_res, vref_drawn_pair | 1.2096 to 1.2133 V | all | 1.14 to 1.26 V | 46.7 mV | one cell extracted | met, DRC and LVS clean |
-| psrr_dc (stretch) | 44.1 dB | ss_cold (tt 50.4, ff_hot 53.3) | 50 dB | 5.9 dB short | extracted | missed, pending |
-| noise (stretch) | 63.5 uV rms | ss_cold (tt 62.1, ff_hot 61.4) | 30 uV rms | 33.5 uV over | model, estimate from .noise | missed, pending |
-| startup_overshoot (stretch) | 44.8 mV | ff_hot, 1 pF, 100 us ramp | 25 mV | 19.8 mV over | extracted | missed, pending |
+| psrr_dc (stretch) | 56.6 dB | ss_cold (tt 63.1, ff_hot 61.6) | 50 dB | 6.6 dB | extracted | met |
+| noise (stretch) | 42.9 uV rms | ff_hot (tt 42.4, ss_cold 41.0) | 30 uV rms | 12.9 uV over | model, estimate from .noise | missed, pending |
+| line_step | 6.2 mV | ss_cold, 1 pF | 60 mV | 53.8 mV | extracted | met, binding |
+| line_step_fast | 20.7 mV | ff_hot, 1 pF | 60 mV | 39.3 mV | extracted | met, binding |
+| line_step_small | 7.0 mV | ff_hot, 1 pF | 12 mV | 5.0 mV | extracted | met, binding |
+| line_dc | 0.60 mV | ff_hot, 85 C | -1.2 to 1.2 mV | 0.60 mV | extracted | met, binding |
+| startup_overshoot | 22.4 mV | ff_hot, 1.98 V, 85 C, 1 pF, 100 us ramp | 25 mV | 2.6 mV | extracted | met, binding |
+| startup_overshoot_slow | 15.4 mV | tt, 1 pF, 1 ms ramp | 25 mV | 9.6 mV | extracted | met, binding |
+| wake_overshoot | 24.45 mV | ff_hot, 1.62 V, 85 C, 1 pF | 25 mV | 0.55 mV | extracted | met, binding |
+| wake_dip | 1.29 mV | ff_hot, 1.62 V, 85 C, 1 pF | 25 mV | 23.7 mV | extracted | met, binding |
+| startup_spread | 1.1921 to 1.2304 V, 20 samples | ss_cold and ff_hot | 1.14 to 1.26 V | 29.6 mV | extracted | met |
+| vref_drawn_pnp, vref_drawn_res, vref_drawn_pair | see the CI run | all | 1.14 to 1.26 V | | one cell extracted | met in CI, DRC and LVS clean |
 | area_pnp, area_res, area_pair | 526.6, 1983.7, 716.2 um2 | | | | layout | drawn |
 
-The rows line_step, line_step_fast, line_step_small and startup_spread are the project's own, in `signoff/topal.toml`, and hold the supply-step repair and the start-up under mismatch. startup_overshoot stays a stretch row until it is met. The design notes give the same benches at ten corners where the specification's ranges cross (`make crossings`, not part of CI), where every locked row is met and the two stretch rows miss at some corners. The four planted faults (`signoff/topal.toml`, patches in `tests/faults/`) were each caught in the run: cc_small by loop_pm, m3b_length by vref_typical, seq_en_sync_clear by logic_bench and pnp_q1_off_centre by the layout test.
+The rows from line_step down to startup_spread are the project's own, in `signoff/topal.toml`. The wake and start-up rows sweep the supply (1.62 and 1.98 V), the temperature (-40 and 85 C) and the load (1 and 10 pF) at each corner's process, and line_dc sweeps the temperature, so they reach the crossings of the ranges that the three corners miss. wake_overshoot has only 0.55 mV of margin at its worst point, where ``db`` reaches its operating point at speed while the kick hands over, and a change to the amplifier or the start-up must be checked against it first. The design notes give the same benches at ten further corners where the specification's ranges cross (`make crossings`, not part of CI). The five planted faults (`signoff/topal.toml`, patches in `tests/faults/`) are caught in CI: cc_small by loop_pm, m3b_length by vref_typical, kick_unbounded by wake_overshoot, seq_en_sync_clear by logic_bench and pnp_q1_off_centre by the layout test.
 
 ### The model
 
