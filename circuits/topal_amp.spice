@@ -58,8 +58,8 @@ Cw_amp_out amp_out vss 2f
 * branch sources have headroom both carry the same current and the limit is idle; when the supply can't carry the
 * drive that db asks for (a ramp below about 1.4 V), Xcs falls into triode and the limit holds db near the level
 * that the diode current needs, so db can't wind up before the loop takes over.
-* about 1/4 of Xcs against 1/2.9 of the diode, so the limit acts once Xcs would carry 1.3 to 1.5 times the diode
-* current (ss_cold to ff_hot); a tighter ratio is left to mismatch, which would let it inject into da when settled
+* about 1/4 of Xcs against 1/2.9 of the diode, so the limit acts once Xcs would carry about 1.5 times the diode
+* current; a tighter ratio is left to mismatch, which would let it inject into da when settled
 Xsense limit db vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=4 ad=0.238 as=0.238 pd=2.22 ps=2.22
 Xlimit limit amp_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * excess mirrored four times into da

@@ -22,9 +22,10 @@ Xkm2 km nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps
 Xkx kx x km vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xkr g bz kx vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* tail boost while x is high, one more unit of the bias into the tail (0.3 uA in all instead of 0.2)
-* It lifts db towards its operating point while the kick carries the core, which keeps the wake-up at ss_cold
-* with 10 pF under 60 us. Two units drove db in so fast that the output overshot by 26 mV at ff, 1.62 V, 85 C.
+* tail boost while x is high, one more unit of the bias into the tail (0.1 uA on top of the tail's 0.8)
+* It lifts db towards its operating point while the kick carries the core, for the wake-up at ss_cold with 10 pF.
+* Two units on the 0.2 uA tail of the earlier amplifier drove db in so fast that the output overshot by 26 mV at
+* ff, 1.62 V, 85 C.
 * It is taken from a copy of its own, so neither bias line moves while it runs.
 Xtm tm nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xtx tx x tm vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

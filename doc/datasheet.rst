@@ -3,7 +3,7 @@ TOPAL datasheet
 
 TOPAL is a 1.2 V bandgap reference for SKY130 that sets the reference
 input of the always-on linear regulators in a battery power-management
-chip. It draws about 3 uA while enabled and well under 1 nA in
+chip. It draws about 3.7 uA while enabled and well under 1 nA in
 power-down, and a small sequencer (``topal_seq``) on the system's 1 MHz
 clock releases power-down when ``en`` rises and raises ``ready`` once the
 output has settled. The output is a high-impedance node meant for a
@@ -100,10 +100,10 @@ after lowering ``en``.
      - 97.5 us at 1 MHz, 128 us at most
      - wake bench, transistors and sequencer
    * - ``en`` rising to ``vref`` within 1 % of final
-     - 18.6 to 54.6 us, 80 us at most
+     - 20.3 to 71.2 us, 80 us at most
      - wake bench
    * - ``vref`` error when ``ready`` rises
-     - 0.0033 % at most
+     - 0.014 % at most
      - wake bench
    * - ``en`` or ``rst_n`` falling to ``pd_n`` and ``ready`` falling
      - no clock edge needed (asynchronous clear)
@@ -144,11 +144,12 @@ The three corners are tt (1.8 V, 27 C), ss_cold (slow process, 1.62 V,
 -40 C, high resistance and capacitance) and ff_hot (fast process, 1.98
 V, 85 C, low resistance and capacitance). Typical is tt. Min and max are
 over the three corners and both loads unless the condition says
-otherwise. Figures are from signoff run on ``signoff/topal.toml`` at
-commit ae7b070 and from the model bench in that run, except the output
-resistance (signoff sim signoff/topal.toml zout at the three corners,
-working tree committed as 882974b) and the enabled current at ff_hot, which the power bench
-printed in the same run.
+otherwise, and the wake and start-up rows also over 1.62 and 1.98 V and
+-40 and 85 C at each corner's process. Figures are from signoff run on
+``signoff/topal.toml`` at commit 24712d2 and from the model bench in that
+run, except the silicon TC estimate (model bench at commit e9962a3, the
+run behind ``plot_tc.png``) and the output resistance (signoff sim
+signoff/topal.toml zout at the three corners at commit e9962a3).
 
 .. list-table::
    :header-rows: 1
@@ -164,50 +165,50 @@ printed in the same run.
    * - Output voltage
      - tt, 27 C, settled
      -
-     - 1.2133
+     - 1.2123
      -
      - V
      - extracted
    * - Output voltage after a wake-up
      - each corner, 1 and 10 pF
-     - 1.2096
-     - 1.2133
-     - 1.2133
+     - 1.2083
+     - 1.2123
+     - 1.2123
      - V
      - extracted
    * - Output spread, one sigma
      - tt, 50 mismatch samples
      -
-     - 10.7
+     - 10.2
      -
      - mV
      - extracted
    * - Temperature coefficient, box, -40 to 85 C
      - ngspice (no resistor TC)
-     - 28.6
-     - 38.0
-     - 50.0
+     - 30.2
+     - 36.2
+     - 41.1
      - ppm/C
      - extracted
    * - Temperature coefficient, box, -40 to 85 C
      - resistor TC restored
-     - 22.7
-     - 30.1
-     - 36.6
+     - 31.4
+     - 34.7
+     - 38.9
      - ppm/C
      - model
    * - Supply current, enabled
      - sequencer excluded
      -
-     - 2.935
-     - 4.12
+     - 3.655
+     - 5.12
      - uA
      - extracted
    * - Supply current, power-down
      - sequencer excluded
      -
-     - 0.16
-     - 0.22
+     - 0.063
+     - 0.121
      - nA
      - extracted
    * - Output resistance
@@ -219,37 +220,58 @@ printed in the same run.
      - extracted
    * - Loop phase margin
      - 1 and 10 pF
-     - 59.3
-     - 64.1
-     - 70.2
+     - 61.8
+     - 65.8
+     - 70.9
      - deg
      - extracted
    * - Loop crossover
      - 1 and 10 pF
-     - 76.3
-     - 107.0
-     - 142.1
+     - 64.9
+     - 88.5
+     - 116
      - kHz
      - extracted
    * - Supply rejection at DC
      - 10 pF
-     - 44.1
-     - 50.4
-     - 53.3
+     - 56.6
+     - 63.1
+     - 63.1
      - dB
+     - extracted
+   * - Settled output at 1.98 V minus at 1.62 V
+     - -40 and 85 C
+     - 0.26
+     - 0.31
+     - 0.60
+     - mV
+     - extracted
+   * - Overshoot after a wake-up
+     - 1 and 10 pF
+     - 0
+     -
+     - 24.5
+     - mV
+     - extracted
+   * - Fall below final after a wake-up
+     - 1 and 10 pF, once within 5 %
+     - 0
+     -
+     - 1.3
+     - mV
      - extracted
    * - Output noise, 0.1 to 10 Hz
      - estimate from .noise
-     - 61.4
-     - 62.1
-     - 63.5
+     - 41.0
+     - 42.4
+     - 42.9
      - uV rms
      - model
    * - Output after a 1 ms supply ramp
      - enabled during the ramp
-     - 1.2096
-     - 1.2133
-     - 1.2133
+     - 1.2083
+     - 1.2123
+     - 1.2123
      - V
      - extracted
    * - Drawn core area
@@ -287,19 +309,19 @@ supply steps reach the output only through the amplifier's finite speed.
      - Worst output deviation
      - Corner
    * - 1.62 to 1.98 V and back, 10 us edges
-     - 5.6 mV
+     - 6.2 mV
      - ss_cold, 1 pF
    * - 1.62 to 1.98 V and back, 1 us edges
-     - 22.0 mV
-     - ss_cold, 1 pF
+     - 20.7 mV
+     - ff_hot, 1 pF
    * - 100 mV in 1 us
-     - 6.6 mV
-     - ss_cold, 1 pF
+     - 7.0 mV
+     - ff_hot, 1 pF
 
-With 10 pF the deviations are smaller (7.3 mV at most for the 1 us
-edges). After a 1 us edge with 1 pF the output is back within 1 % 2.5
-to 3.5 us after the edge begins, and the 10 us and 100 mV steps never
-take it out of that band.
+With 10 pF the deviations are smaller (7.2 mV at most for the 1 us
+edges). The 10 us and 100 mV steps never take the output out of its 1 %
+band. Once settled, the output at 1.98 V lies 0.26 to 0.60 mV above
+that at 1.62 V at every corner and at -40 and 85 C, most at ff and 85 C.
 
 .. figure:: plot_line.png
 
@@ -311,14 +333,16 @@ take it out of that band.
    dB near 100 kHz, the loop's crossover.
 
 With the macro enabled during a supply ramp from 0 V, the output settles
-at its reference at every corner and ramp. On the 1 ms ramp it
-overshoots by 2.1 mV at most and on the 10 us ramp by 3.2 mV. On the
-faster ramps it can pause near 0.9 V while the start-up hands over to
-the loop. At ff_hot with 1 pF and a 100 us ramp it overshoots by 44.8
-mV (more than 25 mV for 0.7 us), rings down to 1.139 V and is within 1 %
-of its final value 5.5 us after the peak (the start-up waveform behind
-``plot_startup.png``). In 20 mismatch samples at ss_cold and at ff_hot
-the output after a 1 ms ramp lies between 1.1843 and 1.2321 V.
+at its reference at every corner, supply, temperature and ramp. It
+overshoots by 22.4 mV at most on the 10 and 100 us ramps (ff, 1.98 V, 85
+C, 1 pF, 100 us) and by 15.4 mV on the 1 ms ramp (tt, 1 pF). With 10 pF
+it never rises above its final value. A wake-up by ``pd_n`` at a flat
+supply overshoots by 24.5 mV at most (ff, 1.62 V, 85 C, 1 pF) and falls
+back below its final value by 1.3 mV at most once it has come within 5 %
+of it. At -40 C the output rises on the start-up's kick to about 0.9 V,
+rests there while the amplifier's first stage slews, and then rises to
+its final value without a dip. In 20 mismatch samples at ss_cold and at
+ff_hot the output after a 1 ms ramp lies between 1.1921 and 1.2304 V.
 
 .. figure:: plot_startup.png
 
@@ -327,13 +351,12 @@ the output after a 1 ms ramp lies between 1.1843 and 1.2321 V.
 Output noise
 ------------
 
-The output noise density is 80 uV/rtHz at 0.1 Hz, 28.7 at 1 Hz and 10.5
-at 10 Hz at tt, and the band from 0.1 to 10 Hz holds about 62 uV rms.
-This is an estimate from ngspice's ``.noise``, with the thermal noise of
-the resistor bodies, which ngspice treats as silent, added by the model.
-It is dominated by the flicker noise of the amplifier's NMOS mirror load
-and of the core source M2, and it is about twice the aim of 30 uV rms
-(design notes, "Output noise").
+The band from 0.1 to 10 Hz holds about 42 uV rms at tt (41.0 to 42.9
+uV over the corners). This is an estimate from ngspice's ``.noise``,
+with the thermal noise of the resistor bodies, which ngspice treats as
+silent, added by the model. It is dominated by the flicker noise of the
+core sources, M2 most, and of the amplifier's NMOS mirror load, and it
+lies above the aim of 30 uV rms (design notes, "Output noise").
 
 .. figure:: plot_noise.png
 
@@ -343,13 +366,13 @@ Yield before trim
 -----------------
 
 From 10,000 fixed-seed mismatch samples of the model at tt (signoff sim
-of the model bench at commit f62566a), built from
-the kit's mismatch of the pair, mirror, sources, pnp units and resistor
-units: the output sigma is 11.8 mV (10.7 mV in the 50-sample transistor
-run), 81.9 % of parts lie inside 1.176 to 1.224 V, 91.4 % meet 60 ppm/C
-in ngspice terms and 94.1 % with the resistor coefficient restored. The
-nominal output sits 10.7 mV below the top of the window, so a trim of
-the output voltage is needed for production.
+of the model bench at commit e9962a3), built from the kit's mismatch of
+the pair, mirror, sources, pnp units and resistor units: the output
+sigma is 11.8 mV (10.2 mV in the 50-sample transistor run), 84.2 % of
+parts lie inside 1.176 to 1.224 V, 93.2 % meet 60 ppm/C in ngspice terms
+and 90.6 % with the resistor coefficient restored. The nominal output
+sits 11.7 mV below the top of the window, so a trim of the output voltage
+is needed for production.
 
 Drawn core
 ----------
@@ -407,5 +430,6 @@ Not characterised
   transient, and the noise of the sequencer's clock, which ngspice can't
   analyse.
 * Skewed process corners (sf, fs) and passives against transistors,
-  which were run once outside the sign-off (design notes, "Corners at
-  the crossings") but are not part of it.
+  which are run by ``make crossings`` outside the sign-off (design
+  notes, "Corners at the crossings") but are not part of it. The supply
+  rejection at DC falls to 47.8 dB at 1.62 V and 85 C there.

@@ -19,7 +19,7 @@ TOPAL is a power-gated 1.2 V bandgap reference for SKY130. It sets the reference
                          --> ready    topal_startup (senses vref and the bias)
 ```
 
-The amplifier holds the branch nodes `a` and `b` at the same voltage, so both core branches carry dVBE / R1 (0.5 uA at 27 C). The output branch is a replica at twice that current, and VREF = VBE3 + 2 (R2 / R1) dVBE with R1 of 20 res_xhigh_po units and R2 of 87. The load hangs on the output branch, outside the loop, so the loop does not see it. The amplifier's second stage is an NMOS transconductor whose current flows into a PMOS diode, one unit of the branch sources, and the diode's gate is the gate line `g`. The source-gate voltage of every branch source is therefore set by a current that does not depend on the supply, and a supply step moves `g` with `vdd` instead of landing on the output branch. The design and its figures are explained in `doc/design_notes.rst`, and the review of the plan is in `doc/design_review.rst`.
+The amplifier holds the branch nodes `a` and `b` at the same voltage, so both core branches carry dVBE / R1 (0.5 uA at 27 C). The output branch is a replica at twice that current, and VREF = VBE3 + 2 (R2 / R1) dVBE with R1 of 20 res_xhigh_po units and R2 of 87. The load hangs on the output branch, outside the loop, so the loop does not see it. The amplifier's second stage is an NMOS transconductor whose current flows into a PMOS diode, one unit of the branch sources, and the diode's gate is the gate line `g`. The source-gate voltage of every branch source is therefore set by a current that does not depend on the supply, and a supply step moves `g` with `vdd` instead of landing on the output branch. M1 and M2 reach `a` and `b` through about 2 R2 each, so all four sources sit at the same source-drain voltage and the settled output hardly moves with the supply. The start-up's kick on `g` is a copy of the amplifier's bias current, a fixed share of the branch current at every corner, so the loop takes over from below without overshooting. The design and its figures are explained in `doc/design_notes.rst`, and the review of the plan is in `doc/design_review.rst`.
 
 ## Results
 
@@ -57,23 +57,23 @@ Figures from `signoff run` on `signoff/topal.toml` at commit 24712d2 on 2026-12-
 | vref_drawn_pnp, vref_drawn_res, vref_drawn_pair | see the CI run | all | 1.14 to 1.26 V | | one cell extracted | met in CI, DRC and LVS clean |
 | area_pnp, area_res, area_pair | 526.6, 1983.7, 716.2 um2 | | | | layout | drawn |
 
-The rows from line_step down to startup_spread are the project's own, in `signoff/topal.toml`. The wake and start-up rows sweep the supply (1.62 and 1.98 V), the temperature (-40 and 85 C) and the load (1 and 10 pF) at each corner's process, and line_dc sweeps the temperature, so they reach the crossings of the ranges that the three corners miss. wake_overshoot has only 0.55 mV of margin at its worst point, where ``db`` reaches its operating point at speed while the kick hands over, and a change to the amplifier or the start-up must be checked against it first. The design notes give the same benches at ten further corners where the specification's ranges cross (`make crossings`, not part of CI). The five planted faults (`signoff/topal.toml`, patches in `tests/faults/`) are caught in CI: cc_small by loop_pm, m3b_length by vref_typical, kick_unbounded by wake_overshoot, seq_en_sync_clear by logic_bench and pnp_q1_off_centre by the layout test.
+The rows from line_step down to startup_spread are the project's own, in `signoff/topal.toml`. The wake and start-up rows sweep the supply (1.62 and 1.98 V), the temperature (-40 and 85 C) and the load (1 and 10 pF) at each corner's process, and line_dc sweeps the temperature, so they reach the crossings of the ranges that the three corners miss. wake_overshoot has only 0.55 mV of margin at its worst point, where `db` reaches its operating point at speed while the kick hands over, and a change to the amplifier or the start-up must be checked against it first. The design notes give the same benches at ten further corners where the specification's ranges cross (`make crossings`, not part of CI). The five planted faults (`signoff/topal.toml`, patches in `tests/faults/`) are caught in CI: cc_small by loop_pm, m3b_length by vref_typical, kick_unbounded by wake_overshoot, seq_en_sync_clear by logic_bench and pnp_q1_off_centre by the layout test.
 
 ### The model
 
-`model/topal_model.py` solves VREF = VBE3 + K (dVBE - vid) at each temperature from block runs at the same corner: the pnp array at its branch currents, the resistors, the branch sources against the gate line and the amplifier's transfer, which carries its finite gain and offset in vid. It agrees with the macro's own temperature sweep to 0.116 mV at tt.
+`model/topal_model.py` solves VREF = VBE3 + K (dVBE - vid) at each temperature from block runs at the same corner: the pnp array at its branch currents, the resistors, the branch sources against the gate line and the amplifier's transfer, which carries its finite gain and offset in vid. It agrees with the macro's own temperature sweep to 0.115 mV at tt.
 
-ngspice drops the temperature coefficient of the res_xhigh_po body (a unit reads the same resistance at -40, 27 and 85 C), and a bench can't put it back, so every TC figure in the table above lacks it. The model restores the kit's coefficient and gives the silicon estimate beside the ngspice figure:
+ngspice drops the temperature coefficient of the res_xhigh_po body (a unit reads the same resistance at -40, 27 and 85 C), and a bench can't put it back, so every TC figure in the table above lacks it. The model restores the kit's coefficient on R1, R2 and the drain resistors of M1 and M2, and gives the silicon estimate beside the ngspice figure (signoff sim of the model bench at commit e9962a3, the run behind `doc/plot_tc.png`):
 
 | Corner | tc_box in ngspice (transistors) | Model, ngspice terms | Model with the resistor TC restored |
 |---|---|---|---|
-| tt | 38.0 ppm/C | 37.7 ppm/C | 30.1 ppm/C |
-| ss_cold | 50.0 ppm/C | 49.7 ppm/C | 22.7 ppm/C |
-| ff_hot | 28.6 ppm/C | 28.0 ppm/C | 36.6 ppm/C |
+| tt | 36.2 ppm/C | 36.0 ppm/C | 34.7 ppm/C |
+| ss_cold | 41.1 ppm/C | 40.9 ppm/C | 31.4 ppm/C |
+| ff_hot | 30.2 ppm/C | 30.0 ppm/C | 38.9 ppm/C |
 
-Yield before trim comes from 10,000 fixed-seed samples of the model, built from the kit's mismatch of the pair, mirror, sources, pnp units and resistor units as measured on 200 separate instances of each (signoff sim of the model bench at commit f62566a, after a fix to the temperature of those instances). At tt the output sigma is 11.8 mV, against 10.7 mV in the 50-sample transistor run of row vref_spread. 81.9 % of the samples lie inside the typical window of 1.176 to 1.224 V, 91.4 % meet 60 ppm/C in ngspice terms and 94.1 % with the resistor coefficient restored.
+Yield before trim comes from 10,000 fixed-seed samples of the model, built from the kit's mismatch of the pair, mirror, sources, pnp units and resistor units as measured on 200 separate instances of each (same run). At tt the output sigma is 11.8 mV, against 10.2 mV in the 50-sample transistor run of row vref_spread. 84.2 % of the samples lie inside the typical window of 1.176 to 1.224 V, 93.2 % meet 60 ppm/C in ngspice terms and 90.6 % with the resistor coefficient restored.
 
-The output noise from 0.1 to 10 Hz is an estimate from ngspice's `.noise` of the whole macro, with the thermal noise of the resistor bodies (which ngspice treats as silent) added by the model: 62.1 uV rms at tt.
+The output noise from 0.1 to 10 Hz is an estimate from ngspice's `.noise` of the whole macro, with the thermal noise of the resistor bodies (which ngspice treats as silent) added by the model: 42.4 uV rms at tt and 42.9 uV at worst, against the 30 uV stretch row. The branch sources now give most of it, and the row stays open with eight recorded attempts in the design notes.
 
 The datasheet for users of the macro is `doc/datasheet.rst`, with plots drawn by `doc/plots.py` (`make plots`) from the runs that `doc/plots.txt` records.
 
