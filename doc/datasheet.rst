@@ -329,7 +329,7 @@ that at 1.62 V at every corner and at -40 and 85 C, most at ff and 85 C.
 
 .. figure:: plot_psrr.png
 
-   Supply rejection against frequency with 10 pF. It falls to about 30
+   Supply rejection against frequency with 10 pF. It falls to 28 to 32
    dB near 100 kHz, the loop's crossover.
 
 With the macro enabled during a supply ramp from 0 V, the output settles
@@ -339,9 +339,11 @@ C, 1 pF, 100 us) and by 15.4 mV on the 1 ms ramp (tt, 1 pF). With 10 pF
 it never rises above its final value. A wake-up by ``pd_n`` at a flat
 supply overshoots by 24.5 mV at most (ff, 1.62 V, 85 C, 1 pF) and falls
 back below its final value by 1.3 mV at most once it has come within 5 %
-of it. At -40 C the output rises on the start-up's kick to about 0.9 V,
-rests there while the amplifier's first stage slews, and then rises to
-its final value without a dip. In 20 mismatch samples at ss_cold and at
+of it. On fast ramps and wake-ups the output first rises on the start-up's kick
+to 0.8 to 0.9 V and rests there while the amplifier's first stage slews.
+It can cross the start-up's threshold two or three times there (the 10
+us ramp at tt in the plot below) before the loop takes over, and it then
+rises to its final value without a dip. In 20 mismatch samples at ss_cold and at
 ff_hot the output after a 1 ms ramp lies between 1.1921 and 1.2304 V.
 
 .. figure:: plot_startup.png

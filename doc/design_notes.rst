@@ -269,9 +269,12 @@ kick pulls ``g`` to 0.75 V and ``vref`` rises to 0.90 V by 10 us, where
 with ``a - b`` of the right sign throughout. At 27 us the transconductor
 takes over, the drive limit acts for about 2 us (its node falls from
 1.98 to 1.48 V), and ``vref`` rises to its final 1.2104 V with 15.2 mV
-of overshoot and no dip. The sag to 0.75 V lies below the 5 % band
-before the output first reaches it, so it costs wake time 
-but is not a dip, and the output is within 1 % 27.2 us after ``pd_n``. The old circuit at the same point rose to its final
+of overshoot and no dip. The output is within 1 % 27.2 us after
+``pd_n``. On the 10 us ramp at tt the same rest toggles ``x`` two or
+three times around 0.8 V before ``db`` arrives (``plot_startup.png``), a
+small relaxation of the kick against the load. The sag and the toggling
+lie below the 5 % band before the output first reaches it, so they cost
+wake time but are no dip. The old circuit at the same point rose to its final
 value on the kick alone and then fell to 0.78 V for 8 us.
 
 Output noise
