@@ -3,8 +3,8 @@
 import numpy as np
 
 from waves import (
-    MeasurementError, check_flat, dip, overshoot, read_waves as read_columns, rising_time, run, settled_value, settling_time,
-    value_at,
+    MeasurementError, check_flat, read_waves as read_columns, rising_time, run, settled_value, settling_time, supply_of,
+    value_at, wake_figures,
 )
 
 WAVES = "wake.txt"
@@ -17,28 +17,17 @@ def read_waves(path):
 
 def measure(waves):
     time, vref = waves["time"], waves["v(vref)"]
-    supply = float(np.median(waves["v(vdd)"]))
-    if supply <= 0:
-        raise MeasurementError(f"the supply reads {supply:g} V")
-    threshold = supply / 2
-
+    threshold = supply_of(waves) / 2
     en_rise = rising_time(time, waves["v(en)"], threshold)
     ready_rise = rising_time(time, waves["v(ready)"], threshold, after=en_rise)
-    vref_v = settled_value(time, vref)
-    if vref_v <= 0:
-        raise MeasurementError(f"vref settles at {vref_v:g} V")
-    check_flat(time, vref, vref_v)
-    settled = settling_time(time, vref, vref_v)
-    if settled < en_rise:
-        raise MeasurementError("vref was already settled when en rose, so the macro never powered down")
-
+    vref_v, wake, overshoot_mv, dip_mv = wake_figures(time, vref, en_rise, "en")
     return {
         "vref_v": vref_v,
-        "wake_us": (settled - en_rise) * 1e6,
+        "wake_us": wake * 1e6,
         "ready_us": (ready_rise - en_rise) * 1e6,
         "ready_error_pct": abs(value_at(time, vref, ready_rise) - vref_v) / vref_v * 100,
-        "overshoot_mv": overshoot(time, vref, vref_v, en_rise) * 1e3,
-        "dip_mv": dip(time, vref, vref_v, en_rise) * 1e3,
+        "overshoot_mv": overshoot_mv,
+        "dip_mv": dip_mv,
     }
 
 

@@ -120,6 +120,28 @@ def dip(time, signal, final, after, band=0.05):
     return max(0.0, float(np.max(np.minimum(np.maximum.accumulate(rest), final) - rest)))
 
 
+def wake_figures(time, vref, start, name):
+    """Settled output, time from start to within 1 % of it, and overshoot and dip after start, in V, s and mV.
+
+    name is the edge that starts the wake-up, for the message when the output was already settled before it.
+    """
+    vref_v = settled_value(time, vref)
+    if vref_v <= 0:
+        raise MeasurementError(f"vref settles at {vref_v:g} V")
+    check_flat(time, vref, vref_v)
+    settled = settling_time(time, vref, vref_v)
+    if settled < start:
+        raise MeasurementError(f"vref was already settled when {name} rose, so the macro never powered down")
+    return vref_v, settled - start, overshoot(time, vref, vref_v, start) * 1e3, dip(time, vref, vref_v, start) * 1e3
+
+
+def supply_of(waves):
+    supply = float(np.median(waves["v(vdd)"]))
+    if supply <= 0:
+        raise MeasurementError(f"the supply reads {supply:g} V")
+    return supply
+
+
 def run(bench, waves_file, columns, measure):
     """Prints the figures that measure() takes from the waves a deck wrote into $SIGNOFF_DIR, or exits non-zero."""
     folder = os.environ.get("SIGNOFF_DIR")

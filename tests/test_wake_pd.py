@@ -5,6 +5,7 @@ import pytest
 
 import wake_pd
 from wake_pd import MeasurementError
+from waves import dip
 from waves_files import run_script, write_waves
 
 US = 1e-6
@@ -80,7 +81,7 @@ def test_pd_n_never_rises():
 
 def test_output_never_near_final_fails():
     with pytest.raises(MeasurementError):
-        wake_pd.dip(np.arange(5.0), np.zeros(5), 1.2, 0.0)
+        dip(np.arange(5.0), np.zeros(5), 1.2, 0.0)
 
 
 def test_unsettled_end_fails():
