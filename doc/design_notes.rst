@@ -332,21 +332,24 @@ corner's process.
 .. csv-table:: Crossings on the final circuits (make crossings, run corner by corner on the working tree between commits 8dd1c2b and e9962a3, whose circuits are those of 24712d2, drawn core extracted; pm_deg is the least, the others the most over the loads, ramps and temperatures named above)
    :header: "Corner", "Process, supply, temp.", "vref_v", "idd_on_ua", "idd_pd_na", "pm_deg", "wake_us", "ramp overshoot", "1 ms overshoot", "wake overshoot", "wake dip", "psrr_dc_db", "dc_shift_mv", "tc_ppm"
 
-   "ss_cold_1v98", "ss, 1.98 V, -40 C", "1.2112", "2.92", "0.063", "66.9", "58.5", "6.3", "4.9", "4.8", "0.10", "64.3", "not run", "not run"
-   "ss_hot_1v62", "ss, 1.62 V, 85 C", "1.2072", "4.32", "0.092", "64.5", "42.8", "13.8", "16.2", "13.2", "0.45", "47.8", "not run", "not run"
-   "ff_hot_1v62", "ff, 1.62 V, 85 C", "1.2066", "4.31", "0.107", "65.6", "41.4", "12.5", "11.1", "10.8", "0.30", "47.8", "not run", "not run"
-   "ff_cold_1v98", "ff, 1.98 V, -40 C", "1.2103", "2.91", "0.065", "67.7", "56.7", "6.0", "4.2", "6.0", "0.10", "64.4", "not run", "not run"
-   "sf_cold_1v62", "sf, 1.62 V, -40 C", "1.2080", "2.86", "0.053", "69.4", "58.6", "3.6", "4.0", "3.6", "0.00", "49.6", "not run", "35.2"
-   "sf_hot_1v98", "sf, 1.98 V, 85 C", "1.2055", "4.33", "0.143", "64.1", "42.2", "17.4", "11.4", "12.7", "0.40", "64.9", "not run", "34.4"
-   "fs_cold_1v62", "fs, 1.62 V, -40 C", "1.2115", "2.89", "0.051", "67.4", "58.3", "6.4", "2.2", "6.5", "0.12", "59.5", "not run", "41.5"
-   "fs_hot_1v98", "fs, 1.98 V, 85 C", "1.2081", "4.35", "0.094", "65.6", "41.9", "11.4", "8.6", "9.8", "0.24", "54.6", "not run", "37.2"
-   "ff_hot_rc_high", "ff, 1.98 V, 85 C, high R and C", "1.2063", "3.76", "0.121", "67.5", "49.1", "7.3", "18.4", "3.5", "0.03", "62.0", "not run", "39.4"
-   "ss_cold_rc_low", "ss, 1.62 V, -40 C, low R and C", "1.2110", "3.40", "0.051", "65.0", "48.0", "15.7", "5.0", "16.1", "0.49", "53.9", "not run", "33.1"
+   "ss_cold_1v98", "ss, 1.98 V, -40 C", "1.2112", "2.92", "0.063", "66.9", "58.5", "6.3", "4.9", "4.8", "0.10", "64.3", "0.43", "not run"
+   "ss_hot_1v62", "ss, 1.62 V, 85 C", "1.2072", "4.32", "0.092", "64.5", "42.8", "13.8", "16.2", "13.2", "0.45", "47.8", "0.43", "not run"
+   "ff_hot_1v62", "ff, 1.62 V, 85 C", "1.2066", "4.31", "0.107", "65.6", "41.4", "12.5", "11.1", "10.8", "0.30", "47.8", "0.50", "not run"
+   "ff_cold_1v98", "ff, 1.98 V, -40 C", "1.2103", "2.91", "0.065", "67.7", "56.7", "6.0", "4.2", "6.0", "0.10", "64.4", "0.50", "not run"
+   "sf_cold_1v62", "sf, 1.62 V, -40 C", "1.2080", "2.86", "0.053", "69.4", "58.6", "3.6", "4.0", "3.6", "0.00", "49.6", "0.41", "35.2"
+   "sf_hot_1v98", "sf, 1.98 V, 85 C", "1.2055", "4.33", "0.143", "64.1", "42.2", "17.4", "11.4", "12.7", "0.40", "64.9", "0.41", "34.4"
+   "fs_cold_1v62", "fs, 1.62 V, -40 C", "1.2115", "2.89", "0.051", "67.4", "58.3", "6.4", "2.2", "6.5", "0.12", "59.5", "0.94", "41.5"
+   "fs_hot_1v98", "fs, 1.98 V, 85 C", "1.2081", "4.35", "0.094", "65.6", "41.9", "11.4", "8.6", "9.8", "0.24", "54.6", "0.94", "37.2"
+   "ff_hot_rc_high", "ff, 1.98 V, 85 C, high R and C", "1.2063", "3.76", "0.121", "67.5", "49.1", "7.3", "18.4", "3.5", "0.03", "62.0", "0.44", "39.4"
+   "ss_cold_rc_low", "ss, 1.62 V, -40 C, low R and C", "1.2110", "3.40", "0.051", "65.0", "48.0", "15.7", "5.0", "16.1", "0.49", "53.9", "0.54", "33.1"
 
 Every locked row holds at every crossing, and so do the project's wake,
 start-up and line rows. The worst wake overshoot at a crossing is 16.1 mV
 (ss, 1.62 V, -40 C, low passives) and the worst ramp overshoot 17.4 mV
-(sf, 1.98 V, 85 C). psrr_dc, a stretch row, misses at three crossings on
+(sf, 1.98 V, 85 C). The settled line shift is largest at fs and 85 C,
+0.94 mV against the 1.2 mV row, above the 0.8 mV that an all-CMOS
+reference of the same supply range reaches, and the steps stay under
+23.4 mV (1 us) and 9.1 mV (100 mV) at sf, 1.62 V, -40 C. psrr_dc, a stretch row, misses at three crossings on
 1.62 V: 47.8 dB at ss and ff at 85 C, where M3's saturation voltage is
 highest, and 49.6 dB at sf and -40 C. The earlier design read 30.0 to
 43.5 dB at the same crossings. The tc sweep at ff_hot_rc_high, which
