@@ -347,9 +347,9 @@ Every locked row holds at every crossing, and so do the project's wake,
 start-up and line rows. The worst wake overshoot at a crossing is 16.1 mV
 (ss, 1.62 V, -40 C, low passives) and the worst ramp overshoot 17.4 mV
 (sf, 1.98 V, 85 C). The settled line shift is largest at fs and 85 C,
-0.94 mV against the 1.2 mV row, above the 0.8 mV that an all-CMOS
-reference of the same supply range reaches, and the steps stay under
-23.4 mV (1 us) and 9.1 mV (100 mV) at sf, 1.62 V, -40 C. psrr_dc, a stretch row, misses at three crossings on
+0.94 mV against the 1.2 mV row and above our 0.8 mV aim, and the steps
+stay under 23.4 mV (1 us) and 9.1 mV (100 mV) at sf, 1.62 V, -40 C.
+psrr_dc, a stretch row, misses at three crossings on
 1.62 V: 47.8 dB at ss and ff at 85 C, where M3's saturation voltage is
 highest, and 49.6 dB at sf and -40 C. The earlier design read 30.0 to
 43.5 dB at the same crossings. The tc sweep at ff_hot_rc_high, which
