@@ -617,6 +617,13 @@ it was seen.
        ss_cold, 0.72 V at tt and -40 C)
      - A minimum n-diffusion junction to ``vss`` on each new drain net
      - psrr at ss_cold, startup at tt
+   * - vref of the drawn-cell configurations at -2.36 and 3.19 V at ff_hot
+     - The vref deck's DC operating point landed on a false solution of
+       the drain resistor chains, with one drawn cell extracted and the
+       rest schematic
+     - The deck starts from zero with ``pd_n`` low (``uic``) and wakes the
+       macro at 2 us, as the wake bench does; 1.2083 V at ff_hot
+     - fresh-clone CI at 9d9558c
    * - Model bench stops on a rising amplifier transfer
      - Where the amplifier saturates or the drive limit holds ``g``, the
        transfer is flat and ngspice leaves steps of up to 0.2 mV
