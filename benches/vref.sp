@@ -22,7 +22,9 @@ Xdrv pd_in 0 0 vdrv vdrv pd_n sky130_fd_sc_hd__inv_1
 set num_threads=1
 save v(vref) v(pd_n)
 * Start from zero with pd_n low, as a wake-up does: with the drain resistor chains the DC operating point at ff_hot
-* landed on a false solution (vref at -2.36 and 3.19 V with one drawn cell extracted).
+* landed on a false solution (vref at -2.36 and 3.19 V with one drawn cell extracted). Gear integrates the
+* start, where the trapezoidal rule stalled on the drain nodes at ss_cold.
+option method=gear
 tran 50n 150u uic
 meas tran m_vref avg v(vref) from=140u to=150u
 meas tran m_ripple pp v(vref) from=140u to=150u
