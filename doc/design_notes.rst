@@ -294,7 +294,9 @@ With the old mirror (4.5 by 20 um a side on a 0.2 uA tail) the band held
 %, M1, M3a and M3b 7 % and the pair 5 %. M2 weighs more than M1 because
 its noise current flows into R1 plus the emitter resistance of Q2 (165
 kOhm), while M1's sees only Q1 (52 kOhm). Four times the mirror area on
-four times the tail brings the band to @NOISE@, and the split at 1 Hz is
+four times the tail brings the band to 42.4 uV rms at tt and 42.9 uV at
+worst (model bench in the signoff run at commit 24712d2), and the split
+at 1 Hz is
 now M2 43 %, the mirror 29 %, M1, M3a and M3b 14 % and the pair 10 %.
 With the mirror's share at zero the rest would still give about 36.7 uV,
 mostly M2, so the 30 uV stretch row needs the branch sources' flicker
@@ -304,7 +306,7 @@ load the gate line, so the row stays open with its figure after the
 attempts in the table at the end.
 
 The untrimmed spread did not move with the mirror (vref_spread sigma
-@SIGMA@ against 10.7 mV), because the lvt pair gives most of the
+10.2 mV in the signoff run at commit 24712d2, against 10.7 mV), because the lvt pair gives most of the
 amplifier's offset: 0.99 mV at the input against 0.50 mV from the old
 mirror (kit Pelgrom coefficients), so four times the mirror area saves
 only about 0.1 mV of the 1.1 mV. Less spread needs a larger pair, which
@@ -495,8 +497,9 @@ the branch sources once more with ``a`` and ``b`` moved by the change of
 their drop, which puts the drains where the restored resistors would.
 Without that step the estimate read 83.5 ppm/C at ss_cold, because the
 flat drain resistors then dropped 15 % more at 85 C than R1's scaled
-current allowed. With it the estimate is @SIL_TT@, 31.4 and @SIL_FF@ ppm/C at
-tt, ss_cold and ff_hot, against 36.2, 41.1 and 30.2 in ngspice. K = 8.7
+current allowed. With it the estimate is 34.7, 31.4 and 38.9 ppm/C at
+tt, ss_cold and ff_hot (model bench at commit e9962a3, the run behind
+``plot_tc.png``), against 36.2, 41.1 and 30.2 in ngspice. K = 8.7
 was chosen where the worse of the two curves is lowest, and it stays
 there.
 
@@ -518,7 +521,9 @@ At tt the output sigma is 11.8 mV, against 10.2 mV in the 50-sample
 transistor run of vref_spread. The amplifier's offset gives most of it
 (965 uV at the input, times 9.22), and the pair's lvt fingers give most of
 that, which is why four times the mirror area moved the spread so little.
-@YIELD@ An error of M2 acts twice, through the current ratio of Q1 and
+In the model bench at commit e9962a3, 84.2 % of the samples lie inside
+the typical window of 1.176 to 1.224 V, 93.2 % meet 60 ppm/C in ngspice
+terms and 90.6 % with the resistor coefficient restored. An error of M2 acts twice, through the current ratio of Q1 and
 Q2 and through the ratio of the output current to the core current, and
 a pnp mismatch adds a PTAT term (about 13 ppm/C for one sigma), which sets
 the worst sample's TC (105 ppm/C in ngspice terms).
