@@ -54,6 +54,17 @@ def rising_time(time, signal, level, after=-math.inf):
     return time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i])
 
 
+def crossings(time, signal, level):
+    """The times at which the signal rises and falls through level, interpolated, as two lists."""
+    above = signal >= level
+    times = {True: [], False: []}
+    for i in np.nonzero(above[:-1] != above[1:])[0]:
+        times[bool(above[i + 1])].append(
+            float(time[i] + (level - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i]))
+        )
+    return times[True], times[False]
+
+
 def value_at(time, signal, when):
     if not time[0] <= when <= time[-1]:
         raise MeasurementError(f"{when:g} s lies outside the run")

@@ -1,6 +1,6 @@
 * topal_amp: bias, tail, mirror load and second stage of the error amplifier
 
-.subckt topal_amp vdd vss tail da db amp_out pbias nbias
+.subckt topal_amp vdd vss tail da db amp_out pbias nbias on off
 
 * beta-multiplier bias, 0.1 uA a branch
 * 4:1 in weak inversion across 520 kOhm; the current follows T/R, so every gm it sets holds over temperature
@@ -66,5 +66,14 @@ Xlimit limit amp_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd
 Xexcess limit limit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xinject da limit vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cw_limit limit vss 3f
+
+* power-down clamps on the mirror's stack nodes and the limit
+* When da is clamped, the channel charge of the mirror's lower devices drives da_low and db_low to -0.33 V, and
+* they leak back over milliseconds; a wake 300 ns later then took 1.5 us longer and overshot 1.5 mV less than
+* one after a long power-down (ss, 1.62 V, 85 C). limit is coupled above vdd by g and held only by its diode.
+* minimum width, l=1: each carries only the leakage of the off devices beside it
+Xcal da_low off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcbl db_low off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcli limit on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends topal_amp

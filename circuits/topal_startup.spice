@@ -45,6 +45,18 @@ Xzn bz nbias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.5
 Xks ks off vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xkz nbias bz ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* power-down clamps on the stack nodes
+* Between off devices these nodes keep whatever the last edges coupled into them (km at -0.26 V, ns at -0.39 V,
+* pr1 and pr2 at 2.0 V 300 ns after pd_n falls at ss, 1.62 V, 85 C), so each is clamped to the level that a long
+* power-down leaves. km and tm also hold kx and tx through Xkx and Xtx, which x keeps on in power-down.
+* minimum width, l=1, as the power-down block's clamps: each carries only the leakage of the off devices beside it
+Xckm km off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xctm tm off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcns ns off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcks ks off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcp1 pr1 on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcp2 pr2 on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * wire load
 Cw_x x vss 4f
 Cw_bz bz vss 2f

@@ -294,7 +294,7 @@ def mismatch_deck(folder, env, point, amp_target, core_voltage, temp):
             f"Xr{k} r{k} 0 0 {RESISTOR_UNIT} l={topal_res.UNIT_LENGTH_UM}", f"Ir{k} 0 r{k} {unit_ohm_current:.6e}",
             f"Xm{k} d{k} gate vdd vdd {SOURCE_UNIT}", f"Vm{k} d{k} core 0",
             f"Xpair{k} tail{k} ina{k} core da{k} db{k} topal_pair",
-            f"Xamp{k} vdd 0 tail{k} da{k} db{k} out{k} pbias{k} nbias{k} topal_amp",
+            f"Xamp{k} vdd 0 tail{k} da{k} db{k} out{k} pbias{k} nbias{k} vdd 0 topal_amp",
             # the amplifier drives its own input until its output sits on the loop's gate voltage
             f"Efb{k} ina{k} core out{k} target 1",
         ]

@@ -4,7 +4,7 @@ TOPAL error amplifier, gate line against input difference over temperature
 
 Vdd vdd 0 {vdd}
 Xpair tail ina inb da db topal_pair
-Xamp vdd 0 tail da db amp_out pbias nbias topal_amp
+Xamp vdd 0 tail da db amp_out pbias nbias vdd 0 topal_amp
 
 * inputs at the core voltage of each temperature; ina is the Q1 side
 Bcm inb 0 V = pwl(temper, @CORE_PWL@)
