@@ -13,29 +13,31 @@ Xi2n on off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42
 Xcg g on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xcp pbias on vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* NMOS gate lines, first-stage outputs, the bias sense node and vref to vss
+* NMOS gate lines, first-stage outputs, the bias sense node, vref and the core branch nodes to vss
 * minimum width, l=1: each holds a node against pA of leakage, and its own off leakage and junction stay small
 Xcn nbias off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* db and da carry Cc (12.8 pF) and the mirror gates (3.4 pF), and must reach vss within 300 ns at ss, 85 C:
-* 1.5/0.5 on db and 0.42/0.5 on da give time constants near 40 ns there
-Xcd db off vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
-Xcda da off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xcz bz off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xcv vref off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The pnp emitters hold a and b only from above. Unclamped, the pair's gates drag them to -0.3 V with the
+* discharging tail, and a wake-up would then start from a state set by the length of the sleep.
+Xca a off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xcb b off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Cc (12.8 pF) on db, the mirror gates (3.4 pF) on da and up to 10 pF of load on vref must reach vss within
+* 300 ns at ss, 85 C: 1.5/0.5 gives a time constant near 40 ns on db and vref, 0.42/0.5 on da
+Xcd db off vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xcv vref off vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xcda da off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * hold, high until the bias runs: an inverter on bz
 * minimum width, l=1; bz is clamped low in power-down, so hold sits at vdd there and draws only leakage
 Xh1p hold bz vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xh1n hold bz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* tail and core branch nodes to vss until the bias runs
-* The pnp emitters hold a and b only from above, and the pair's gates couple them to the tail. The tail also
-* follows pbias down through the sources' gate-drain capacitance while the bias starts, so all three stay
-* clamped until bz rises. The tail sources are off in power-down, so the tail clamp carries their leakage only.
-* minimum width, l=1, as above
+* tail to vss until the bias runs
+* While the bias starts, pbias falls by about 1 V and pulls the tail down through the sources' gate-drain
+* capacitance, and the pair's gates pass that on to a and b; released with pd_n, the tail took them to -0.05 V
+* after a long power-down and to -0.12 V after 300 ns, where the drain chains stalled ngspice.
+* The tail sources are off in power-down, so the clamp carries their leakage only. Minimum width, l=1.
 Xct tail hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xca a hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xcb b hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire load
 Cw_pd_n pd_n vss 4f
