@@ -11,19 +11,20 @@ Cload vref 0 {cload}
 
 * pd_n through two kit inverters, as from the sequencer
 * The first wake at 5 us starts from the operating point in power-down, as after a long sleep. Power-downs of
-* 300 ns at 155 us and of 5 us at 305.3 us follow, and each wake has 150 us to settle.
-Vpd pd_b 0 pwl(0 0 5u 0 5.001u {vdd} 155u {vdd} 155.001u 0 155.3u 0 155.301u {vdd}
-+ 305.3u {vdd} 305.301u 0 310.3u 0 310.301u {vdd})
+* 300 ns at 125 us and of 5 us at 245.3 us follow. Each wake has 120 us, for 1 % in 43 us at ss, 1.62 V, -40 C
+* and the script's 50 us flat window.
+Vpd pd_b 0 pwl(0 0 5u 0 5.001u {vdd} 125u {vdd} 125.001u 0 125.3u 0 125.301u {vdd}
++ 245.3u {vdd} 245.301u 0 250.3u 0 250.301u {vdd})
 Xpd1 pd_b 0 0 vdd vdd pd_n_b sky130_fd_sc_hd__inv_1
 Xpd2 pd_n_b 0 0 vdd vdd pd_n sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-* A tight reltol holds the overshoot at ff, 1.62 V, 85 C within 0.05 mV of a 2 ns step while the step stays
+* A tight reltol holds the overshoot at ff, 1.62 V, 85 C within 0.05 mV of a 5 ns step while the step stays
 * at 100 ns; with the default reltol a 20 ns step read 0.3 mV low there.
 option reltol=1e-5
 save v(vref) v(pd_n) v(vdd)
-tran 100n 460.3u
+tran 100n 370.3u
 set wr_singlescale
 set wr_vecnames
 wrdata reenable.txt v(vref) v(pd_n) v(vdd)
