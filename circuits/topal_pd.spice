@@ -19,8 +19,10 @@ Xcn nbias off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42
 Xcz bz off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * The pnp emitters hold a and b only from above. Unclamped, the pair's gates drag them to -0.3 V with the
 * discharging tail, and a wake-up would then start from a state set by the length of the sleep.
-Xca a off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xcb b off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 0.84/1: as the tail, da and db fall in the first 30 ns of power-down, the pair's gates pull a and b below vss
+* against their clamps, to -77 mV with 0.42/1 and the tail clamp at l=1, to -31 mV with this pair and l=2 there
+Xca a off vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Xcb b off vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * Cc (12.8 pF) on db, the mirror gates (3.4 pF) on da and up to 10 pF of load on vref must reach vss within
 * 300 ns at ss, 85 C: 1.5/0.5 gives a time constant near 40 ns on db and vref, 0.42/0.5 on da
 Xcd db off vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
@@ -36,8 +38,9 @@ Xh1n hold bz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 * While the bias starts, pbias falls by about 1 V and pulls the tail down through the sources' gate-drain
 * capacitance, and the pair's gates pass that on to a and b; released with pd_n, the tail took them to -0.05 V
 * after a long power-down and to -0.12 V after 300 ns, where the drain chains stalled ngspice.
-* The tail sources are off in power-down, so the clamp carries their leakage only. Minimum width, l=1.
-Xct tail hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The tail sources are off in power-down, so the clamp carries their leakage only.
+* minimum width, l=2: slow enough that the tail's fall drags a and b less, and at vss within 300 ns
+Xct tail hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire load
 Cw_pd_n pd_n vss 4f
