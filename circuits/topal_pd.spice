@@ -44,8 +44,9 @@ Xct tail hold vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42
 
 * wire load
 Cw_pd_n pd_n vss 4f
-Cw_off off vss 6f
-Cw_on on vss 10f
+* on and off also run to the clamps in topal_amp and topal_startup
+Cw_off off vss 10f
+Cw_on on vss 14f
 Cw_g g vss 4f
 Cw_pbias pbias vss 4f
 Cw_nbias nbias vss 4f
