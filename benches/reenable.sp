@@ -13,8 +13,10 @@ Cload vref 0 {cload}
 * The first wake at 5 us starts from the operating point in power-down, as after a long sleep. Power-downs of
 * 300 ns at 125 us and of 5 us at 245.3 us follow. Each wake has 120 us, for 1 % in 43 us at ss, 1.62 V, -40 C
 * and the script's 50 us flat window.
-Vpd pd_b 0 pwl(0 0 5u 0 5.001u {vdd} 125u {vdd} 125.001u 0 125.3u 0 125.301u {vdd}
-+ 245.3u {vdd} 245.301u 0 250.3u 0 250.301u {vdd})
+* 5 ns edges into the inverters: with 1 ns, ngspice stalled on the first falling edge at tt, 1.98 V, 85 C
+* (timestep too small in R2) under the tight reltol below.
+Vpd pd_b 0 pwl(0 0 5u 0 5.005u {vdd} 125u {vdd} 125.005u 0 125.3u 0 125.305u {vdd}
++ 245.3u {vdd} 245.305u 0 250.3u 0 250.305u {vdd})
 Xpd1 pd_b 0 0 vdd vdd pd_n_b sky130_fd_sc_hd__inv_1
 Xpd2 pd_n_b 0 0 vdd vdd pd_n sky130_fd_sc_hd__inv_1
 
