@@ -277,6 +277,270 @@ lie below the 5 % band before the output first reaches it, so they cost
 wake time but are no dip. The old circuit at the same point rose to its final
 value on the kick alone and then fell to 0.78 V for 8 us.
 
+Power-down state
+----------------
+
+In power-down every node of the macro sits at a rail, held there by a
+clamp or through a resistor from a clamped node, and it gets there within
+300 ns of ``pd_n`` falling, even at ss, 1.62 V, 85 C where the clamps are
+weakest. A wake-up therefore starts from the same state after 300 ns, 5 us
+or 1 ms of power-down, and the supply carries only leakage.
+
+.. list-table:: Levels in power-down
+   :header-rows: 1
+   :widths: 40 10 50
+
+   * - Nodes
+     - Level
+     - Held by
+   * - ``g``, ``pbias``
+     - ``vdd``
+     - pfets on ``on`` in topal_pd
+   * - ``limit``; ``td``, ``pr1``, ``pr2``
+     - ``vdd``
+     - pfets on ``on`` in topal_amp; in topal_startup
+   * - ``nbias``, ``bz``, ``db``, ``da``, ``vref``, ``a``, ``b``
+     - ``vss``
+     - nfets on ``off`` in topal_pd
+   * - ``tail``
+     - ``vss``
+     - nfet on ``hold`` in topal_pd, until ``bz`` rises
+   * - ``da_low``, ``db_low``
+     - ``vss``
+     - nfets on ``off`` in topal_amp
+   * - ``km``, ``tm``, ``ns``, ``ks``; ``kx``, ``tx``
+     - ``vss``
+     - nfets on ``off`` in topal_startup; through Xkx and Xtx, which ``x``
+       holds on
+   * - ``x``; ``hold``
+     - ``vdd``
+     - Xpv, with ``vref`` low; the inverter on ``bz``
+   * - drain chains with ``m1_drain`` and ``m2_drain``, ``e2``, ``e3``,
+       ``bias_src``
+     - ``vss``
+     - their resistors, from ``a``, ``b``, ``vref`` and ``vss``
+
+Most clamps are minimum width at 1 um length, since each holds its node
+against leakage only. Three nodes carry charge: ``db`` has Cc (12.8 pF),
+``vref`` up to 10 pF of load and ``da`` the mirror gates (3.4 pF). Their
+clamps, 1.5 by 0.5 um on ``db`` and ``vref`` and 0.42 by 0.5 um on ``da``,
+bring them to ``vss`` within 300 ns at ss, 85 C (``db`` 0.1 mV at 290
+ns). Every clamp conducts with no voltage across it in power-down, so the
+clamps add almost no current there: idd_pd at ff_hot is 0.128 nA against
+0.121 nA before
+(power bench, at commit 7b71935 and at c68399e), and idd_on at tt stays
+3.655 uA.
+
+The tail is the one node held until the bias runs rather than until
+``pd_n`` rises. When the macro wakes, ``pbias`` falls by about 1 V over 2
+us as the beta multiplier starts. That pulls the tail down through the
+gate-drain capacitance of its eight sources, and the pair's gates pass it
+on to ``a`` and ``b``. ``hold``, an inverter on ``bz``, keeps the tail's
+clamp on until the bias-alive sense rises, so the clamp takes the sources'
+first current instead. ``bz`` also gates the kick, so nothing in the core
+moves before the clamp lets go. ``a`` and ``b`` are released with ``pd_n``.
+Held on ``hold`` as well, they opened after the kick had started, and the
+wake_pd overshoot at ff, 1.62 V, 85 C with 1 pF was 24.71 mV against 24.05
+mV with the same circuit and ``a`` and ``b`` on ``off`` (at cf36fb5 and
+with that one change).
+
+Fast clamps kick their nodes at both edges. As the macro powers down, the
+tail, ``da`` and ``db`` fall within about 30 ns and the pair's gates pull
+``a`` and ``b`` against their clamps. With 0.42 um clamps on ``a`` and
+``b`` and 1 um of length on the tail's clamp, ``a`` reached -77 mV. With
+0.84 um clamps and 2 um on the tail it reaches -31 mV and ``e2`` -46 mV,
+for about 30 ns, against -7 and -28 mV before the repair, when the tail
+and ``da`` were left to fall slowly. When the macro wakes, the clamps'
+channel charge leaves ``a`` and ``b`` at -22 mV for a few nanoseconds and
+then near -6 mV until M1 and M2 feed them, ``da_low`` and ``db_low`` at -23
+mV, ``ns`` at -81 mV and ``pr1`` and ``pr2`` at 1.78 V, 0.16 V above
+``vdd``. These kicks are the same after any sleep, and each node returns
+to its working level as its devices turn on, within 4 us of ``pd_n``.
+
+Before the repair
+~~~~~~~~~~~~~~~~~
+
+The tail had no clamp, and neither had ``da``, the mirror's stack nodes,
+the drive limit or the start-up's stacks. Each kept what the power-down
+edge coupled into it and drifted towards its leakage level over
+milliseconds. The table gives the levels at the moment ``pd_n`` rises at
+ss, 1.62 V, 85 C with 1 pF (the first cut of the reenable deck on the
+circuits of c68399e, with the inner nodes saved; the long power-down is the
+operating point with ``pd_n`` low).
+
+.. list-table:: Levels when ``pd_n`` rises, before the repair
+   :header-rows: 1
+
+   * - Node
+     - after 300 ns
+     - after 5 us
+     - after a long power-down
+   * - ``tail``
+     - 0.420 V
+     - 0.244 V
+     - 0.004 V
+   * - ``da``
+     - 0.447 V
+     - 0.262 V
+     - 0.004 V
+   * - ``db``
+     - 0.245 V
+     - 0.001 V
+     - 0.000 V
+   * - ``limit``
+     - 1.666 V
+     - 1.663 V
+     - 1.268 V
+   * - ``km`` and ``kx``
+     - -0.264 V
+     - -0.157 V
+     - 0.006 V
+   * - ``tm`` and ``tx``
+     - -0.202 V
+     - -0.142 V
+     - 0.010 V
+   * - ``ns``
+     - -0.385 V
+     - -0.231 V
+     - 0.005 V
+   * - ``ks``
+     - 0.773 V
+     - 0.651 V
+     - 0.580 V
+   * - ``pr1`` and ``pr2``
+     - 2.009 V
+     - 1.820 V
+     - 1.620 V
+
+After 300 ns the tail fell on while the bias started, took ``a`` and
+``b`` to -0.12 V 0.47 us after ``pd_n`` rose, and ngspice stopped at the
+drain chains (timestep too small). After a long power-down the same fall
+took them to -0.05 V. With 10 pF, ``vref`` was still at 0.45 V after 300
+ns, and the wakes after 300 ns and 5 us took 36.2 and 48.8 us.
+
+After the repair every node is within 5 mV of its level after a long
+power-down 300 ns after ``pd_n`` falls (``e3`` 4.9 mV, ``bias_src`` -4.1
+mV, ``x`` 1.617 V, the tail 0.7 mV), within 0.1 mV after 5 us, and equal
+to it after 1 ms. The wake's figures at ss, 1.62 V, 85 C with 1 pF follow
+(reenable deck, at commit 7b71935; 1 ms from the same deck with one
+power-down of 1 ms).
+
+.. list-table:: Wake after each sleep, ss, 1.62 V, 85 C, 1 pF
+   :header-rows: 1
+
+   * - Power-down
+     - Wake time
+     - Overshoot
+     - Dip
+   * - 300 ns
+     - 26.991 us
+     - 6.795 mV
+     - 0.136 mV
+   * - 5 us
+     - 26.994 us
+     - 6.790 mV
+     - 0.136 mV
+   * - 1 ms
+     - 26.994 us
+     - 6.792 mV
+     - 0.136 mV
+   * - long (operating point)
+     - 26.995 us
+     - 6.796 mV
+     - 0.136 mV
+
+With 10 pF the wakes after 300 ns and 5 us take 49.25 and 49.26 us
+(reenable at ss_cold, 1.62 V, 85 C with 10 pF). The wake bench at ss_cold
+with 10 pF gives 69.73 us against 71.21 us before, and the wake_pd
+overshoot at ff, 1.62 V, 85 C with 1 pF is 24.49 mV against 24.45 mV, a
+change well inside the 0.2 mV by which that figure moves with the
+solver's step (see the rows below). Both ran at 7b71935, and at c68399e
+for the figures before.
+
+A 300 ns re-enable
+~~~~~~~~~~~~~~~~~~
+
+We read the re-enable after 300 ns at ss, 1.62 V, 85 C with 1 pF (the
+reenable deck of the sweep at 7b71935, rerun with the inner nodes written
+out). Times after the second rise of ``pd_n`` are given as +t.
+
+* ``pd_n`` falls at 125.0 us. Within 30 ns ``off`` is high, ``vref`` is
+  at 9 mV, ``g`` has risen from 0.38 to 0.63 V and ``pbias`` from 0.61 to
+  1.12 V; both reach ``vdd`` by 100 ns. ``bz`` falls, ``hold`` rises, and
+  the tail falls from 0.99 V to 0.32 V at 30 ns and 60 mV at 100 ns.
+  ``da`` and ``db`` follow (0.27 and 0.34 V at 30 ns). ``a`` and ``b``
+  dip to -31 and -26 mV and are back within 7 mV by 100 ns. ``x`` swings
+  to -0.43 V as ``g`` rises, and Xpv brings it back near ``vdd`` by 290
+  ns.
+* At 290 ns every node sits at its long power-down level, as above.
+* ``pd_n`` rises at 125.3 us. The clamps on ``off`` and ``on`` open. The
+  tail stays at ``vss``, ``a`` and ``b`` rest near -6 mV, and ``pbias``
+  falls from 1.67 V to 0.63 V between +0.3 and +2.2 us while the ``bz``
+  kick lifts ``nbias`` to 0.71 V.
+* ``bz`` rises at +2.47 us, ``hold`` falls and the kick starts. The tail
+  rises to 0.87 V within 0.5 us, ``g`` falls to 0.75 V by +3.2 us, and
+  ``a`` and ``b`` reach 0.64 V. ``da`` rises ahead of ``db``, and
+  ``da_low`` and ``db_low`` jump to 1.13 and 2.53 V for about a
+  microsecond around +3.9 us, as they did in the first wake before the repair
+  (1.31 and 2.87 V).
+* ``vref`` crosses 0.8 V at +7.5 us, ``x`` trips and the kick ends.
+  ``vref`` then sags to 0.62 to 0.65 V and ``x`` comes back twice (at
+  +10.6 and +15.4 us) while ``db`` climbs from 0.05 to 0.54 V at about 30
+  mV/us.
+* The loop takes over at about +22 us, ``vref`` rises through 0.8 V at
+  +22.8 us, is within 1 % at +26.99 us, peaks at 1.2132 V at +28.8 us and
+  settles at 1.2064 V. ``limit`` falls from 1.63 to 1.47 V as the second
+  stage takes its current.
+
+Re-enable rows
+~~~~~~~~~~~~~~
+
+The reenable bench wakes the macro from its operating point with ``pd_n``
+low, powers it down for 300 ns, wakes it, powers it down for 5 us and
+wakes it again, in one transient of 370 us with 120 us for each wake.
+``pd_n`` comes through two kit inverters with 5 ns edges. The script
+prints the settled output, the wake time, the overshoot and the dip of
+the second and third wakes, each under the name of its power-down
+(``wake_300n_us``, ``overshoot_5u_mv`` and so on), and the rows judge each
+at both supplies and both temperature ends at the three corners with 1 pF.
+A run that stops or a wake that has not settled gives no figure, and the
+script exits non-zero.
+
+.. list-table:: Re-enable, worst of 1.62 and 1.98 V and -40 and 85 C, 1 pF, after 300 ns / 5 us of power-down (signoff sim reenable at the three corners, at commit 7b71935)
+   :header-rows: 1
+
+   * - Process
+     - Settled output
+     - Wake time
+     - Overshoot
+     - Dip
+   * - tt
+     - 1.2069 to 1.2107 V
+     - 33.72 / 33.72 us (-40 C, 1.62 V)
+     - 12.50 / 12.50 mV (85 C, 1.62 V)
+     - 0.40 / 0.40 mV
+   * - ss
+     - 1.2064 to 1.2111 V
+     - 43.12 / 43.12 us (-40 C, 1.62 V)
+     - 6.79 / 6.79 mV (85 C, 1.62 V)
+     - 0.14 / 0.14 mV
+   * - ff
+     - 1.2077 to 1.2104 V
+     - 27.51 / 27.51 us (-40 C, 1.62 V)
+     - 24.68 / 24.67 mV (85 C, 1.62 V)
+     - 1.33 / 1.33 mV
+
+Every row is met, with 0.33 mV to spare on the overshoot at ff, 1.62 V, 85
+C. The wake's figures there move with the solver's accuracy more than
+with anything else in the deck. With ngspice's default reltol (1e-3) and
+the largest step at the ``tran`` step, the overshoot of the same wake read
+16.1 to 22.3 mV with steps of 100 to 500 ns, 24.10 mV with 20 ns, and
+24.37 and 24.41 mV with 2 and 5 ns (a deck with the first wake alone).
+The deck therefore sets reltol to 1e-5 and steps at 100 ns: against the
+same deck at a 5 ns step, the overshoot reads 24.675 and 24.671 mV against
+24.625 and 24.623 mV, the dip 1.331 against 1.313 mV and the wake time
+18.140 against 18.129 us. Each of the 12 runs takes about 25 s.
+
 Output noise
 ------------
 
@@ -600,6 +864,45 @@ it was seen.
      - Cause
      - Fix
      - Run
+   * - Re-enable after 300 ns of power-down stops at ss, 1.62 V, 85 C
+       (timestep too small at the drain chains)
+     - The tail had no clamp and still sat at 0.42 V when ``pd_n`` rose.
+       It fell on while the bias started and took ``a`` and ``b`` to
+       -0.12 V through the pair, where res_xhigh_po stalls ngspice; after a
+       long power-down the same fall took them to -0.05 V
+     - Tail clamp on ``hold``, the inverse of ``bz``, so it holds until the
+       bias runs
+     - reenable at ss_cold, 1.62 V, 85 C, 1 pF, circuits of c68399e
+   * - Wake after 300 ns 1.5 us slower and 1.5 mV lower in overshoot than
+       after a long power-down, once the tail was clamped
+     - The new clamp on ``da`` pulled the mirror gates down in 40 ns, and
+       the channel charge of the lower mirror devices drove ``da_low`` and
+       ``db_low`` to -0.33 V, where they stay for milliseconds
+     - Clamps on ``da_low`` and ``db_low`` in topal_amp; wakes then agree
+       within 0.01 us and 0.01 mV
+     - reenable at ss_cold, 1.62 V, 85 C, 1 pF, working tree before cf36fb5
+   * - ``db`` at 0.20 V and, with 10 pF, ``vref`` at 0.45 V 300 ns after
+       ``pd_n`` fell; with 10 pF the wakes after 300 ns and 5 us took 36.2
+       and 48.8 us
+     - 0.42 by 1 um clamps against Cc and the load
+     - 1.5 by 0.5 um clamps on ``db`` and ``vref``
+     - reenable at ss_cold, 1.62 V, 85 C, 1 and 10 pF
+   * - ``a`` at -77 mV for 30 ns as the macro powers down
+     - The clamped tail, ``da`` and ``db`` fall within 30 ns and the pair's
+       gates pull ``a`` and ``b`` against their clamps
+     - Tail clamp at 2 um length, clamps on ``a`` and ``b`` at 0.84 um
+       (-31 mV)
+     - reenable with inner nodes, ss_cold, 1.62 V, 85 C
+   * - Re-enable stops on the first falling edge at tt, 1.98 V, 85 C
+       (timestep too small in R2)
+     - 1 ns edges on ``pd_n`` under reltol 1e-5
+     - 5 ns edges into the inverters
+     - reenable sweep at 5813cf5
+   * - Wake overshoot at ff, 1.62 V, 85 C reads 16.1 to 24.4 mV with the
+       step
+     - ngspice's default reltol with the largest step at the ``tran`` step
+     - reenable deck at reltol 1e-5 and 100 ns, 0.05 mV from a 5 ns step
+     - reenable at ff, 1.62 V, 85 C
    * - Wake dips to 0.75 V at 1.98 V and -40 C
      - The long-stack kick grew with the supply past the diode current,
        the loop wound ``db`` down, and the core was unfed when the kick
