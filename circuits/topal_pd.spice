@@ -36,7 +36,7 @@ Xh1n hold bz vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 
 
 * tail to vss until the bias runs
 * While the bias starts, pbias falls by about 1 V and pulls the tail down through the sources' gate-drain
-* capacitance, and the pair's gates pass that on to a and b; released with pd_n, the tail took them to -0.05 V
+* capacitance, and the pair's gates pass that on to a and b; unclamped, the tail took them to -0.05 V
 * after a long power-down and to -0.12 V after 300 ns, where the drain chains stalled ngspice.
 * The tail sources are off in power-down, so the clamp carries their leakage only.
 * minimum width, l=2: slow enough that the tail's fall drags a and b less, and at vss within 300 ns
