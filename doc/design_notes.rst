@@ -539,7 +539,8 @@ the largest step at the ``tran`` step, the overshoot of the same wake read
 The deck therefore sets reltol to 1e-5 and steps at 100 ns: against the
 same deck at a 5 ns step, the overshoot reads 24.675 and 24.671 mV against
 24.625 and 24.623 mV, the dip 1.331 against 1.313 mV and the wake time
-18.140 against 18.129 us. Each of the 12 runs takes about 25 s.
+18.140 against 18.129 us. The 12 runs take 19 to 63 s each, about 6
+minutes in all.
 
 Output noise
 ------------
