@@ -1,6 +1,6 @@
 * topal_amp: bias, tail, mirror load and second stage of the error amplifier
 
-.subckt topal_amp vdd vss tail da db amp_out pbias nbias
+.subckt topal_amp vdd vss tail da db amp_out pbias nbias x
 
 * beta-multiplier bias, 0.1 uA a branch
 * 4:1 in weak inversion across 520 kOhm; the current follows T/R, so every gm it sets holds over temperature
@@ -64,7 +64,10 @@ Xsense limit db vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=4 ad=0.238 as=0.238 pd=
 Xlimit limit amp_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * excess mirrored four times into da
 Xexcess limit limit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xinject da limit vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xinject da limit inject vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* off while x is high, when da is joined to db and an injection would raise both
+Xgate inject x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Cw_inject inject vss 2f
 Cw_limit limit vss 3f
 
 .ends topal_amp

@@ -9,10 +9,10 @@ Xres b e2 vref e3 vss topal_res
 
 * amplifier
 Xpair tail a b da db topal_pair
-Xamp vdd vss tail da db amp_out pbias nbias topal_amp
+Xamp vdd vss tail da db amp_out pbias nbias x topal_amp
 
 * start-up and power-down
-Xstartup vdd vss on off vref g pbias nbias bz tail topal_startup
+Xstartup vdd vss off vref g pbias nbias bz da db x topal_startup
 Xpd vdd vss pd_n on off g pbias nbias db vref bz a b topal_pd
 
 .ends topal_open

@@ -1,6 +1,6 @@
 * topal_startup: start-up of the reference loop and the amplifier bias
 
-.subckt topal_startup vdd vss on off vref g pbias nbias bz tail
+.subckt topal_startup vdd vss off vref g pbias nbias bz da db x
 
 * sense node x, high while vref is low
 * pulled up hard from vref when it is low, then by a replica of the branch current:
@@ -13,27 +13,30 @@ Xpr3 pr2 g vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 
 Xns1 x vref ns vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 Xns2 ns vref vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* gate line kick, two copies of the bias diode while x is high, 0.2 uA
-* The bias and the core both follow T/R of the same resistor, so the kick stays at 40 to 50 % of the diode's current
-* at every corner (0.14 of 0.34 uA at ss_cold, 0.23 of 0.45 at ff cold, 0.28 of 0.70 at ff hot) and the amplifier
-* keeps driving db up while it runs. bz holds it off while the bz kick below overdrives nbias.
-Xkm1 km nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xkm2 km nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xkx kx x km vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xkr g bz kx vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* tail boost while x is high, one more unit of the bias into the tail (0.1 uA on top of the tail's 0.8)
-* It lifts db towards its operating point while the kick carries the core, for the wake-up at ss_cold with 10 pF.
-* Two units on the 0.2 uA tail of the earlier amplifier drove db in so fast that the output overshot by 26 mV at
-* ff, 1.62 V, 85 C.
-* It is taken from a copy of its own, so neither bias line moves while it runs.
-Xtm tm nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtx tx x tm vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xtr td bz tx vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-Xtd td td vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xtb tail td vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* holds td at vdd in power-down, where no current defines it
-Xtp td on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* preset of the first-stage output while x is high
+* db, da and a replica diode of the transconductor are joined, and ten units of the bias (1 uA at tt) charge
+* them on top of the tail. The joined node settles where the mirror and the replica share that current, which
+* puts the transconductor near its operating current whatever the pair sees, so the core comes up on the
+* loop's own drive and the loop takes over from its operating point when x falls.
+* ten separate units of the bias pfet, since a wider device sits higher in Vth
+Xpu1 ps pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpu2 ps pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpu3 ps pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpu4 ps pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpu5 ps pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpu6 ps pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpu7 ps pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpu8 ps pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpu9 ps pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xpu10 ps pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* With x low ps rises to vdd and the units carry nothing.
+Xps ps x dr vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the transconductor's length at twice its width; at ff, 85 C the wake overshoot moves by under 1 mV from 5.5 to
+* 6.5 um, and 9 um leaves db 14 mV low at the hand-over
+Xdr dr dr vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* minimum switches; settled, da and db differ by well under 1 mV, so the join leaks nothing
+Xpre db x dr vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xjoin db x da vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * bias sense: bz is held low in power-down and rises once the beta multiplier runs
 * a copy of the bias diode (0.1 uA) pulls bz up against a 1/10 copy of the nbias diode,
@@ -46,22 +49,23 @@ Xks ks off vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps
 Xkz nbias bz ks vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * wire load
-Cw_x x vss 4f
+* x runs on to the switches here and to the drive limit in topal_amp
+Cw_x x vss 8f
 Cw_bz bz vss 2f
 Cw_ks ks vss 2f
 Cw_nbias nbias vss 2f
 Cw_g g vss 6f
-Cw_pbias pbias vss 6f
+Cw_pbias pbias vss 10f
 Cw_vref vref vss 4f
+Cw_da da vss 4f
+Cw_db db vss 4f
 * stack nets, a short strap each
 Cw_pr1 pr1 vss 2f
 Cw_pr2 pr2 vss 2f
 Cw_ns ns vss 2f
-Cw_km km vss 2f
-Cw_kx kx vss 2f
-Cw_tm tm vss 2f
-Cw_tx tx vss 2f
-Cw_td td vss 4f
-* on and off are loaded in topal_pd
+* across the ten units
+Cw_ps ps vss 6f
+Cw_dr dr vss 2f
+* off is loaded in topal_pd
 
 .ends topal_startup
