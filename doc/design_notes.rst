@@ -190,47 +190,84 @@ Start-up and wake-up
 
 The start-up senses ``vref``. A long-channel inverter whose pull-up is a
 replica of the branch current holds the sense node ``x`` high while
-``vref`` lies below about 0.8 V. While ``x`` is high, two things happen:
+``vref`` lies below about 0.8 V. While ``x`` is high, the start-up
+presets the first-stage output instead of kicking the gate line. Three
+minimum nfet switches join ``db``, the mirror diode ``da`` and a replica
+of the transconductor (6 by 4 um, twice its width at its length), and ten
+units of the bias (1 uA at tt) feed the joined node on top of the tail.
+With the three diodes joined, the node settles where they share the tail
+and the preset current, whatever the pair sees, and that leaves the
+transconductor near its operating current at every corner. The
+transconductor then pulls the gate line itself, and the core comes up on
+the loop's own drive. The ten units charge the 12.8 pF of Cc at about
+0.2 V/us, against about 0.04 V/us from the tail alone.
 
-* Two copies of the bias diode (nfet 4 by 8 um, 0.2 uA in all) pull on
-  the gate line ``g`` through a switch on ``x`` and one on ``bz``.
-* One more copy (0.1 uA) is mirrored into the first-stage tail.
+``x`` falls when ``vref`` crosses about 0.8 V, and that ends the preset.
+By then ``db`` has rested within a few millivolts of its operating point
+for 1 to 2 us, and ``g`` has nearly reached its final level, so opening
+the switches takes nothing away from the core. The loop takes over from
+close to its operating point, ``vref`` rises on past the trip, and ``x``
+falls once. The gate-line kick that this replaces ended at the same trip
+while ``db`` was still far below its operating point, so the core was left
+to the kick's fading current, ``vref`` sagged back below 0.8 V, and the
+kick ran again two or three times before ``db`` arrived.
 
-The bias and the core both run on currents that follow T/R of the same
-resistor type, so the kick is a fixed share of the diode's current at
-every corner: 0.14 of 0.34 uA at ss_cold, 0.23 of 0.45 uA at ff, -40 C,
-1.98 V and 0.28 of 0.70 uA at ff, 85 C. With the core below its current
-the pair sees an error of 20 to 40 mV of the right sign, so ``db`` keeps
-rising while the kick runs and never winds down. The kick can't exist
-before the bias does, because ``bz``, the bias-alive sense, holds it off
-until the beta multiplier runs, and ``bz`` has its own kick into
-``nbias`` for that. ``x`` now carries a few small gates and falls within
-about 1 us of its trip. In power-down ``nbias`` is clamped to ``vss``, so
-both copies are off, and ``td``, the gate of the tail boost, is clamped to
-``vdd``.
+The units copy ``pbias``, so the preset can't run before the bias does,
+and ``bz``, the bias-alive sense, kicks ``nbias`` until the beta
+multiplier has started. While ``x`` is high the drive limit's injection
+into ``da`` is switched off by a pfet on ``x`` (``Xgate`` in
+``topal_amp``), because with ``da`` joined to ``db`` an injection would
+raise both and feed itself. In a slow supply ramp the preset holds ``db``
+as long as ``x`` is high, and the limit acts from the trip on. In the 1 ms
+ramp at tt with 1 pF the bias starts at 720 us (1.30 V), ``x`` falls at
+734 us (1.32 V), and the limit then holds ``db`` about 33 mV over its
+final value until the sources have their headroom, so the output peaks
+15.4 mV over at 780 us (1.40 V), as it did with the kick. In
+power-down ``vref`` is clamped low, so ``x`` is high and the switches tie
+``da`` and the replica to the clamp on ``db``, while ``pbias`` at ``vdd``
+holds the units off. Their off current adds about 13 pA to the
+power-down current at ff_hot (0.134 nA against 0.121 nA).
 
-The kick it replaces was a stack of ten long nfets with their gates on
-``x``, a strong-inversion current that grows with (vdd - Vt) squared.
-At ff, -40 C and 1.98 V it reached about 0.5 uA against a diode current
-of 0.45 uA and carried the core past its final value on its own. The
-amplifier then held ``db`` near the bottom, and when ``x`` fell the core
-was unfed until ``db`` had slewed back on Cc: ``vref`` fell to about 0.78
-V for 8 us. A second stack of twenty on ``pbias`` boosted the tail.
+Once settled, ``x`` sits at about 30 mV and every switch is off. The
+replica's node ``dr`` falls to 32 mV, so its switch to ``db`` carries
+2.3 pA at ff, 85 C and 1.98 V (the preset units' switch carries 2.9 pA
+from ``ps``, which sits at ``vdd``), and the join sees only the 3 mV
+between ``da`` and ``db``. Taken against the pair's transconductance,
+2.3 pA is well under 1 uV at the input. With ``x`` high the core runs
+on the transconductor at nearly its operating current, so ``vref`` goes
+past the trip, and no run of the sweeps below stayed with ``x`` high. Holding ``db`` at
+``vss`` instead (attempt 4) left the core to the kick alone, which gave
+a stable state at 0.808 V.
 
-We read the wake at ff, -40 C, 1.98 V with 1 pF on the new circuit (wake_pd
-bench, signoff sim on the start-up alone, amplifier of the first stage at
-0.2 uA). ``bz`` rises 1.3 us after ``pd_n``, the kick lifts ``vref`` to
-0.90 V by 10 us and ``x`` drops within 1 us. ``vref`` then rests near 0.76
-V for about 10 us, held by the load while the core carries 7 to 17 nA,
-while ``db`` rises at about 30 mV/us with ``a - b`` at +42 mV. The loop
-takes over from below at about 21 us and ``vref`` settles at 1.212 V.
-That rest is not a dip in the sense of the row, since it lies below the
-5 % band before the output first reaches it, and it costs wake time only.
-At 85 C and 1.62 V the kick carries 0.31 uA, ``x`` trips at 9.5 us, comes
-back once as ``vref`` sags to 0.62 V, and ``db`` arrives on its operating
-point, which gives the worst overshoot of the sweep.
+We read the wake at ff, 1.62 V, 85 C with 1 pF (the wake_pd deck of the
+sweep below, rerun with the inner nodes written out). ``pd_n`` rises at 5
+us and ``bz`` about 2.7 us later. ``db`` and ``da`` rise together to 0.57
+V by 11.5 us, and ``g`` falls from ``vdd`` to 0.38 V by 12.5 us (0.3545 V
+settled). ``vref`` leaves zero at about 11.3 us, ``x`` falls at 12.9 us with
+``vref`` near 0.95 V and ``db`` 4 mV below its final 0.5725 V, and
+``vref`` reaches 1.13 V at 14 us. When the switches open, ``da`` drops by
+16 mV while the pair's a side carries less than half the tail, ``a - b``
+is about +6 mV, and the loop lifts ``db`` to 1.6 mV over its final value
+in about 4 us. ``vref`` peaks 11.7 mV over its final 1.2077 V at 18.3 us
+and settles from above. The drive limit's node falls to 0.57 V while the
+preset runs and the transconductor leads the gate line, with its
+injection off, and returns to 1.41 V.
 
-.. list-table:: Worst overshoot and dip with 1 pF over 1.62 and 1.98 V and -40 and 85 C (signoff run signoff/topal.toml at commit 24712d2; every 10 pF run under 0.001 mV)
+At ff, -40 C and 1.98 V with 1 pF, ``bz`` rises at 7.9 us, ``db`` and
+``da`` reach 0.628 V by 11 us (2.7 mV over the final 0.6251 V) and ``g``
+0.65 V by 13 us. ``x`` falls at 13.7 us, once, and ``vref`` passes 1.07 V
+at 14 us, peaks 8.5 mV over at about 19 us and has no dip. On the 10 us
+ramp at tt with 1 pF the supply is complete at 10 us and the bias starts
+at 16.3 us. ``db`` reaches 0.59 V by 20.5 us, ``g`` falls to 0.54 V by
+22.5 us, ``x`` falls once at 23.2 us with ``vref`` near 0.9 V, and the
+output peaks 8.8 mV over its final 1.2123 V at 29.8 us.
+
+No run of the sweeps below (57 start-up ramps at the three corners, 24
+wakes by ``pd_n`` a corner, the six wakes under the sequencer and the 20
+mismatch samples) has ``vref`` fall back below 0.78 V once it has passed
+0.8 V, so none hands over twice.
+
+.. list-table:: Worst overshoot and dip over 1.62 and 1.98 V, -40 and 85 C, 1 and 10 pF (signoff sim of wake_pd and startup at the three corners, working tree at commit cf7ec6a; every 10 pF wake under 0.002 mV)
    :header-rows: 1
 
    * - Process
@@ -239,43 +276,30 @@ point, which gives the worst overshoot of the sweep.
      - startup overshoot, 10 and 100 us ramps
      - startup overshoot, 1 ms ramp
    * - tt
-     - 12.3 mV (85 C, 1.62 V)
-     - 0.39 mV
-     - 13.8 mV (85 C, 1.98 V, 100 us)
+     - 10.2 mV (85 C, 1.62 V)
+     - under 0.001 mV
+     - 13.0 mV (85 C, 1.98 V, 100 us)
      - 15.4 mV (tt)
    * - ss
-     - 6.7 mV (85 C, 1.62 V)
-     - 0.14 mV
-     - 7.8 mV (85 C, 1.98 V, 100 us)
-     - 1.6 mV (ss_cold)
+     - 8.3 mV (85 C, 1.62 V)
+     - under 0.001 mV
+     - 11.1 mV (85 C, 1.98 V, 100 us)
+     - 4.8 mV (ss_cold)
    * - ff
-     - 24.45 mV (85 C, 1.62 V)
-     - 1.29 mV
-     - 22.4 mV (85 C, 1.98 V, 100 us)
+     - 11.7 mV (85 C, 1.62 V)
+     - 2.73 mV (85 C, 1.98 V)
+     - 16.7 mV (85 C, 1.62 V, 100 us)
      - 8.6 mV (ff_hot)
 
-The worst wake overshoot has 0.55 mV of margin against the 25 mV row.
-It is set by how fast ``db`` arrives on its operating point once the
-kick has handed over, and the trade against the wake time is tight: one
-more unit of tail boost gave 26.4 mV there, and none gave 67.8 us at
-ss_cold with 10 pF on the old amplifier (start-up attempts 7 and 8).
-
-We read the wake at ff, -40 C and 1.98 V with 1 pF on the final circuit
-(the wake_pd deck of the run at commit 24712d2, rerun with the inner
-nodes written out). ``pd_n`` rises at 5 us and ``bz`` 1.5 us later. The
-kick pulls ``g`` to 0.75 V and ``vref`` rises to 0.90 V by 10 us, where
-``x`` trips and the kick ends. ``vref`` then sags slowly to 0.75 V while
-``db`` climbs from 0.1 to 0.62 V at about 30 mV/us on the tail and Cc,
-with ``a - b`` of the right sign throughout. At 27 us the transconductor
-takes over, the drive limit acts for about 2 us (its node falls from
-1.98 to 1.48 V), and ``vref`` rises to its final 1.2104 V with 15.2 mV
-of overshoot and no dip. The output is within 1 % 27.2 us after
-``pd_n``. On the 10 us ramp at tt the same rest toggles ``x`` two or
-three times around 0.8 V before ``db`` arrives (``plot_startup.png``), a
-small relaxation of the kick against the load. The sag and the toggling
-lie below the 5 % band before the output first reaches it, so they cost
-wake time but are no dip. The old circuit at the same point rose to its final
-value on the kick alone and then fell to 0.78 V for 8 us.
+Over 20 fixed-seed mismatch samples at ff, 1.62 V, 85 C and 1 pF the wake
+overshoot lies between 11.07 and 12.10 mV (sigma 0.33 mV), and the row
+wake_overshoot_spread holds that point. With the kick the same point
+spread from 12.9 to 28.0 mV (design review, finding 46), because the
+overshoot was set by how fast ``db`` arrived on the tail. Now the residue
+after the hand-over is a few millivolts on ``db``, which the loop takes
+up at its own speed. The wake at ss_cold with 10 pF under the sequencer
+takes 54.6 us (wake bench), against 71.2 us with the kick, which leaves
+25.4 us against the 80 us row.
 
 Output noise
 ------------
@@ -728,7 +752,7 @@ and the figures before and after. Unless a row says otherwise, figures
 come from signoff sim of the named bench with the drawn core extracted,
 on the working tree of the attempt.
 
-.. list-table:: Gate-line kick and start-up hand-over (wake_pd and startup benches; "ff 85/1.62" is the ff process at 85 C and 1.62 V, 1 pF)
+.. list-table:: Gate-line kick and start-up hand-over (wake_pd and startup benches; "ff 85/1.62" is the ff process at 85 C and 1.62 V, 1 pF, and every wake figure from 12 on is at 1 pF; attempts 12 to 18 from the wake_pd deck of signoff sim rerun by hand with the inner nodes written out, attempt 19 from signoff sim)
    :header-rows: 1
    :widths: 6 40 40 14
 
@@ -794,6 +818,61 @@ on the working tree of the attempt.
      - Worst 1 pF point 16.6 mV over and 1.33 mV of dip (ff 85/1.62).
        Wake at ss_cold with 10 pF 58.7 us (amplifier of the first stage
        at 0.2 uA)
+     - landed at 24712d2, replaced
+   * - 12
+     - Attempt 11 with ``db`` joined to ``da`` while ``x`` is high
+     - ff 85/1.62: 32.6 mV over, from 24.45 mV. ``da`` takes on Cc and
+       slews with ``db`` on the tail, and ``x`` falls with both 0.17 V low
+     - no
+   * - 13
+     - Attempt 11 with ``db`` joined to a 3 by 4 um replica of the
+       transconductor fed by five bias units while ``x`` is high
+     - ff 85/1.62: 18.4 mV. The kick still lifts ``vref`` past the trip
+       before the preset is done, with ``db`` 0.1 V low
+     - no
+   * - 14
+     - Attempt 13 without the gate-line kick
+     - ff 85/1.62: 6.4 mV, wake at ss_cold with 10 pF 62.6 us. At -40 C
+       and 1.98 V the core carries nothing while ``db`` is preset, the
+       pair sees ``a - b`` of -44 mV and its mirror holds ``db`` back: 54
+       us to wake at tt with 1 pF, and no settled output within 160 us at
+       ss with 10 pF (wake_pd sweep)
+     - no
+   * - 15
+     - Ten units into a 6 by 4 um replica, kick kept
+     - ff 85/1.62 10.2 mV, ff -40 C 1.98 V 7.1 mV, but ff 85 C 1.98 V
+       21.1 mV, where the kick and the preset together carry the core past
+       its final current
+     - no
+   * - 16
+     - Attempt 15 with a 9 um replica; 7.5 um and one kick unit; one kick
+       unit; no kick
+     - ff 85/1.62, ff 85 C 1.98 V, ff -40 C 1.98 V: 12.9, 11.3, 8.0 mV;
+       12.3, 11.2, 8.8 mV; 10.6, 9.6, 8.2 mV; 9.9, 8.7, 8.3 mV. Without
+       the kick the drive limit injects up to four times its excess into
+       ``da`` while the preset runs ahead of the gate line
+     - no
+   * - 17
+     - Ten units, no kick, the limit's injection off while ``x`` is high
+     - 8.7, 8.1, 8.1 mV. The b side of the pair pours most of the tail
+       into the replica while ``a - b`` is large, so ``db`` runs to 13 mV
+       over its operating point before ``vref`` rises
+     - no
+   * - 18
+     - Attempt 17 with ``da`` joined as well, so the mirror and the replica
+       share tail and preset current; 6 um with the tail boost, then 9,
+       7.5 and 6.5 um without it
+     - 6 um with the boost: 8.7, 33.9, 6.7 mV (``db`` 20 mV over at 1.98
+       V). Without: 13.0, 10.5, 8.9 mV; 11.4, 8.4, 8.2 mV; 10.2, 6.9,
+       7.6 mV
+     - no
+   * - 19
+     - Attempt 18 at 6 um with the kick and the tail boost removed
+     - Worst wake overshoot 11.71 mV (ff 85/1.62) and dip 2.73 mV (ff
+       85 C 1.98 V) over the 24 points of each corner. 20 mismatch samples
+       at ff 85/1.62: 11.07 to 12.10 mV. Wake at ss_cold with 10 pF 54.6
+       us. Startup 16.7 mV (ff, 85 C, 1.62 V, 100 us), and no run of the
+       sweeps falls back below 0.78 V once past 0.8 V
      - yes
 
 .. list-table:: Output-branch headroom (line, psrr and startup benches)
