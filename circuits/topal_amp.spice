@@ -1,6 +1,6 @@
 * topal_amp: bias, tail, mirror load and second stage of the error amplifier
 
-.subckt topal_amp vdd vss tail da db amp_out pbias nbias on off
+.subckt topal_amp vdd vss tail da db amp_out pbias nbias on off x
 
 * beta-multiplier bias, 0.1 uA a branch
 * 4:1 in weak inversion across 520 kOhm; the current follows T/R, so every gm it sets holds over temperature
@@ -64,7 +64,10 @@ Xsense limit db vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=4 ad=0.238 as=0.238 pd=
 Xlimit limit amp_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * excess mirrored four times into da
 Xexcess limit limit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xinject da limit vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xinject da limit inject vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* off while x is high, when da is joined to db and an injection would raise both
+Xgate inject x vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+Cw_inject inject vss 2f
 Cw_limit limit vss 3f
 
 * power-down clamps on the mirror's stack nodes and the limit
@@ -75,5 +78,7 @@ Cw_limit limit vss 3f
 Xcal da_low off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xcbl db_low off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xcli limit on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* inject sits between two off pfets in power-down, since x is high there
+Xcin inject on vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 .ends topal_amp
