@@ -15,7 +15,8 @@ Xdrv pd_in 0 0 vdd vdd pd_n sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(vref) v(vdd)
-tran 20n 860u
+* 100 ns steps move the deviations by less than 0.1 mV and the settled shift not at all against 20 ns
+tran 100n 860u
 set wr_singlescale
 set wr_vecnames
 wrdata line.txt v(vref) v(vdd)
