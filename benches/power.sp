@@ -18,7 +18,7 @@ Xdrv pd_in 0 0 vdrv vdrv pd_n sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(vref) i(Vdd)
-tran 50n 300u
+tran 500n 300u
 let idd = -i(Vdd)
 meas tran idd_on avg idd from=180u to=200u
 meas tran idd_pd avg idd from=280u to=300u

@@ -25,7 +25,7 @@ save v(vref) v(pd_n)
 * landed on a false solution (vref at -2.36 and 3.19 V with one drawn cell extracted). Gear integrates the
 * start, where the trapezoidal rule stalled on the drain nodes at ss_cold.
 option method=gear
-tran 50n 150u uic
+tran 500n 150u uic
 meas tran m_vref avg v(vref) from=140u to=150u
 meas tran m_ripple pp v(vref) from=140u to=150u
 echo "vref_v = $&m_vref"
