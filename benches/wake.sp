@@ -33,9 +33,8 @@ Xpd2 pd_n_b 0 0 vdd vdd pd_n sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save vref en ready pd_n vdd
-* READY rises about 98 us after en, so 200 us leave the last 50 us for the flat check; the clock's edges
-* bound the step anyway
-tran 100n 200u
+* READY rises about 98 us after en, so 200 us leave the last 50 us for the flat check
+tran 50n 200u
 set wr_singlescale
 set wr_vecnames
 wrdata wake.txt v(vref) v(en) v(ready) v(pd_n) v(vdd)

@@ -17,9 +17,8 @@ Xpd2 pd_n_b 0 0 vdd vdd pd_n sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(vref) v(pd_n) v(vdd)
-* The wake's own events take about 1200 steps in the first 2 us after pd_n whatever the step, so the step
-* only sets the cost of the settled tail; 100 ns moved the overshoot by 0.14 mV at ff, 85 C, 1.62 V.
-tran 100n 160u
+* 100 ns moved the wake time at ss_cold with 10 pF by 0.5 us against 20 ns, and 50 ns by 0.13 us
+tran 50n 160u
 set wr_singlescale
 set wr_vecnames
 wrdata wake_pd.txt v(vref) v(pd_n) v(vdd)
