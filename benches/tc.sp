@@ -18,35 +18,38 @@ set num_threads=1
 * from the operating point shows how far the output still moves over its last 10 us.
 optran 0 0 0 500n 200u 0
 save v(vref)
-set values = ( )
-set moves = ( )
-set unsettled = 0
+* results stay in a plot of their own, since a value passed through a variable keeps only six digits
+set curplot = new
+set results = $curplot
+let settled = vector(26)
+let moved = vector(26)
+let k = 0
 foreach celsius -40 -35 -30 -25 -20 -15 -10 -5 0 5 10 15 20 25 30 35 40 45 50 55 60 65 70 75 80 85
   option temp=$celsius
   tran 500n 20u 10u
+  set point = $curplot
   let last = v(vref)[length(v(vref)) - 1]
-  let move_mv = (vecmax(v(vref)) - vecmin(v(vref))) * 1e3
-  echo "tc point at $celsius C: vref $&last V, moved $&move_mv mV over the last 10 us"
-  if move_mv > 0.05
-    set unsettled = 1
-  end
-  set values = ( $values $&last )
-  set moves = ( $moves $&move_mv )
-  destroy all
+  let move = vecmax(v(vref)) - vecmin(v(vref))
+  setplot $results
+  let settled[k] = {$point}.last
+  let moved[k] = {$point}.move
+  let vref_point = settled[k]
+  let move_mv = moved[k] * 1e3
+  echo "tc point at $celsius C: vref $&vref_point V, moved $&move_mv mV over the last 10 us"
+  destroy $point
+  let k = k + 1
 end
 
-compose vref values $values
-compose moved values $moves
-let vmax = vecmax(vref)
-let vmin = vecmin(vref)
-let vmean = mean(vref)
+let vmax = vecmax(settled)
+let vmin = vecmin(settled)
+let vmean = mean(settled)
 let tc_ppm = (vmax - vmin) / (vmean * 125) * 1e6
-let vcold = vref[0]
-let vhot = vref[25]
-let moved_mv = vecmax(moved)
+let vcold = settled[0]
+let vhot = settled[25]
+let moved_mv = vecmax(moved) * 1e3
 echo "moved_mv = $&moved_mv"
 * an unsettled point, or one off the started state (core off, or amplifier railed), gives no figures
-if $unsettled = 1
+if moved_mv > 0.05
   echo "tc: a point moved more than 0.05 mV over its last 10 us, so no figures are printed"
 else
   if vmin > 1.1 & vmax < 1.3

@@ -22,8 +22,10 @@ DECKS = ROOT / "model" / "decks"
 # temperature and current grids of the block runs
 T_START, T_STOP, T_STEP = -40, 85, 5
 I_START, I_STOP, I_STEP = 0.1e-6, 1.5e-6, 0.01e-6
-GATE_STEP = 1e-3
-VID_START, VID_STOP, VID_STEP = -4e-3, 4e-3, 10e-6
+# The model interpolates linearly between grid points. Against steps of 1 mV and 10 uV, these moved its
+# curve at tt by 2 uV at most and the loop's input difference by 0.05 uV.
+GATE_STEP = 5e-3
+VID_START, VID_STOP, VID_STEP = -4e-3, 4e-3, 20e-6
 GATE_TOLERANCE = 1e-3
 F_START, F_STOP = 0.1, 1e5
 NOISE_BAND = (0.1, 10.0)
@@ -35,6 +37,9 @@ YIELD_SEED = 1
 FULL_CHECKS = 100
 VREF_WINDOW = (1.176, 1.224)
 TC_LIMIT = 60.0
+
+# movement allowed over the last 10 us of each point of the macro's sweep
+SETTLE_LIMIT = 0.05e-3
 
 RESISTOR_UNIT = "sky130_fd_pr__res_xhigh_po_1p41"
 PNP_UNIT = "sky130_fd_pr__pnp_05v5_W0p68L0p68"
@@ -200,11 +205,21 @@ def run_branch(folder, base, temps, gates, core, output):
 
 def transistor_curve(env, folder, temps):
     base = {"HEADER": env["HEADER"], "NETLIST": env["NETLIST"], "ROOT": ROOT,
-            "T_START": T_START, "T_STOP": T_STOP, "T_STEP": T_STEP}
+            "T_START": T_START, "T_STEP": T_STEP, "COUNT": len(temps), "TEMPS": " ".join(f"{t:g}" for t in temps)}
     run_ngspice(write_deck("macro_tc", folder, base), folder)
-    data = read_columns(Path(folder) / "macro_tc.txt", 4)
+    return settled_curve(read_columns(Path(folder) / "macro_tc.txt", 5), temps)
+
+
+def settled_curve(data, temps):
+    """The macro's output from its sweep (temperature, vref, a, b, g, movement over the last 10 us of each point)."""
     if data.shape[0] != len(temps) or not np.allclose(data[:, 0], temps):
         raise BenchError("the macro's temperature sweep does not cover the grid")
+    moved = data[:, 5]
+    if np.any(moved < 0):
+        raise BenchError("the macro's sweep gives a negative movement")
+    if np.any(moved > SETTLE_LIMIT):
+        worst = int(np.argmax(moved))
+        raise BenchError(f"the macro still moved {moved[worst] * 1e3:.3g} mV over the last 10 us at {temps[worst]:g} C")
     vref = data[:, 1]
     if vref.min() < 1.1 or vref.max() > 1.3:
         raise BenchError("the macro left its started state in the temperature sweep")
@@ -284,7 +299,10 @@ def mismatch_deck(folder, env, point, amp_target, core_voltage, temp):
     beside the corner's 27 C; a later .temp overrides the header's.
     """
     lines = ["TOPAL matched units with mismatch", f".include {env['HEADER']}", f".include {env['NETLIST']}",
-             ".param MC_MM_SWITCH=1", f".temp {temp:g}", "Vdd vdd 0 {vdd}", f"Vcore core 0 {core_voltage:.6f}",
+             ".param MC_MM_SWITCH=1", f".temp {temp:g}",
+             # Newton converges in about 340 iterations; the default limit of 100 started gmin stepping, which
+             # took longer to reach the same point
+             ".option itl1=400", "Vdd vdd 0 {vdd}", f"Vcore core 0 {core_voltage:.6f}",
              f"Vgate gate 0 {point.gate:.6f}", f"Vtarget target 0 {amp_target:.6f}"]
     unit_current = point.core_current
     unit_ohm_current = 1e-6
@@ -298,11 +316,12 @@ def mismatch_deck(folder, env, point, amp_target, core_voltage, temp):
             # the amplifier drives its own input until its output sits on the loop's gate voltage
             f"Efb{k} ina{k} core out{k} target 1",
         ]
-    lines += [".control", "op", "set wr_singlescale", "set wr_vecnames"]
-    for group, vectors in (("q", "v(e{k})"), ("r", "v(r{k})"), ("m", "i(Vm{k})"), ("a", "v(ina{k})")):
-        for start in range(0, COPIES, 50):
-            names = " ".join(vectors.format(k=k) for k in range(start, min(start + 50, COPIES)))
-            lines.append(f"wrdata mismatch_{group}{start}.txt {names}")
+    groups = (("q", "v(e{k})"), ("r", "v(r{k})"), ("m", "i(Vm{k})"), ("a", "v(ina{k})"))
+    chunks = [(group, start, " ".join(vectors.format(k=k) for k in range(start, min(start + 50, COPIES))))
+              for group, vectors in groups for start in range(0, COPIES, 50)]
+    # only the read vectors are kept, since writing from a plot of every node took seconds a file
+    lines += [".control", *(f"save {names}" for _, _, names in chunks), "op", "set wr_singlescale", "set wr_vecnames"]
+    lines += [f"wrdata mismatch_{group}{start}.txt {names}" for group, start, names in chunks]
     lines += [".endc", ".end"]
     deck = Path(folder) / "mismatch.sp"
     deck.write_text("\n".join(lines) + "\n")

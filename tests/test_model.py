@@ -234,3 +234,58 @@ def test_failed_ngspice_run_fails(tmp_path):
     deck.write_text("broken deck\nR1 a 0 1k\nXmissing a 0 no_such_cell\n.op\n.end\n")
     with pytest.raises(bench.BenchError, match="ngspice failed"):
         bench.run_ngspice(deck, tmp_path)
+
+
+# the macro's own temperature sweep
+
+TEMPS = np.arange(-40.0, 86.0, 5.0)
+
+
+def test_settled_curve_known_answer():
+    data = bench.read_columns(CASES / "model_macro_tc.txt", 5)
+    vref = bench.settled_curve(data, TEMPS)
+    assert len(vref) == 26
+    assert vref[0] == pytest.approx(1.2126 - 2.4e-7 * 42.5**2, abs=1e-8)
+
+
+def test_settled_curve_refuses_a_point_that_moves():
+    data = bench.read_columns(CASES / "model_macro_tc_unsettled.txt", 5)
+    with pytest.raises(bench.BenchError, match="0.07 mV .* at -25 C"):
+        bench.settled_curve(data, TEMPS)
+
+
+def test_settled_curve_limit_is_0p05_mv():
+    data = bench.read_columns(CASES / "model_macro_tc.txt", 5)
+    data[7, 5] = 0.03e-3
+    bench.settled_curve(data, TEMPS)
+    data[7, 5] = 0.07e-3
+    with pytest.raises(bench.BenchError, match="still moved"):
+        bench.settled_curve(data, TEMPS)
+
+
+def test_settled_curve_names_the_worst_point_in_both_orders():
+    data = bench.read_columns(CASES / "model_macro_tc.txt", 5)
+    data[2, 5], data[20, 5] = 0.1e-3, 0.3e-3
+    with pytest.raises(bench.BenchError, match="at 60 C"):
+        bench.settled_curve(data, TEMPS)
+    data[2, 5], data[20, 5] = 0.3e-3, 0.1e-3
+    with pytest.raises(bench.BenchError, match="at -30 C"):
+        bench.settled_curve(data, TEMPS)
+
+
+def test_settled_curve_negative_movement_fails():
+    data = bench.read_columns(CASES / "model_macro_tc.txt", 5)
+    data[4, 5] = -1e-6
+    with pytest.raises(bench.BenchError, match="negative"):
+        bench.settled_curve(data, TEMPS)
+
+
+def test_settled_curve_off_grid_fails():
+    data = bench.read_columns(CASES / "model_macro_tc.txt", 5)
+    with pytest.raises(bench.BenchError, match="grid"):
+        bench.settled_curve(data[:-1], TEMPS)
+
+
+def test_settled_curve_without_movement_column_fails():
+    with pytest.raises(bench.BenchError, match="columns"):
+        bench.read_columns(CASES / "model_macro_tc.txt", 4)
