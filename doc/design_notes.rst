@@ -586,6 +586,131 @@ so the release is checked as recovery and removal at every flop. The
 worst removal slack is 0.45 ns at fast (``en`` to ``count[5]``), read in an
 OpenROAD session on the final design outside the flow.
 
+CI time
+-------
+
+Most of CI is the spec stage of ``signoff/topal.toml``, and most of that
+is ngspice stepping through transients. When a ``tran`` line gives no
+maximum step, ngspice takes the smaller of the step and a fiftieth of the
+run, so ``tran 20n 860u`` takes at least 43,000 time points, most of them
+on a flat output. Each deck now steps at what it measures. We tried each
+new step against the old one at the bench's worst points and kept it only
+where the figures moved by less than they need to resolve (about 0.2 mV
+of overshoot, 0.2 us of wake time and 0.1 mV of output). Two decks were
+also longer than their measures need. The start-up deck now ends 250 us
+after its ramp, since its slowest case (a 10 us ramp at ss_cold with 10
+pF) is within 0.05 mV of its final value 120 us after the ramp, and the
+wake deck ends at 200 us, since READY rises about 98 us after ``en`` and
+the flat check needs the last 50 us.
+
+A wake costs about the same whatever the step. After ``pd_n`` rises, the
+start-up and its hand-over to the loop take about 1200 time points in 2
+us with about 14 Newton iterations each (wake_pd at ff, 85 C, 1.62 V, 1
+pF), and this stretch sets the run time of wake_pd, wake and line at the
+fast corner. The same stretch is sensitive to the step. The overshoot of
+a 100 us ramp at ff, 85 C, 1.98 V with 1 pF read 22.38 mV with 50 ns
+steps, 22.45 mV with 100 ns, 24.35 mV with 200 ns and 27.76 mV with 1 us,
+and Gear, trtol = 1 or reltol = 1e-4 did not bring the coarse steps back
+(28.6 to 36.1 mV with 1 us). The start-up deck therefore keeps 100 ns for
+the 10 and 100 us ramps and steps a 1 ms ramp at a thousandth of it,
+which read 15.445 mV against 15.434 mV at tt with 1 pF. With 100 ns steps
+the wake time of wake_pd at ss_cold with 10 pF moved by 0.49 us, so both
+wake decks step at 50 ns.
+
+.. csv-table:: Decks before and after, at their worst points (figures from signoff sim at -j 1 on the working tree between commits c68399e and 597906d; run times are the wall clock of ngspice on the run.sp and .spiceinit that signoff wrote, the old and the new deck run side by side at one thread each)
+   :header: "Deck", "Before", "After", "Point", "Figures before", "Figures after", "Run (s)"
+
+   "vref", "``tran 50n 150u uic``", "``tran 500n 150u uic``", "tt; ss_cold", "vref 1.212333 V; 1.210831 V", "1.212333 V; 1.210831 V", "7.6 to 1.8; 8.7 to 2.3"
+   "power", "``tran 50n 300u``", "``tran 500n 300u``", "ff_hot; tt", "idd_on 5.1153 uA, idd_pd 0.12089 nA; 0.062835 nA", "5.1153 uA, 0.12092 nA; 0.062822 nA", "39.6 to 2.4; 16.3 to 2.1"
+   "startup", "``.tran 100n {ramp + 400u}``", "``.tran {max(100n, ramp/1000)} {ramp + 250u}``", "ff_hot, 1.98 V, 85 C, 100 us, 1 pF", "overshoot 22.448 mV, vref 1.2083 V", "22.448 mV, 1.2083 V", "16.5 to 11.1"
+   "", "", "", "ss_cold, 1 ms, 10 pF", "overshoot 0.113 mV, vref 1.2108 V", "0.137 mV, 1.2108 V", "38.3 to 5.7"
+   "", "", "", "ss_cold, 10 us, 10 pF", "overshoot 0, vref 1.2108 V", "0, 1.2108 V", "10.6 to 7.5"
+   "wake_pd", "``tran 20n 160u``", "``tran 50n 160u``", "ff_hot, 1.62 V, 85 C, 1 pF", "overshoot 24.452 mV, dip 1.290 mV, wake 17.965 us", "24.561 mV, 1.303 mV, 18.002 us", "68.2 to 55.7"
+   "", "", "", "ss_cold, 1.62 V, -40 C, 10 pF", "wake 69.708 us", "69.839 us", "25.1 to 9.9"
+   "wake", "``tran 20n 300u``", "``tran 50n 200u``", "ff_hot, 1 pF", "overshoot 20.005 mV, dip 0.998 mV, wake 20.269 us", "20.075 mV, 1.002 mV, 20.271 us", "127.3 to 78.1"
+   "", "", "", "ss_cold, 10 pF", "wake 71.214 us, ready 97.502 us, error 0.0139 %", "71.325 us, 97.502 us, 0.0141 %", "86.7 to 47.8"
+   "line", "``tran 20n 860u``", "``tran 100n 860u``", "ss_cold, 1 pF", "deviation 6.169, 20.534 and 6.692 mV, dc_shift 0.28594 mV", "6.190, 20.499 and 6.776 mV, 0.28594 mV", "97.1 to 25.3"
+   "", "", "", "ff_hot, 85 C, 1 pF", "deviation 4.455, 20.699 and 7.002 mV, dc_shift 0.60255 mV", "4.462, 20.659 and 7.054 mV, 0.60255 mV", "158.3 to 91.9"
+   "tc", "``optran`` of 100 us, ``dc temp``", "200 us wake and 20 us run a point", "tt; ss_cold; ff_hot", "36.2176; 41.1169; 30.2224 ppm/C", "36.2174; 41.1157; 30.2224 ppm/C", "62.6 to 44.8; 66.9 to 46.0; 57.9 to 40.4"
+
+A lone run's time moved by up to 30 % from one run to the next on the
+shared machine, which is why the table times old and new side by side.
+One signoff sim run adds 2 to 3 s to the ngspice time. The line at
+ss_cold and the start-up at tt with a 1 ms ramp were compared on scratch
+copies of the signoff run with only the ``tran`` line changed.
+
+The tc bench wakes the macro for 200 us at each temperature (``optran``
+with 500 ns steps) and then runs 20 us from that operating point. It
+prints how far the output moved over the last 10 us of each point, and
+the largest as ``moved_mv``, and gives no figures where a point moved
+more than 0.05 mV. At the three corners no point moved more than 0.4 uV.
+With the old 100 us wake in a scratch copy of the ss_cold run, the -40 C
+point still moved 0.117 mV (and -35 and -30 C 0.079 and 0.058 mV), and
+the bench refused the sweep. With KLU in place of Sparse (a scratch copy
+with ``.option klu``) the settled sweep at ss_cold read the same 41.1157
+ppm/C. The old bench read that point 0.7 mV low
+(1.2101 against 1.2108 V), but tc_ppm hardly moved, because the curve's
+extremes lie near 5 C and at 85 C. The model bench sweeps the macro the
+same way and stops on a point that moves more than 0.05 mV.
+
+The model bench took 391 s at tt and now takes 180 s (signoff sim at -j
+1, each beside one other run). Its gate and amplifier grids step at 5 mV
+and 20 uV, where they stepped at 1 mV and 10 uV. The model interpolates
+linearly between grid points, and the coarser grids moved its curve at tt
+by 2 uV at most and the loop's input difference by 0.05 uV (24.703 to
+24.659 uV). The three branch runs now take about 12 s each against 55 s,
+and the amplifier run 31 s against 64 s. agreement_mv moved from 0.11485
+to 0.12119 mV at tt, because the macro's own sweep is now settled
+(tc_transistors_ppm 36.218 to 36.217), while noise_uv (42.423), the
+sigmas and the yield figures kept their values. The mismatch run keeps
+its 200 copies of each unit in one deck and now saves only the vectors it
+writes. It still takes about 50 s. ngspice spends about 20 s of it
+expanding the 1000 subcircuit instances, which grows faster than the
+count (1.6 s for 50 copies), but split decks would draw other mismatch.
+The rest is gmin stepping. With ``itl1 = 400`` Newton alone converged at
+tt in 340 iterations (45 s against 64 s on a scratch copy, the same
+values to the last digit written), but not at ff_hot, where the failed
+iterations cost 20 s more than they saved, so the limit stays at its
+default.
+
+.. csv-table:: Spec stage of signoff/topal.toml by count (seconds a run from the tables above; loop and psrr unchanged, from one signoff sim run each; logic and flow not counted)
+   :header: "Bench", "Runs", "s a run before", "s a run after", "CPU s before", "CPU s after"
+
+   "vref", "51", "7.6", "1.8", "386", "91"
+   "tc", "3", "62.5", "43.7", "187", "131"
+   "power", "2", "27.9", "2.2", "56", "4"
+   "loop", "6", "3.7", "3.7", "22", "22"
+   "psrr", "3", "4.0", "4.0", "12", "12"
+   "startup, 1 ms ramp", "49", "38.3", "5.7", "1879", "277"
+   "startup, 100 us ramp", "24", "16.5", "11.1", "396", "265"
+   "startup, 10 us ramp", "24", "10.6", "7.5", "255", "181"
+   "wake", "6", "107.0", "63.0", "642", "378"
+   "wake_pd", "24", "46.6", "32.8", "1119", "786"
+   "line", "12", "127.7", "58.6", "1533", "703"
+   "model", "3", "391.0", "180.0", "1173", "540"
+   "all", "207", "", "", "7659", "3391"
+
+By count the spec stage drops from 7659 to 3391 CPU seconds, or from 957
+to 424 s on 8 cores. The fresh clone's spec stage took 1241 s, 1.3 times
+the count before, since the count leaves out the logic bench and the
+flow and assumes the runs pack perfectly onto 8 cores, so we expect about
+550 s. A wake_pd run now costs 33 s on average over its two worst points
+(10 to 56 s) and a wake run 63 s, which is what each further wake run
+adds.
+
+The faults stage is almost all kick_unbounded, which reruns
+wake_overshoot's 24 points on the patched circuit. At tt, 1.98 V, -40 C
+and at ff_hot, 1.62 V, 85 C with 1 pF a run took 22.1 and 54.8 s with the
+old deck and 11.8 and 37.9 s with the new one (signoff sim at -j 1 on a
+patched copy of the working tree), and the fault is still caught (690.35
+and 261.29 mV of overshoot). By count that is 924 CPU seconds before and
+597 after. The fresh clone spent about 870 s on this fault, about the sum
+of its runs, so its runs seem to go one after another there, and the
+stage will take about 600 s until the fault is aimed at a shorter row.
+cc_small reruns loop_pm (6 runs of 3.7 s, unchanged) and m3b_length
+reruns vref_typical (one run, 7.6 to 1.8 s). On 8 cores the count gives
+119 s before and 78 s after.
+
 Design failures
 ---------------
 
@@ -719,6 +844,33 @@ it was seen.
      - signoff empties its folder before a run
      - A folder for each plot
      - make plots
+   * - tc points read before they settled (-40 C at ss_cold 0.7 mV
+       low and still moving 0.117 mV in 10 us)
+     - Each point took a 100 us transient operating point from zero, and
+       the macro at ss_cold needs about 70 us to come within 1 %
+     - A 200 us wake and 20 us more at each point; a point that moves
+       more than 0.05 mV over its last 10 us gives no figures
+     - tc at ss_cold
+   * - tc_ppm of the first settled sweep 0.025 ppm/C low (41.0908
+       against 41.1157 at ss_cold)
+     - The points passed through control-language variables, which keep
+       six digits
+     - Results kept as vectors in a plot of their own
+     - tc at ss_cold, commit 8fb3807
+   * - "bad type given for option temp" at every tc point
+     - The loop variable was named ``temp``, as ngspice's option is
+     - Renamed
+     - tc at ss_cold
+   * - Start-up overshoot of 27.8 mV against 22.4 mV with 1 us steps
+     - The kick's hand-over in a 100 us ramp (ff, 85 C, 1.98 V, 1 pF)
+       depends on the step; Gear, trtol = 1 and reltol = 1e-4 gave 28.6
+       to 36.1 mV
+     - Steps of 100 ns, or a thousandth of the ramp where that is longer
+     - startup at ff_hot, scratch copies of the signoff run
+   * - Wake time 0.49 us later at ss_cold, 10 pF, with 100 ns steps
+     - The step changes the wake's slow tail there
+     - Both wake decks step at 50 ns (0.13 us later than with 20 ns)
+     - wake_pd at ss_cold
 
 Attempts at the missed figures
 ------------------------------

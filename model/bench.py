@@ -300,9 +300,7 @@ def mismatch_deck(folder, env, point, amp_target, core_voltage, temp):
     """
     lines = ["TOPAL matched units with mismatch", f".include {env['HEADER']}", f".include {env['NETLIST']}",
              ".param MC_MM_SWITCH=1", f".temp {temp:g}",
-             # Newton converges in about 340 iterations; the default limit of 100 started gmin stepping, which
-             # took longer to reach the same point
-             ".option itl1=400", "Vdd vdd 0 {vdd}", f"Vcore core 0 {core_voltage:.6f}",
+             "Vdd vdd 0 {vdd}", f"Vcore core 0 {core_voltage:.6f}",
              f"Vgate gate 0 {point.gate:.6f}", f"Vtarget target 0 {amp_target:.6f}"]
     unit_current = point.core_current
     unit_ohm_current = 1e-6
