@@ -612,8 +612,10 @@ a 100 us ramp at ff, 85 C, 1.98 V with 1 pF read 22.38 mV with 50 ns
 steps, 22.45 mV with 100 ns, 24.35 mV with 200 ns and 27.76 mV with 1 us,
 and Gear, trtol = 1 or reltol = 1e-4 did not bring the coarse steps back
 (28.6 to 36.1 mV with 1 us). The start-up deck therefore keeps 100 ns for
-the 10 and 100 us ramps and steps a 1 ms ramp at a thousandth of it,
-which read 15.445 mV against 15.434 mV at tt with 1 pF. With 100 ns steps
+the 10 and 100 us ramps and steps a 1 ms ramp at 200 ns. A 1 ms ramp read
+the same with 1 us steps at tt with 1 pF (15.445 against 15.434 mV), but
+not at ss_cold with 1 pF (1.639 mV with 100 ns, 1.661 with 200 ns, 1.869
+with 500 ns and 2.028 with 1 us). With 100 ns steps
 the wake time of wake_pd at ss_cold with 10 pF moved by 0.49 us, so both
 wake decks step at 50 ns.
 
@@ -622,8 +624,10 @@ wake decks step at 50 ns.
 
    "vref", "``tran 50n 150u uic``", "``tran 500n 150u uic``", "tt; ss_cold", "vref 1.212333 V; 1.210831 V", "1.212333 V; 1.210831 V", "7.6 to 1.8; 8.7 to 2.3"
    "power", "``tran 50n 300u``", "``tran 500n 300u``", "ff_hot; tt", "idd_on 5.1153 uA, idd_pd 0.12089 nA; 0.062835 nA", "5.1153 uA, 0.12092 nA; 0.062822 nA", "39.6 to 2.4; 16.3 to 2.1"
-   "startup", "``.tran 100n {ramp + 400u}``", "``.tran {max(100n, ramp/1000)} {ramp + 250u}``", "ff_hot, 1.98 V, 85 C, 100 us, 1 pF", "overshoot 22.448 mV, vref 1.2083 V", "22.448 mV, 1.2083 V", "16.5 to 11.1"
-   "", "", "", "ss_cold, 1 ms, 10 pF", "overshoot 0.113 mV, vref 1.2108 V", "0.137 mV, 1.2108 V", "38.3 to 5.7"
+   "startup", "``.tran 100n {ramp + 400u}``", "``.tran {max(100n, ramp/5000)} {ramp + 250u}``", "ff_hot, 1.98 V, 85 C, 100 us, 1 pF", "overshoot 22.448 mV, vref 1.2083 V", "22.448 mV, 1.2083 V", "16.5 to 11.1"
+   "", "", "", "ss_cold, 1 ms, 10 pF", "overshoot 0.113 mV, vref 1.2108 V", "0.111 mV, 1.2108 V", "36.2 to 16.6"
+   "", "", "", "ss_cold, 1 ms, 1 pF", "overshoot 1.639 mV, vref 1.21083 V", "1.661 mV, 1.21083 V", "35.8 to 19.7"
+   "", "", "", "ff_hot, 1.98 V, 85 C, 1 ms, 1 pF", "overshoot 8.565 mV, vref 1.20829 V", "8.562 mV, 1.20829 V", "34.1 to 13.2"
    "", "", "", "ss_cold, 10 us, 10 pF", "overshoot 0, vref 1.2108 V", "0, 1.2108 V", "10.6 to 7.5"
    "wake_pd", "``tran 20n 160u``", "``tran 50n 160u``", "ff_hot, 1.62 V, 85 C, 1 pF", "overshoot 24.452 mV, dip 1.290 mV, wake 17.965 us", "24.561 mV, 1.303 mV, 18.002 us", "68.2 to 55.7"
    "", "", "", "ss_cold, 1.62 V, -40 C, 10 pF", "wake 69.708 us", "69.839 us", "25.1 to 9.9"
@@ -636,8 +640,9 @@ wake decks step at 50 ns.
 A lone run's time moved by up to 30 % from one run to the next on the
 shared machine, which is why the table times old and new side by side.
 One signoff sim run adds 2 to 3 s to the ngspice time. The line at
-ss_cold and the start-up at tt with a 1 ms ramp were compared on scratch
-copies of the signoff run with only the ``tran`` line changed.
+ss_cold, the start-up at ss_cold with a 1 ms ramp and 1 pF and the
+start-up at ff_hot with a 1 ms ramp were compared on copies of one
+signoff run with only the ``tran`` line changed.
 
 The tc bench wakes the macro for 200 us at each temperature (``optran``
 with 500 ns steps) and then runs 20 us from that operating point. It
@@ -681,20 +686,20 @@ default.
    "power", "2", "27.9", "2.2", "56", "4"
    "loop", "6", "3.7", "3.7", "22", "22"
    "psrr", "3", "4.0", "4.0", "12", "12"
-   "startup, 1 ms ramp", "49", "38.3", "5.7", "1879", "277"
+   "startup, 1 ms ramp", "49", "35.3", "16.5", "1731", "809"
    "startup, 100 us ramp", "24", "16.5", "11.1", "396", "265"
    "startup, 10 us ramp", "24", "10.6", "7.5", "255", "181"
    "wake", "6", "107.0", "63.0", "642", "378"
    "wake_pd", "24", "46.6", "32.8", "1119", "786"
    "line", "12", "127.7", "58.6", "1533", "703"
    "model", "3", "391.0", "180.0", "1173", "540"
-   "all", "207", "", "", "7659", "3391"
+   "all", "207", "", "", "7511", "3923"
 
-By count the spec stage drops from 7659 to 3391 CPU seconds, or from 957
-to 424 s on 8 cores. The fresh clone's spec stage took 1241 s, 1.3 times
+By count the spec stage drops from 7511 to 3923 CPU seconds, or from 939
+to 490 s on 8 cores. The fresh clone's spec stage took 1241 s, 1.3 times
 the count before, since the count leaves out the logic bench and the
 flow and assumes the runs pack perfectly onto 8 cores, so we expect about
-550 s. A wake_pd run now costs 33 s on average over its two worst points
+650 s. A wake_pd run now costs 33 s on average over its two worst points
 (10 to 56 s) and a wake run 63 s, which is what each further wake run
 adds.
 
@@ -871,6 +876,11 @@ it was seen.
      - The step changes the wake's slow tail there
      - Both wake decks step at 50 ns (0.13 us later than with 20 ns)
      - wake_pd at ss_cold
+   * - 1 ms ramp overshoot 0.39 mV high at ss_cold with 1 pF (2.028
+       against 1.639 mV)
+     - 1 us steps, which read the same at tt (15.445 against 15.434 mV)
+     - 200 ns for a 1 ms ramp (1.661 mV)
+     - startup at ss_cold, commit d4173d7
 
 Attempts at the missed figures
 ------------------------------
