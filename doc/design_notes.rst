@@ -619,7 +619,7 @@ with 500 ns and 2.028 with 1 us). With 100 ns steps
 the wake time of wake_pd at ss_cold with 10 pF moved by 0.49 us, so both
 wake decks step at 50 ns.
 
-.. csv-table:: Decks before and after, at their worst points (figures from signoff sim at -j 1 on the working tree between commits c68399e and 597906d; run times are the wall clock of ngspice on the run.sp and .spiceinit that signoff wrote, the old and the new deck run side by side at one thread each)
+.. csv-table:: Decks before and after, at their worst points (figures from signoff sim at -j 1 on the working tree between commits c68399e and 0c0c032; run times are the wall clock of ngspice on the run.sp and .spiceinit that signoff wrote, the old and the new deck run side by side at one thread each)
    :header: "Deck", "Before", "After", "Point", "Figures before", "Figures after", "Run (s)"
 
    "vref", "``tran 50n 150u uic``", "``tran 500n 150u uic``", "tt; ss_cold", "vref 1.212333 V; 1.210831 V", "1.212333 V; 1.210831 V", "7.6 to 1.8; 8.7 to 2.3"
