@@ -656,7 +656,10 @@ with ``.option klu``) the settled sweep at ss_cold read the same 41.1157
 ppm/C. The old bench read that point 0.7 mV low
 (1.2101 against 1.2108 V), but tc_ppm hardly moved, because the curve's
 extremes lie near 5 C and at 85 C. The model bench sweeps the macro the
-same way and stops on a point that moves more than 0.05 mV.
+same way and stops on a point that moves more than 0.05 mV. Its
+agreement_mv at ss_cold reads 0.128 mV (signoff sim model at ss_cold on
+the working tree at 597906d), where the signoff run at 24712d2 read
+0.618 mV against the unsettled -40 C point; at ff_hot it reads 0.093 mV.
 
 The model bench took 391 s at tt and now takes 180 s (signoff sim at -j
 1, each beside one other run). Its gate and amplifier grids step at 5 mV
