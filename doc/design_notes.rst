@@ -695,14 +695,17 @@ default.
    "wake", "6", "107.0", "63.0", "642", "378"
    "wake_pd", "24", "46.6", "32.8", "1119", "786"
    "line", "12", "127.7", "58.6", "1533", "703"
-   "model", "3", "391.0", "180.0", "1173", "540"
-   "all", "207", "", "", "7511", "3923"
+   "model", "3", "391.0", "248.3", "1173", "745"
+   "all", "207", "", "", "7511", "4128"
 
-By count the spec stage drops from 7511 to 3923 CPU seconds, or from 939
-to 490 s on 8 cores. The fresh clone's spec stage took 1241 s, 1.3 times
-the count before, since the count leaves out the logic bench and the
-flow and assumes the runs pack perfectly onto 8 cores, so we expect about
-650 s. A wake_pd run now costs 33 s on average over its two worst points
+The model's old time was taken at tt only and counted for all three
+corners; its new time is the mean of 180 s at tt, 322 s at ss_cold and
+243 s at ff_hot (signoff sim at -j 1, two runs at a time). At ss_cold its
+mismatch run takes 166 s of the 322, most of it gmin stepping. By count
+the spec stage drops from 7511 to 4128 CPU seconds, or from 939 to 516 s
+on 8 cores. The fresh clone's spec stage took 1241 s, 1.3 times the count
+before, since the count leaves out the logic bench and the flow and
+assumes the runs pack perfectly onto 8 cores, so we expect about 680 s. A wake_pd run now costs 33 s on average over its two worst points
 (10 to 56 s) and a wake run 63 s, which is what each further wake run
 adds.
 
