@@ -672,7 +672,7 @@ to 0.12119 mV at tt, because the macro's own sweep is now settled
 (tc_transistors_ppm 36.218 to 36.217), while noise_uv (42.423), the
 sigmas and the yield figures kept their values. The mismatch run keeps
 its 200 copies of each unit in one deck and now saves only the vectors it
-writes. It still takes about 50 s. ngspice spends about 20 s of it
+writes. It still takes about 50 s at tt. ngspice spends about 20 s of it
 expanding the 1000 subcircuit instances, which grows faster than the
 count (1.6 s for 50 copies), but split decks would draw other mismatch.
 The rest is gmin stepping. With ``itl1 = 400`` Newton alone converged at
