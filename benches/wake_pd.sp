@@ -17,7 +17,8 @@ Xpd2 pd_n_b 0 0 vdd vdd pd_n sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 save v(vref) v(pd_n) v(vdd)
-tran 20n 160u
+* 100 ns moved the wake time at ss_cold with 10 pF by 0.5 us against 20 ns, and 50 ns by 0.13 us
+tran 50n 160u
 set wr_singlescale
 set wr_vecnames
 wrdata wake_pd.txt v(vref) v(pd_n) v(vdd)
