@@ -222,7 +222,12 @@ as long as ``x`` is high, and the limit acts from the trip on. In the 1 ms
 ramp at tt with 1 pF the bias starts at 720 us (1.30 V), ``x`` falls at
 734 us (1.32 V), and the limit then holds ``db`` about 33 mV over its
 final value until the sources have their headroom, so the output peaks
-15.4 mV over at 780 us (1.40 V), as it did with the kick. In
+15.4 mV over at 780 us (1.40 V), as it did with the kick. The limit, not
+the preset, also sets the 1 ms ramp at the ss process and 85 C with
+ss_cold's passives and 10 pF, a point that no row sweeps: 21.2 mV at
+1.62 V and 24.6 mV at 1.98 V, against 21.2 and 24.6 mV with the kick
+(signoff sim of startup at ss_cold with the supply and temperature
+overridden, and the kick's circuit rerun by hand on the same decks). In
 power-down ``vref`` is clamped low, so ``x`` is high and the switches tie
 ``da`` and the replica to the clamp on ``db``, while ``pbias`` at ``vdd``
 holds the units off. Their off current adds about 13 pA to the
