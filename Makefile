@@ -11,13 +11,13 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-SIM_BENCHES = vref tc power loop startup wake wake_pd psrr line zout model logic flow
+SIM_BENCHES = vref tc power loop startup wake wake_pd reenable psrr line zout model logic flow
 
 # crossings of the specification's ranges, from crossings/topal.toml, as name:supply:temperature
 CROSSINGS = ss_cold_1v98:1.98:-40 ss_hot_1v62:1.62:85 ff_hot_1v62:1.62:85 ff_cold_1v98:1.98:-40 \
 	sf_cold_1v62:1.62:-40 sf_hot_1v98:1.98:85 fs_cold_1v62:1.62:-40 fs_hot_1v98:1.98:85 \
 	ff_hot_rc_high:1.98:85 ss_cold_rc_low:1.62:-40
-CROSSING_BENCHES = vref power loop startup psrr wake wake_pd
+CROSSING_BENCHES = vref power loop startup psrr wake wake_pd reenable
 # tc is a sweep of 26 transients, so it runs only at the skewed and the passive crossings
 CROSSING_CORNERS = $(subst $(space),$(comma),$(foreach crossing,$(CROSSINGS),$(firstword $(subst :, ,$(crossing)))))
 CROSSING_TC_CORNERS = sf_cold_1v62,sf_hot_1v98,fs_cold_1v62,fs_hot_1v98,ff_hot_rc_high,ss_cold_rc_low
