@@ -100,10 +100,10 @@ after lowering ``en``.
      - 97.5 us at 1 MHz, 128 us at most
      - wake bench, transistors and sequencer
    * - ``en`` rising to ``vref`` within 1 % of final
-     - 20.3 to 71.2 us, 80 us at most
+     - 11.1 to 54.9 us, 80 us at most
      - wake bench
    * - ``vref`` error when ``ready`` rises
-     - 0.014 % at most
+     - 0.001 % at most
      - wake bench
    * - ``en`` or ``rst_n`` falling to ``pd_n`` and ``ready`` falling
      - no clock edge needed (asynchronous clear)
@@ -113,6 +113,14 @@ The reference is valid from ``ready`` rising until ``en`` falls. ``ready``
 and the power-down clamp on ``vref`` act on the same edge, so a regulator
 must hold its own reference before the system lowers ``en``, and must
 never use ``ready`` falling as the moment to sample it.
+
+In power-down every node of the macro is held at a rail within 300 ns of
+``pd_n`` falling, so a wake-up is the same after any length of
+power-down. After 300 ns and after 5 us of power-down the output is back
+within 1 % 9.6 to 24.1 us after ``pd_n`` rises, with at most 11.8 mV of
+overshoot (re-enable rows, 1 pF, 1.62 and 1.98 V, -40 and 85 C at the
+three corners). A low ``en`` of one clock period therefore gives a full
+wake-up on the next rising ``en``.
 
 The system drives ``en`` and ``rst_n`` as follows:
 
@@ -146,10 +154,11 @@ V, 85 C, low resistance and capacitance). Typical is tt. Min and max are
 over the three corners and both loads unless the condition says
 otherwise, and the wake and start-up rows also over 1.62 and 1.98 V and
 -40 and 85 C at each corner's process. Figures are from signoff run on
-``signoff/topal.toml`` at commit 24712d2 and from the model bench in that
-run, except the silicon TC estimate (model bench at commit e9962a3, the
-run behind ``plot_tc.png``) and the output resistance (signoff sim
-signoff/topal.toml zout at the three corners at commit e9962a3).
+``signoff/topal.toml`` in a fresh clone's CI at commit 2c952cd and from
+the model bench in that run, except the output resistance (signoff sim
+signoff/topal.toml zout at the three corners at commit e9962a3, before
+the start-up preset and the power-down clamps, which carry no current
+once the macro is on).
 
 .. list-table::
    :header-rows: 1
@@ -179,14 +188,14 @@ signoff/topal.toml zout at the three corners at commit e9962a3).
    * - Output spread, one sigma
      - tt, 50 mismatch samples
      -
-     - 10.2
+     - 10.4
      -
      - mV
      - extracted
    * - Temperature coefficient, box, -40 to 85 C
      - ngspice (no resistor TC)
-     - 30.2
-     - 36.2
+     - 30.3
+     - 36.3
      - 41.1
      - ppm/C
      - extracted
@@ -207,8 +216,8 @@ signoff/topal.toml zout at the three corners at commit e9962a3).
    * - Supply current, power-down
      - sequencer excluded
      -
-     - 0.063
-     - 0.121
+     - 0.066
+     - 0.142
      - nA
      - extracted
    * - Output resistance
@@ -220,7 +229,7 @@ signoff/topal.toml zout at the three corners at commit e9962a3).
      - extracted
    * - Loop phase margin
      - 1 and 10 pF
-     - 61.8
+     - 61.9
      - 65.8
      - 70.9
      - deg
@@ -250,14 +259,14 @@ signoff/topal.toml zout at the three corners at commit e9962a3).
      - 1 and 10 pF
      - 0
      -
-     - 24.5
+     - 11.8
      - mV
      - extracted
    * - Fall below final after a wake-up
      - 1 and 10 pF, once within 5 %
      - 0
      -
-     - 1.3
+     - 1.4
      - mV
      - extracted
    * - Output noise, 0.1 to 10 Hz
@@ -309,16 +318,16 @@ supply steps reach the output only through the amplifier's finite speed.
      - Worst output deviation
      - Corner
    * - 1.62 to 1.98 V and back, 10 us edges
-     - 6.2 mV
+     - 6.0 mV
      - ss_cold, 1 pF
    * - 1.62 to 1.98 V and back, 1 us edges
-     - 20.7 mV
+     - 18.9 mV
      - ff_hot, 1 pF
    * - 100 mV in 1 us
-     - 7.0 mV
+     - 6.5 mV
      - ff_hot, 1 pF
 
-With 10 pF the deviations are smaller (7.2 mV at most for the 1 us
+With 10 pF the deviations are smaller (6.7 mV at most for the 1 us
 edges). The 10 us and 100 mV steps never take the output out of its 1 %
 band. Once settled, the output at 1.98 V lies 0.26 to 0.60 mV above
 that at 1.62 V at every corner and at -40 and 85 C, most at ff and 85 C.
@@ -334,17 +343,20 @@ that at 1.62 V at every corner and at -40 and 85 C, most at ff and 85 C.
 
 With the macro enabled during a supply ramp from 0 V, the output settles
 at its reference at every corner, supply, temperature and ramp. It
-overshoots by 22.4 mV at most on the 10 and 100 us ramps (ff, 1.98 V, 85
-C, 1 pF, 100 us) and by 15.4 mV on the 1 ms ramp (tt, 1 pF). With 10 pF
-it never rises above its final value. A wake-up by ``pd_n`` at a flat
-supply overshoots by 24.5 mV at most (ff, 1.62 V, 85 C, 1 pF) and falls
-back below its final value by 1.3 mV at most once it has come within 5 %
-of it. On fast ramps and wake-ups the output first rises on the start-up's kick
-to 0.8 to 0.9 V and rests there while the amplifier's first stage slews.
-It can cross the start-up's threshold two or three times there (the 10
-us ramp at tt in the plot below) before the loop takes over, and it then
-rises to its final value without a dip. In 20 mismatch samples at ss_cold and at
-ff_hot the output after a 1 ms ramp lies between 1.1921 and 1.2304 V.
+overshoots by 16.7 mV at most on the 10 and 100 us ramps (ff, 1.62 V, 85
+C, 1 pF, 100 us) and by 15.4 mV on the 1 ms ramp (tt, 1 pF; 13.4 mV with
+10 pF). On the 10 and 100 us ramps with 10 pF it stays within 0.01 mV of
+its final value. Between the corners the 1 ms ramp overshoots most at the
+slow process, 1.98 V and 85 C, by up to 24.9 mV. A wake-up by ``pd_n`` at
+a flat supply overshoots by 11.8 mV at most (ff, 1.62 V, 85 C, 1 pF, 11.3
+to 12.3 mV over 20 mismatch samples) and falls back below its final
+value by 1.4 mV at most once it has come within 5 % of it.
+
+While the output is below the start-up's threshold of about 0.8 V, the
+start-up presets the amplifier's first stage to its operating point, so
+the output rises in one sweep to its final value and crosses the
+threshold once. In 20 mismatch samples at ss_cold and at ff_hot the
+output after a 1 ms ramp lies between 1.1909 and 1.2296 V.
 
 .. figure:: plot_startup.png
 

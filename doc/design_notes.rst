@@ -325,7 +325,7 @@ or 1 ms of power-down, and the supply carries only leakage.
    * - ``g``, ``pbias``
      - ``vdd``
      - pfets on ``on`` in topal_pd
-   * - ``limit``; ``td``, ``pr1``, ``pr2``
+   * - ``limit``, ``inject``; ``pr1``, ``pr2``
      - ``vdd``
      - pfets on ``on`` in topal_amp; in topal_startup
    * - ``nbias``, ``bz``, ``db``, ``da``, ``vref``, ``a``, ``b``
@@ -337,10 +337,12 @@ or 1 ms of power-down, and the supply carries only leakage.
    * - ``da_low``, ``db_low``
      - ``vss``
      - nfets on ``off`` in topal_amp
-   * - ``km``, ``tm``, ``ns``, ``ks``; ``kx``, ``tx``
+   * - ``ns``, ``ks``
      - ``vss``
-     - nfets on ``off`` in topal_startup; through Xkx and Xtx, which ``x``
-       holds on
+     - nfets on ``off`` in topal_startup
+   * - ``dr``, ``ps``
+     - ``vss``
+     - the preset's switches, which ``x`` holds on, to ``db`` and ``da``
    * - ``x``; ``hold``
      - ``vdd``
      - Xpv, with ``vref`` low; the inverter on ``bz``
@@ -366,8 +368,8 @@ us as the beta multiplier starts. That pulls the tail down through the
 gate-drain capacitance of its eight sources, and the pair's gates pass it
 on to ``a`` and ``b``. ``hold``, an inverter on ``bz``, keeps the tail's
 clamp on until the bias-alive sense rises, so the clamp takes the sources'
-first current instead. ``bz`` also gates the kick, so nothing in the core
-moves before the clamp lets go. ``a`` and ``b`` are released with ``pd_n``.
+first current instead. The preset's units copy ``pbias`` too, so nothing
+in the core moves before the clamp lets go. ``a`` and ``b`` are released with ``pd_n``.
 Held on ``hold`` as well, they opened after the kick had started, and the
 wake_pd overshoot at ff, 1.62 V, 85 C with 1 pF was 24.71 mV against 24.05
 mV with the same circuit and ``a`` and ``b`` on ``off`` (at cf36fb5 and
@@ -447,12 +449,12 @@ drain chains (timestep too small). After a long power-down the same fall
 took them to -0.05 V. With 10 pF, ``vref`` was still at 0.45 V after 300
 ns, and the wakes after 300 ns and 5 us took 36.2 and 48.8 us.
 
-After the repair every node is within 5 mV of its level after a long
-power-down 300 ns after ``pd_n`` falls (``e3`` 4.9 mV, ``bias_src`` -4.1
-mV, ``x`` 1.617 V, the tail 0.7 mV), within 0.1 mV after 5 us, and equal
-to it after 1 ms. The wake's figures at ss, 1.62 V, 85 C with 1 pF follow
-(reenable deck, at commit 7b71935; 1 ms from the same deck with one
-power-down of 1 ms).
+After the repair, and with the gate-line kick of the time, every node was
+within 5 mV of its level after a long power-down 300 ns after ``pd_n``
+fell (``e3`` 4.9 mV, ``bias_src`` -4.1 mV, ``x`` 1.617 V, the tail 0.7
+mV), within 0.1 mV after 5 us, and equal to it after 1 ms. The wake's
+figures at ss, 1.62 V, 85 C with 1 pF follow (reenable deck, at commit
+7b71935; 1 ms from the same deck with one power-down of 1 ms).
 
 .. list-table:: Wake after each sleep, ss, 1.62 V, 85 C, 1 pF
    :header-rows: 1
@@ -478,48 +480,55 @@ power-down of 1 ms).
      - 6.796 mV
      - 0.136 mV
 
-With 10 pF the wakes after 300 ns and 5 us take 49.25 and 49.26 us
+With 10 pF the wakes after 300 ns and 5 us took 49.25 and 49.26 us
 (reenable at ss_cold, 1.62 V, 85 C with 10 pF). The wake bench at ss_cold
-with 10 pF gives 69.73 us against 71.21 us before, and the wake_pd
-overshoot at ff, 1.62 V, 85 C with 1 pF is 24.49 mV against 24.45 mV, a
+with 10 pF gave 69.73 us against 71.21 us before, and the wake_pd
+overshoot at ff, 1.62 V, 85 C with 1 pF 24.49 mV against 24.45 mV, a
 change well inside the 0.2 mV by which that figure moves with the
 solver's step (see the rows below). Both ran at 7b71935, and at c68399e
 for the figures before.
 
+With the preset of the start-up in place of the kick (the circuits of
+commit 2c952cd), the same point gives the same wake after every sleep:
+within 1 % 17.373 us after ``pd_n`` rises after 300 ns of power-down and
+17.378 us after 5 us, 8.344 and 8.342 mV of overshoot and under 0.02 mV
+of dip (signoff sim reenable at ss_cold, 1.62 V, 85 C, 1 pF). The first
+wake of the same run, from the operating point in power-down, reads
+17.34 us and 8.344 mV on the waveform.
+
 A 300 ns re-enable
 ~~~~~~~~~~~~~~~~~~
 
-We read the re-enable after 300 ns at ss, 1.62 V, 85 C with 1 pF (the
-reenable deck of the sweep at 7b71935, rerun with the inner nodes written
-out). Times after the second rise of ``pd_n`` are given as +t.
+We read the re-enable after 300 ns at ss, 1.62 V, 85 C with 1 pF on the
+circuits of commit 2c952cd (the reenable deck of signoff sim at that
+point, rerun with the inner nodes written out). Times after the second
+rise of ``pd_n`` are given as +t.
 
 * ``pd_n`` falls at 125.0 us. Within 30 ns ``off`` is high, ``vref`` is
-  at 9 mV, ``g`` has risen from 0.38 to 0.63 V and ``pbias`` from 0.61 to
-  1.12 V; both reach ``vdd`` by 100 ns. ``bz`` falls, ``hold`` rises, and
-  the tail falls from 0.99 V to 0.32 V at 30 ns and 60 mV at 100 ns.
-  ``da`` and ``db`` follow (0.27 and 0.34 V at 30 ns). ``a`` and ``b``
-  dip to -31 and -26 mV and are back within 7 mV by 100 ns. ``x`` swings
-  to -0.43 V as ``g`` rises, and Xpv brings it back near ``vdd`` by 290
-  ns.
-* At 290 ns every node sits at its long power-down level, as above.
+  at 8 mV, ``g`` has risen from 0.38 to 0.67 V and ``pbias`` from 0.61 to
+  0.92 V, and both reach ``vdd`` by 290 ns. ``bz`` falls, ``hold`` rises,
+  and the tail falls from 0.99 V to 0.30 V at 30 ns, 56 mV at 100 ns and 1
+  mV at 290 ns. ``da`` and ``db`` follow (0.24 and 0.31 V at 30 ns, 5 and
+  39 mV at 100 ns). ``a`` and ``b`` dip to -33 and -25 mV and ``e2`` to
+  -45 mV, and are back within 6 mV by 100 ns. ``x`` swings to -0.42 V as
+  ``g`` rises, and Xpv brings it back near ``vdd`` by 290 ns, which joins
+  ``ps`` and ``dr`` to the clamped ``db``.
+* At 290 ns every node sits at its long power-down level.
 * ``pd_n`` rises at 125.3 us. The clamps on ``off`` and ``on`` open. The
-  tail stays at ``vss``, ``a`` and ``b`` rest near -6 mV, and ``pbias``
-  falls from 1.67 V to 0.63 V between +0.3 and +2.2 us while the ``bz``
-  kick lifts ``nbias`` to 0.71 V.
-* ``bz`` rises at +2.47 us, ``hold`` falls and the kick starts. The tail
-  rises to 0.87 V within 0.5 us, ``g`` falls to 0.75 V by +3.2 us, and
-  ``a`` and ``b`` reach 0.64 V. ``da`` rises ahead of ``db``, and
-  ``da_low`` and ``db_low`` jump to 1.13 and 2.53 V for about a
-  microsecond around +3.9 us, as they did in the first wake before the repair
-  (1.31 and 2.87 V).
-* ``vref`` crosses 0.8 V at +7.5 us, ``x`` trips and the kick ends.
-  ``vref`` then sags to 0.62 to 0.65 V and ``x`` comes back twice (at
-  +10.6 and +15.4 us) while ``db`` climbs from 0.05 to 0.54 V at about 30
-  mV/us.
-* The loop takes over at about +22 us, ``vref`` rises through 0.8 V at
-  +22.8 us, is within 1 % at +26.99 us, peaks at 1.2132 V at +28.8 us and
-  settles at 1.2064 V. ``limit`` falls from 1.63 to 1.47 V as the second
-  stage takes its current.
+  tail stays at ``vss``, ``a``, ``b`` and ``m1_drain`` rest near -6 mV
+  after -23 mV for a few nanoseconds, and ``pbias`` falls from 1.62 V to
+  0.70 V by +3 us while the ``bz`` kick lifts ``nbias`` to 0.71 V.
+* ``bz`` rises at +3.6 us, ``hold`` falls and the tail rises to 0.82 V
+  within 0.4 us. The preset's units charge ``da``, ``db`` and ``dr``
+  together: 0.31 V at +6 us, 0.51 V at +8 us and 0.57 V at +10 us. ``g``
+  leaves ``vdd`` at about +8 us and reaches 0.41 V by +12 us.
+  ``da_low`` and ``db_low`` rise to 0.79 V for about a microsecond as
+  ``da`` rises (2.53 V above ``vdd`` with the kick).
+* ``vref`` leaves ``vss`` at about +10 us, crosses 0.8 V at +12 us, and
+  ``x`` falls once, at +12.4 us. ``vref`` reaches 1.13 V at +15 us, is
+  within 1 % at +17.3 us, peaks 8.3 mV over at +20 us and settles at
+  1.2064 V. ``limit`` falls to 0.63 V while the preset runs and is back
+  at 1.47 V by +15 us.
 
 Re-enable rows
 ~~~~~~~~~~~~~~
@@ -535,7 +544,7 @@ at both supplies and both temperature ends at the three corners with 1 pF.
 A run that stops or a wake that has not settled gives no figure, and the
 script exits non-zero.
 
-.. list-table:: Re-enable, worst of 1.62 and 1.98 V and -40 and 85 C, 1 pF, after 300 ns / 5 us of power-down (signoff sim reenable at the three corners, at commit 7b71935)
+.. list-table:: Re-enable, worst of 1.62 and 1.98 V and -40 and 85 C, 1 pF, after 300 ns / 5 us of power-down (signoff run of signoff/topal.toml in the fresh-clone CI at commit 2c952cd)
    :header-rows: 1
 
    * - Process
@@ -545,23 +554,27 @@ script exits non-zero.
      - Dip
    * - tt
      - 1.2069 to 1.2107 V
-     - 33.72 / 33.72 us (-40 C, 1.62 V)
-     - 12.50 / 12.50 mV (85 C, 1.62 V)
-     - 0.40 / 0.40 mV
+     - 19.50 / 19.50 us (-40 C, 1.62 V)
+     - 10.30 / 10.30 mV (85 C, 1.62 V)
+     - 0.014 / 0.0001 mV
    * - ss
      - 1.2064 to 1.2111 V
-     - 43.12 / 43.12 us (-40 C, 1.62 V)
-     - 6.79 / 6.79 mV (85 C, 1.62 V)
-     - 0.14 / 0.14 mV
+     - 24.07 / 24.07 us (-40 C, 1.62 V)
+     - 8.34 / 8.34 mV (85 C, 1.62 V)
+     - 0.014 / 0.0001 mV
    * - ff
      - 1.2077 to 1.2104 V
-     - 27.51 / 27.51 us (-40 C, 1.62 V)
-     - 24.68 / 24.67 mV (85 C, 1.62 V)
-     - 1.33 / 1.33 mV
+     - 15.56 / 15.56 us (-40 C, 1.62 V)
+     - 11.83 / 11.83 mV (85 C, 1.62 V)
+     - 1.43 / 1.43 mV (85 C, 1.98 V)
 
-Every row is met, with 0.33 mV to spare on the overshoot at ff, 1.62 V, 85
-C. The wake's figures there move with the solver's accuracy more than
-with anything else in the deck. With ngspice's default reltol (1e-3) and
+Every row is met, with 13.2 mV to spare on the overshoot at ff, 1.62 V,
+85 C. With the gate-line kick the same sweep read 24.68 mV there (at
+commit 7b71935), and the wakes took 33.7, 43.1 and 27.5 us at worst.
+
+On the circuits with the kick (commit 7b71935) the wake's figures at that
+point moved with the solver's accuracy more than with anything else in
+the deck. With ngspice's default reltol (1e-3) and
 the largest step at the ``tran`` step, the overshoot of the same wake read
 16.1 to 22.3 mV with steps of 100 to 500 ns, 24.10 mV with 20 ns, and
 24.37 and 24.41 mV with 2 and 5 ns (a deck with the first wake alone).
@@ -773,8 +786,11 @@ with the current, about 8.70 + 1/ln 8 = 9.18. The bench gives 9.22, vid =
 drain resistors M3 and M1 see the same source-drain voltage, so the
 output branch's ratio error of the earlier design (K = 8.685) is gone, and
 with the transconductor's gate matched to the mirror's ``db`` rests on
-``da``, so vid is small. The model agrees with the macro's sweep to 0.115
-mV at tt (0.618 mV at ss_cold, 0.093 mV at ff_hot).
+``da``, so vid is small. The model agrees with the macro's sweep to 0.121
+mV at tt (fresh-clone CI at commit 2c952cd). Against the settled sweep
+it agreed to 0.128 mV at ss_cold and 0.093 mV at ff_hot (signoff sim of
+the model at commit 597906d, before the preset), where the unsettled
+sweep of the run at 24712d2 had read 0.618 mV at ss_cold.
 
 Silicon estimate
 ~~~~~~~~~~~~~~~~
@@ -842,12 +858,13 @@ to a copy of the project, and each must make its row fail.
        about 12 % more than twice the core current; the model's branch run
        sees the same slip and moves with it
      - vref_typical (1.277 V at tt)
-   * - kick_unbounded
-     - The gate-line kick's two devices with their gates on ``x`` in place
-       of ``nbias``, so the kick is a strong-inversion current far above
-       the diode's
-     - wake_overshoot (481 mV over and a 575 mV dip at tt, 1.8 V, 27 C,
-       1 pF, on a patched copy at commit 24712d2)
+   * - preset_on_bz
+     - The switch that joins the preset's replica diode to ``db`` has its
+       gate on the bias-alive sense ``bz`` in place of ``x``, so the
+       replica stays on ``db`` after the hand-over and the first stage
+       can't hold its output where the loop needs it
+     - vref_typical (0.828 V at tt, signoff sim vref on a patched copy at
+       commit 58b57ff)
    * - seq_en_sync_clear
      - A low ``en`` clears the sequencer only on a clock edge
      - logic_bench (3883 failures)
@@ -1008,18 +1025,27 @@ assumes the runs pack perfectly onto 8 cores, so we expect about 680 s. A wake_p
 (10 to 56 s) and a wake run 63 s, which is what each further wake run
 adds.
 
-The faults stage is almost all kick_unbounded, which reruns
-wake_overshoot's 24 points on the patched circuit. At tt, 1.98 V, -40 C
-and at ff_hot, 1.62 V, 85 C with 1 pF a run took 22.1 and 54.8 s with the
-old deck and 11.8 and 37.9 s with the new one (signoff sim at -j 1 on a
-patched copy of the working tree), and the fault is still caught (690.35
-and 261.29 mV of overshoot). By count that is 924 CPU seconds before and
-597 after. The fresh clone spent about 870 s on this fault, about the sum
-of its runs, so its runs seem to go one after another there, and the
-stage will take about 600 s until the fault is aimed at a shorter row.
-cc_small reruns loop_pm (6 runs of 3.7 s, unchanged) and m3b_length
-reruns vref_typical (one run, 7.6 to 1.8 s). On 8 cores the count gives
-119 s before and 78 s after.
+The faults stage was almost all kick_unbounded, which reran
+wake_overshoot's 24 points on the patched circuit, one run after another
+(about 870 s in the fresh clone). At tt, 1.98 V, -40 C and at ff_hot,
+1.62 V, 85 C with 1 pF a run took 22.1 and 54.8 s with the old deck and
+11.8 and 37.9 s with the new one (signoff sim at -j 1 on a patched copy of
+the working tree). The kick is gone with the preset, and the start-up
+fault that replaced it, preset_on_bz, is aimed at vref_typical, one run
+of about 3 s at tt. cc_small reruns loop_pm (6 runs of 3.7 s) and
+m3b_length reruns vref_typical.
+
+A fresh clone's ``.ci/run`` (``git clone`` of commit 2c952cd with an
+empty HOME and a plain system PATH, 8 cores) took 1330 s, 22 min 10 s,
+against 36 min 48 s before. The spec stage of ``signoff/topal.toml``
+took 1262 s and its faults stage 26 s, and the build, pytest and the
+three drawn-cell configurations took the remaining 42 s. The spec stage
+is about twice the count above, because its last runs were two mismatch
+samples of the 1 ms ramp at ff_hot with 10 pF (samples 4 and 7), each of
+which took about a quarter of an hour. Each spends some 28,000 time
+points between 250 and 300 us, where the supply passes 0.55 to 0.6 V and
+the output is still at zero, and then finishes normally (17.61 and 13.76
+mV over, 1.2134 and 1.2073 V). The other samples take about 16 s.
 
 Design failures
 ---------------
@@ -1225,6 +1251,27 @@ it was seen.
      - 1 us steps, which read the same at tt (15.445 against 15.434 mV)
      - 200 ns for a 1 ms ramp (1.661 mV)
      - startup at ss_cold, commit d4173d7
+   * - Model bench decks instantiated ``topal_amp`` with its old ports
+     - The power-down clamps added ``on`` and ``off`` and the preset added
+       ``x`` to ``topal_amp``
+     - ``on`` tied to ``vdd``, ``off`` and ``x`` to ``vss`` in
+       ``model/bench.py`` and ``model/decks/amp.sp``, the levels of a
+       settled macro
+     - merge of the preset and the clamps, commit 62f5f90
+   * - kick_unbounded no longer applied
+     - The kick devices that it edits are gone with the preset
+     - Start-up fault preset_on_bz, aimed at vref_typical (one run)
+     - ``git apply --check`` of every patch in a fresh clone
+   * - Two 1 ms ramp samples at ff_hot with 10 pF took about a quarter of
+       an hour each
+     - About 28,000 time points between 250 and 300 us, where the supply
+       passes 0.55 to 0.6 V and the output is still at zero; the figures
+       come out normal (17.61 and 13.76 mV over)
+     - None yet. Gear finished sample 4 in about a minute with the same
+       figure (17.611 against 17.607 mV) but not sample 7 within three
+       minutes, so the deck keeps the trapezoidal rule (listed in
+       ``signoff/pending``)
+     - fresh-clone CI at commit 2c952cd
 
 Attempts at the missed figures
 ------------------------------

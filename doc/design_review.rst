@@ -360,7 +360,8 @@ trim.
        85 C, 1 pF) in signoff run at commit 24712d2. The waveform at ff,
        -40 C, 1.98 V with 1 pF is read in the design notes.
      - rows wake_overshoot and wake_dip (bench wake_pd, supply, temperature
-       and load swept at each corner); planted fault kick_unbounded
+       and load swept at each corner); planted fault kick_unbounded,
+       replaced by preset_on_bz with the preset (finding 46)
    * - 24
      - Fast supply ramps overshoot between the corners: a 10 us ramp with
        1 pF gave 85 mV at ff, -40 C and 1.98 V (64 to 115 mV with
@@ -523,3 +524,200 @@ with what the simulation of the macro then showed.
      - The models that signoff loads are the kit's continuous ones, which
        have no bins. No change.
      - every bench
+
+Review of the landed transients repair
+======================================
+
+The transients repair (the kick copied from the bias, the drain
+resistors with the drive limit, and the mirror, tail and Cc four times
+larger; all four configurations SIGNOFF PASS at commit c68399e) was read
+again as at a design review: the changed netlists, the benches, the
+pending list and the design notes. A fresh clone then ran ``.ci/run``
+with an empty HOME, and transients were run outside CI at the three
+corners and six crossings of supply, temperature and process, with the
+drawn core extracted and some with 20 mismatch samples. Wake and ramp
+overshoot, dips, the settled line shift, the supply steps and brown-outs
+to 1.0 and 0.3 V held at every one of them. The findings continue the
+numbering above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or what the simulation showed
+     - Covered by
+   * - 44
+     - CI took 36 min 48 s in a fresh clone on 8 cores, against the
+       30-minute aim and before the trim. The spec stage took 1241 s,
+       mostly the start-up rows (97 transients, 40 of them the 1 ms
+       ramps of startup_spread), and the faults stage 901 s, nearly all
+       of it kick_unbounded, because a fault reruns its row's whole sweep
+       and wake_overshoot is 24 transients of a circuit that then
+       overshoots by half a volt. ngspice takes its largest step from the
+       ``tran`` step, and the start-up deck ran 100 ns steps over 1.4 ms.
+     - serious
+     - The decks now step at what they measure, each checked at its worst
+       points against the finer step (design notes, CI time): vref and power
+       at 500 ns, wake and wake_pd at 50 ns with the wake run cut to 200 us,
+       line at 100 ns, and the start-up at a thousandth of the ramp, at
+       least 100 ns, with 250 us after it. The model bench steps its gate
+       and amplifier grids at 5 mV and 20 uV and saves only what it writes.
+       The kick is gone with finding 46, and the start-up fault that
+       replaces kick_unbounded (preset_on_bz) is aimed at vref_typical, one
+       run at tt. No sweep point, sample, corner or row was dropped.
+       A fresh clone's ``.ci/run`` at commit 2c952cd took 22 min 10 s
+       (spec stage 1262 s, faults stage 26 s).
+     - the CI time of the landing run, by stage in the design notes
+   * - 45
+     - A re-enable after 300 ns of power-down at ss, 1.62 V, 85 C could
+       not be simulated. The first-stage tail had no clamp and still sat
+       at 0.31 V when ``pd_n`` rose. While the bias started it fell on,
+       and through the pair's gate capacitance pulled ``a`` and ``b``,
+       whose clamps had just released, to -0.1 V and lower 1.7 us after
+       ``pd_n``. ngspice then stopped on ``m1_drain`` with the
+       trapezoidal rule, Gear and a tighter reltol alike. The wake started
+       from a state set by the length of the sleep.
+     - serious
+     - Every node that a wake starts from now has a clamp or hangs through a
+       resistor from a clamped node. The tail is held at ``vss`` until
+       ``bz`` shows that the bias runs, so the sources' first current goes
+       into the clamp and not through the pair's gates into ``a`` and ``b``.
+       ``da``, the mirror's stack nodes, the drive limit and the start-up's
+       stack nodes are clamped too, and the clamps on ``db`` and ``vref``
+       bring 12.8 pF and 10 pF to ``vss`` within 300 ns. Every node then
+       sits within 5 mV of its long power-down level 300 ns after ``pd_n``
+       falls, the wake after 300 ns, 5 us and 1 ms gives the same figures,
+       and idd_pd at ff_hot moved from 0.121 to 0.142 nA (fresh-clone CI at
+       commit 2c952cd, as the figures below unless named otherwise).
+     - the reenable rows (settled value, time to 1 %, overshoot and dip
+       after 300 ns and 5 us of power-down, at 1.62 and 1.98 V and -40 and
+       85 C at each corner, 1 pF)
+   * - 46
+     - The worst wake overshoot met its row only at the nominal. At ff, 1.62
+       V, 85 C with 1 pF, 20 fixed-seed mismatch samples gave 12.9 to 28.0
+       mV (nominal 24.45 mV), seven of them over 25 mV.
+     - serious
+     - The gate-line kick and the tail boost are replaced by a preset of the
+       first-stage output: while ``vref`` is below the trip, ``db``, ``da``
+       and a replica of the transconductor are joined and fed by ten bias
+       units, so the core comes up on the transconductor near its operating
+       current and the loop takes over from its operating point. The worst
+       nominal wake overshoot over the row's sweep is 11.8 mV, and 20
+       samples at the same point give 11.3 to 12.3 mV. The wake at ss_cold
+       with 10 pF takes 54.9 us instead of 71.2 us.
+     - rows wake_overshoot and wake_overshoot_spread (20 samples at ff, 1.62
+       V, 85 C, 1 pF); wake_time; planted fault preset_on_bz
+   * - 47
+     - The tc bench could judge a point that had not settled. Each
+       temperature took its own 100 us transient operating point from zero,
+       and the macro at ss_cold needs about 70 us to come within 1 %. With
+       the resistor coefficient restored, the -40 C point at ss_cold read
+       2.2 mV low (46.2 against 31.7 ppm/C settled), and the figure moved
+       with ngspice's linear solver.
+     - minor
+     - Each point now has a 200 us wake of its own and then a 20 us run, the
+       bench prints how far the output moved over the last 10 us of each
+       point, and it prints no tc_ppm when any point moved more than 0.05
+       mV. On the circuits before the preset the settled sweep read 36.22,
+       41.12 and 30.22 ppm/C at tt, ss_cold and ff_hot, the same to 0.001
+       ppm/C as the old bench, because the extremes of the curve lie near 5
+       C and 85 C. The fresh-clone CI at commit 2c952cd reads 36.26, 41.13
+       and 30.26 ppm/C, with no point moving more than 0.6 uV. The old -40 C
+       point at ss_cold read 0.7 mV low. The model bench settles the macro's
+       sweep the same way.
+     - row tc_box
+   * - 48
+     - The design notes printed placeholders where five figures belong
+       (the noise band, the spread, two silicon estimates and the yield).
+     - minor
+     - Filled from the named runs: the signoff run at commit 24712d2 and
+       the model bench at commit e9962a3.
+     - the design notes
+   * - 49
+     - The enabled current is 3.655 uA against a budget of about 3 uA
+       (limit 6 uA), mostly the tail's step from 0.2 to 0.8 uA for noise.
+     - minor
+     - Budgeted against 3.7 uA: the clamps carry no current once the macro
+       is on, and the preset's units and switches carry pA when settled, so
+       idd_on stays at 3.655 uA. No current was given back.
+     - row idd_on
+   * - 54
+     - The start-up hands over more than once. On the 10 and 100 us
+       ramps at tt and ff_hot with 1 pF the output rises to about 0.85 V,
+       falls back and is kicked again two or three times before the loop
+       takes over, because the kick ended when ``vref`` crossed about
+       0.8 V while ``db`` was still low.
+     - minor
+     - One hand-over: the preset holds ``db`` within a few millivolts of its
+       operating point for 1 to 2 us before ``vref`` reaches the trip, so
+       the kick's successor ends when the loop can already carry the core,
+       and ``x`` falls once in every start-up and wake of the sweeps (57
+       ramps, 24 wakes by ``pd_n`` a corner, six under the sequencer, 20
+       samples).
+     - startup_overshoot, the wake rows, ``plot_startup.png``
+
+Review of the trim plan against the landed design
+=================================================
+
+A fresh reading of the trim plan against the landed circuits worked the
+trim through them by hand and with small decks of the kit's models
+(switch resistance and gate capacitance, the 1:8 pnp's dVBE, leakage at
+ff and 85 C, supply coupling into a stand-in for the output branch). The
+macro itself was not run, so the figures are estimates. The trim is not
+built yet, and each finding names the rows that will cover it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 50
+     - Supply steps reach ``vref`` through the gates of off trim
+       switches. Segments switched at the ``vref`` end with switches of
+       about 280 Ohm, their gates driven from ``vdd``, would add 5.6 to
+       7.4 mV at code +7 to the 100 mV step in 1 us at ss_cold with 1 pF,
+       on top of today's 6.7 mV: 12.3 to 14.1 mV against the 12 mV of
+       line_step_small. The string lies outside the loop, so nothing
+       corrects the charge.
+     - serious
+     - The switched segments of R2 sit at the ``e3`` end, where Q3's 22
+       to 30 kOhm absorbs the coupled current, or the drivers run from a
+       filtered rail.
+     - line_step_small and line_dc at codes 0111 and 1000, when the trim
+       is built
+   * - 51
+     - Positive codes raise the wake overshoot with R2's drop: about
+       25.2 mV at +3 and 26.3 mV at +7 from 24.45 mV at 0000 (ff, 1.62 V,
+       85 C, 1 pF). The ramp overshoot rises from 22.4 to about 24.1 mV
+       at +7.
+     - serious
+     - The wake margin is set for code +7, so about 14 mV at code 0000
+       (finding 46).
+     - wake_overshoot at codes 0111 and 1000, when the trim is built
+   * - 52
+     - Keeping the trim inside what line_dc allows gives about +9 mV of
+       range, not +38 mV: 0.066 mV of settled shift per mV of R2 trim on
+       top of 0.60 mV at ff_hot. Code +2 already fails line_dc.
+     - serious
+     - The drain resistors of M1 and M2 switch matching units with the
+       same code bits, each segment twice R2's unit, so their offset from
+       M3 holds at every code.
+     - line_dc at codes 0111 and 1000, when the trim is built
+   * - 53
+     - The trim's own runs do not fit in CI: at 37 minutes before the
+       trim, a 90-sample procedure with a settled TC per sample is about
+       two CPU-hours, and the extra-code rows add more.
+     - serious
+     - The trim bench steps through the 16 codes in one transient per
+       process, the procedure runs in one ngspice process a sample, the
+       trimmed TC per sample comes from the model with a few transistor
+       samples in a make target, and extra-code rows run only where they
+       bite. CI is first brought back to 22 min 10 s (finding 44).
+     - the CI time of the landing runs

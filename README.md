@@ -16,62 +16,67 @@ TOPAL is a power-gated 1.2 V bandgap reference for SKY130. It sets the reference
                    vss          vss     g: gate of the diode, gates of M1 to M3b
 
    en, clk --> topal_seq --> pd_n --> topal_pd (buffer, clamps)
-                         --> ready    topal_startup (senses vref and the bias)
+                         --> ready    topal_startup (senses vref, presets db)
 ```
 
-The amplifier holds the branch nodes `a` and `b` at the same voltage, so both core branches carry dVBE / R1 (0.5 uA at 27 C). The output branch is a replica at twice that current, and VREF = VBE3 + 2 (R2 / R1) dVBE with R1 of 20 res_xhigh_po units and R2 of 87. The load hangs on the output branch, outside the loop, so the loop does not see it. The amplifier's second stage is an NMOS transconductor whose current flows into a PMOS diode, one unit of the branch sources, and the diode's gate is the gate line `g`. The source-gate voltage of every branch source is therefore set by a current that does not depend on the supply, and a supply step moves `g` with `vdd` instead of landing on the output branch. M1 and M2 reach `a` and `b` through about 2 R2 each, so all four sources sit at the same source-drain voltage and the settled output hardly moves with the supply. The start-up's kick on `g` is a copy of the amplifier's bias current, a fixed share of the branch current at every corner, so the loop takes over from below without overshooting. The design and its figures are explained in `doc/design_notes.rst`, and the review of the plan is in `doc/design_review.rst`.
+The amplifier holds the branch nodes `a` and `b` at the same voltage, so both core branches carry dVBE / R1 (0.5 uA at 27 C). The output branch is a replica at twice that current, and VREF = VBE3 + 2 (R2 / R1) dVBE with R1 of 20 res_xhigh_po units and R2 of 87. The load hangs on the output branch, outside the loop, so the loop does not see it. The amplifier's second stage is an NMOS transconductor whose current flows into a PMOS diode, one unit of the branch sources, and the diode's gate is the gate line `g`. The source-gate voltage of every branch source is therefore set by a current that does not depend on the supply, and a supply step moves `g` with `vdd` instead of landing on the output branch. M1 and M2 reach `a` and `b` through about 2 R2 each, so all four sources sit at the same source-drain voltage and the settled output hardly moves with the supply. While the output is below its start-up threshold, the start-up joins the first-stage output to the mirror diode and to a replica of the transconductor and feeds them from the bias, so the transconductor comes up near its operating current and the loop takes over from its operating point, once. In power-down every node of the macro is clamped to a rail, so a wake-up starts from the same state after any length of sleep. The design and its figures are explained in `doc/design_notes.rst`, and the review of the plan is in `doc/design_review.rst`.
 
 ## Results
 
-Figures from `signoff run` on `signoff/topal.toml` at commit 24712d2 on 2026-12-26 (SIGNOFF PASS, every row met). Each is the worst over the corners, loads, supplies, temperatures and ramps that its row names. Every row of `signoff/topal.toml` simulates the drawn core (`topal_pnp`, `topal_res`, `topal_pair`) extracted with capacitance and every other block as schematic, so the rows that the specification judges on the extracted core are judged on it. signoff's own table still words these rows "met on the schematic", while its notes list the three drawn cells as extracted (listed in `signoff/pending` as a tool row). The mismatch row vref_spread, which the specification words as a schematic figure, is run the same way. Model figures come from the model bench (`model/bench.py`), which simulates its blocks in that same run. The drawn cells themselves are unchanged since commit bdcb8f6, and their configurations (DRC, LVS and the vref row with one cell extracted) pass in the CI run of the final commit.
+Figures from `signoff run` on `signoff/topal.toml` in a fresh clone's `.ci/run` at commit 2c952cd on 2026-12-26 (SIGNOFF PASS, every row met but the stretch row noise; the run took 22 min 10 s on 8 cores). Each is the worst over the corners, loads, supplies, temperatures, ramps and samples that its row names. Every row of `signoff/topal.toml` simulates the drawn core (`topal_pnp`, `topal_res`, `topal_pair`) extracted with capacitance and every other block as schematic, so the rows that the specification judges on the extracted core are judged on it. signoff's own table still words these rows "met on the schematic", while its notes list the three drawn cells as extracted (listed in `signoff/pending` as a tool row). The mismatch row vref_spread, which the specification words as a schematic figure, is run the same way. Model figures come from the model bench (`model/bench.py`), which simulates its blocks in that same run. The drawn cells themselves are unchanged since commit bdcb8f6, and their configurations (DRC, LVS and the vref row with one cell extracted) passed in the same CI run.
 
 | Row | Figure | Corner | Limit | Margin | Source | State |
 |---|---|---|---|---|---|---|
 | vref_typical | 1.2123 V | tt | 1.176 to 1.224 V | 11.7 mV | extracted | met |
 | vref_corners | 1.2083 to 1.2123 V | all, 1 and 10 pF | 1.14 to 1.26 V | 47.7 mV | extracted | met |
-| vref_spread | sigma 10.2 mV, 50 samples | tt | 20 mV | 9.8 mV | extracted | met |
-| tc_box | 41.1 ppm/C | ss_cold (tt 36.2, ff_hot 30.2) | 60 ppm/C | 18.9 ppm/C | extracted | met |
-| idd_on | 3.655 uA | tt | 6 uA | 2.35 uA | extracted | met |
-| idd_pd | 0.121 nA | ff_hot | 100 nA | 99.9 nA | extracted | met |
-| loop_pm | 61.8 deg | ff_hot, 10 pF | 45 deg | 16.8 deg | extracted | met |
+| vref_spread | sigma 10.4 mV, 50 samples | tt | 20 mV | 9.6 mV | extracted | met |
+| tc_box | 41.1 ppm/C | ss_cold (tt 36.3, ff_hot 30.3) | 60 ppm/C | 18.9 ppm/C | extracted | met |
+| idd_on | 3.655 uA | tt | 6 uA | 2.34 uA | extracted | met |
+| idd_pd | 0.142 nA | ff_hot | 100 nA | 99.9 nA | extracted | met |
+| loop_pm | 61.9 deg | ff_hot, 10 pF | 45 deg | 16.9 deg | extracted | met |
 | startup_vref | 1.2083 to 1.2123 V | all | 1.14 to 1.26 V | 47.7 mV | extracted | met |
-| wake_time | 71.2 us | ss_cold, 10 pF | 80 us | 8.8 us | extracted | met |
+| wake_time | 54.9 us | ss_cold, 10 pF | 80 us | 25.1 us | extracted | met |
 | ready_time | 97.5 us | all | 128 us | 30.5 us | extracted | met |
-| ready_settled | 0.014 % | ss_cold, 10 pF | 1 % | 0.99 % | extracted | met |
-| model_agreement | 0.115 mV | tt | 2 mV | 1.89 mV | model | met |
+| ready_settled | 0.001 % | ss_cold, 10 pF | 1 % | 0.999 % | extracted | met |
+| model_agreement | 0.121 mV | tt | 2 mV | 1.88 mV | model | met |
 | logic_bench | 0 failures | RTL | 0 | 0 | logic bench | met |
 | flow_setup | 496.95 ns | slow | 0 ns | 496.95 ns | routed, sky130hd | met |
 | flow_hold | 0.192 ns | fast | 0 ns | 0.192 ns | routed, sky130hd | met |
 | flow_violations | 0 | | 0 | 0 | routed, sky130hd | met |
 | psrr_dc (stretch) | 56.6 dB | ss_cold (tt 63.1, ff_hot 61.6) | 50 dB | 6.6 dB | extracted | met |
 | noise (stretch) | 42.9 uV rms | ff_hot (tt 42.4, ss_cold 41.0) | 30 uV rms | 12.9 uV over | model, estimate from .noise | missed, pending |
-| line_step | 6.2 mV | ss_cold, 1 pF | 60 mV | 53.8 mV | extracted | met, binding |
-| line_step_fast | 20.7 mV | ff_hot, 1 pF | 60 mV | 39.3 mV | extracted | met, binding |
-| line_step_small | 7.0 mV | ff_hot, 1 pF | 12 mV | 5.0 mV | extracted | met, binding |
+| line_step | 6.0 mV | ss_cold, 1 pF | 60 mV | 54.0 mV | extracted | met, binding |
+| line_step_fast | 18.9 mV | ff_hot, 1 pF | 60 mV | 41.1 mV | extracted | met, binding |
+| line_step_small | 6.5 mV | ff_hot, 1 pF | 12 mV | 5.5 mV | extracted | met, binding |
 | line_dc | 0.60 mV | ff_hot, 85 C | -1.2 to 1.2 mV | 0.60 mV | extracted | met, binding |
-| startup_overshoot | 22.4 mV | ff_hot, 1.98 V, 85 C, 1 pF, 100 us ramp | 25 mV | 2.6 mV | extracted | met, binding |
+| startup_overshoot | 16.7 mV | ff_hot, 1.62 V, 85 C, 1 pF, 100 us ramp | 25 mV | 8.3 mV | extracted | met, binding |
 | startup_overshoot_slow | 15.4 mV | tt, 1 pF, 1 ms ramp | 25 mV | 9.6 mV | extracted | met, binding |
-| wake_overshoot | 24.45 mV | ff_hot, 1.62 V, 85 C, 1 pF | 25 mV | 0.55 mV | extracted | met, binding |
-| wake_dip | 1.29 mV | ff_hot, 1.62 V, 85 C, 1 pF | 25 mV | 23.7 mV | extracted | met, binding |
-| startup_spread | 1.1921 to 1.2304 V, 20 samples | ss_cold and ff_hot | 1.14 to 1.26 V | 29.6 mV | extracted | met |
+| wake_overshoot | 11.8 mV | ff_hot, 1.62 V, 85 C, 1 pF | 25 mV | 13.2 mV | extracted | met, binding |
+| wake_dip | 1.37 mV | ff_hot, 1.98 V, 85 C, 1 pF | 25 mV | 23.6 mV | extracted | met, binding |
+| wake_overshoot_spread | 11.3 to 12.3 mV, 20 samples | ff_hot, 1.62 V, 85 C, 1 pF | 25 mV | 12.7 mV | extracted | met, binding |
+| reenable_vref_300n, reenable_vref_5u | 1.2064 to 1.2111 V | all | 1.14 to 1.26 V | 48.9 mV | extracted | met, binding |
+| reenable_time_300n, reenable_time_5u | 24.1 us | ss_cold, 1.62 V, -40 C | 80 us | 55.9 us | extracted | met, binding |
+| reenable_overshoot_300n, reenable_overshoot_5u | 11.8 mV | ff_hot, 1.62 V, 85 C | 25 mV | 13.2 mV | extracted | met, binding |
+| reenable_dip_300n, reenable_dip_5u | 1.43 mV | ff_hot, 1.98 V, 85 C | 25 mV | 23.6 mV | extracted | met, binding |
+| startup_spread | 1.1909 to 1.2296 V, 20 samples | ss_cold and ff_hot | 1.14 to 1.26 V | 30.4 mV | extracted | met |
 | vref_drawn_pnp, vref_drawn_res, vref_drawn_pair | see the CI run | all | 1.14 to 1.26 V | | one cell extracted | met in CI, DRC and LVS clean |
 | area_pnp, area_res, area_pair | 526.6, 1983.7, 716.2 um2 | | | | layout | drawn |
 
-The rows from line_step down to startup_spread are the project's own, in `signoff/topal.toml`. The wake and start-up rows sweep the supply (1.62 and 1.98 V), the temperature (-40 and 85 C) and the load (1 and 10 pF) at each corner's process, and line_dc sweeps the temperature, so they reach the crossings of the ranges that the three corners miss. wake_overshoot has only 0.55 mV of margin at its worst point, where `db` reaches its operating point at speed while the kick hands over, and a change to the amplifier or the start-up must be checked against it first. The design notes give the same benches at ten further corners where the specification's ranges cross (`make crossings`, not part of CI). The five planted faults (`signoff/topal.toml`, patches in `tests/faults/`) are caught in CI: cc_small by loop_pm, m3b_length by vref_typical, kick_unbounded by wake_overshoot, seq_en_sync_clear by logic_bench and pnp_q1_off_centre by the layout test.
+The rows from line_step down to startup_spread are the project's own, in `signoff/topal.toml`. The wake and start-up rows sweep the supply (1.62 and 1.98 V), the temperature (-40 and 85 C) and the load (1 and 10 pF) at each corner's process, the re-enable rows the supply and temperature with 1 pF, and line_dc the temperature, so they reach the crossings of the ranges that the three corners miss. The re-enable rows wake the macro, power it down for 300 ns and for 5 us and wake it again, and judge each second wake. Every wake starts from the same state, because every node of the macro is clamped in power-down. The 1 ms ramp runs only at the three corners, and outside them it overshoots by up to 24.9 mV at the slow process, 1.98 V and 85 C (listed in `signoff/pending`). The design notes give the benches at ten further corners where the specification's ranges cross (`make crossings`, not part of CI), run on the circuits of commit 24712d2 and not rerun since the start-up preset and the power-down clamps. The five planted faults (`signoff/topal.toml`, patches in `tests/faults/`) are caught in CI: cc_small by loop_pm, m3b_length and preset_on_bz by vref_typical, seq_en_sync_clear by logic_bench and pnp_q1_off_centre by the layout test.
 
 ### The model
 
-`model/topal_model.py` solves VREF = VBE3 + K (dVBE - vid) at each temperature from block runs at the same corner: the pnp array at its branch currents, the resistors, the branch sources against the gate line and the amplifier's transfer, which carries its finite gain and offset in vid. It agrees with the macro's own temperature sweep to 0.115 mV at tt.
+`model/topal_model.py` solves VREF = VBE3 + K (dVBE - vid) at each temperature from block runs at the same corner: the pnp array at its branch currents, the resistors, the branch sources against the gate line and the amplifier's transfer, which carries its finite gain and offset in vid. It agrees with the macro's own temperature sweep to 0.121 mV at tt.
 
-ngspice drops the temperature coefficient of the res_xhigh_po body (a unit reads the same resistance at -40, 27 and 85 C), and a bench can't put it back, so every TC figure in the table above lacks it. The model restores the kit's coefficient on R1, R2 and the drain resistors of M1 and M2, and gives the silicon estimate beside the ngspice figure (signoff sim of the model bench at commit e9962a3, the run behind `doc/plot_tc.png`):
+ngspice drops the temperature coefficient of the res_xhigh_po body (a unit reads the same resistance at -40, 27 and 85 C), and a bench can't put it back, so every TC figure in the table above lacks it. The model restores the kit's coefficient on R1, R2 and the drain resistors of M1 and M2, and gives the silicon estimate beside the ngspice figure (model bench in the same CI run):
 
 | Corner | tc_box in ngspice (transistors) | Model, ngspice terms | Model with the resistor TC restored |
 |---|---|---|---|
-| tt | 36.2 ppm/C | 36.0 ppm/C | 34.7 ppm/C |
-| ss_cold | 41.1 ppm/C | 40.9 ppm/C | 31.4 ppm/C |
-| ff_hot | 30.2 ppm/C | 30.0 ppm/C | 38.9 ppm/C |
+| tt | 36.3 ppm/C | 36.0 ppm/C | 34.7 ppm/C |
+| ss_cold | 41.1 ppm/C | 40.8 ppm/C | 31.4 ppm/C |
+| ff_hot | 30.3 ppm/C | 30.0 ppm/C | 38.9 ppm/C |
 
-Yield before trim comes from 10,000 fixed-seed samples of the model, built from the kit's mismatch of the pair, mirror, sources, pnp units and resistor units as measured on 200 separate instances of each (same run). At tt the output sigma is 11.8 mV, against 10.2 mV in the 50-sample transistor run of row vref_spread. 84.2 % of the samples lie inside the typical window of 1.176 to 1.224 V, 93.2 % meet 60 ppm/C in ngspice terms and 90.6 % with the resistor coefficient restored.
+Yield before trim comes from 10,000 fixed-seed samples of the model, built from the kit's mismatch of the pair, mirror, sources, pnp units and resistor units as measured on 200 separate instances of each (same run). At tt the output sigma is 11.6 mV, against 10.4 mV in the 50-sample transistor run of row vref_spread. 84.6 % of the samples lie inside the typical window of 1.176 to 1.224 V, 93.8 % meet 60 ppm/C in ngspice terms and 91.4 % with the resistor coefficient restored.
 
 The output noise from 0.1 to 10 Hz is an estimate from ngspice's `.noise` of the whole macro, with the thermal noise of the resistor bodies (which ngspice treats as silent) added by the model: 42.4 uV rms at tt and 42.9 uV at worst, against the 30 uV stretch row. The branch sources now give most of it, and the row stays open with eight recorded attempts in the design notes.
 
@@ -119,7 +124,7 @@ Run the tests:
 make test
 ```
 
-Both commands create the Python environment `build/venv` from `requirements.txt` if it is missing and run from it, with its `bin` first on the path, so signoff's bench scripts use it too. `make sim` runs vref, tc, power, loop, startup, wake, wake_pd, psrr, line, zout, the model bench, the logic bench and the flow at tt without mismatch samples, on two cores (`make sim SIGNOFF_JOBS=8` takes more), prints every figure as signoff reports it and then the table of rows, and fails when a bench fails. `make plots` redraws the datasheet plots from fresh runs and records them in `doc/plots.txt`. `make crossings` runs the benches at the corners where the specification's ranges cross, which `crossings/topal.toml` adds, prints each row's figure at each corner, and is not part of CI.
+Both commands create the Python environment `build/venv` from `requirements.txt` if it is missing and run from it, with its `bin` first on the path, so signoff's bench scripts use it too. `make sim` runs vref, tc, power, loop, startup, wake, wake_pd, reenable, psrr, line, zout, the model bench, the logic bench and the flow at tt without mismatch samples, on two cores (`make sim SIGNOFF_JOBS=8` takes more), prints every figure as signoff reports it and then the table of rows, and fails when a bench fails. `make plots` redraws the datasheet plots from fresh runs and records them in `doc/plots.txt`. `make crossings` runs the benches at the corners where the specification's ranges cross, which `crossings/topal.toml` adds, prints each row's figure at each corner, and is not part of CI.
 
 CI (`.ci/run`) installs the Debian packages it uses, builds with `make`, runs `make test`, then `make signoff`, which runs `signoff run` on every configuration in `signoff/` from the same environment.
 
