@@ -512,7 +512,9 @@ rise of ``pd_n`` are given as +t.
   39 mV at 100 ns). ``a`` and ``b`` dip to -33 and -25 mV and ``e2`` to
   -45 mV, and are back within 6 mV by 100 ns. ``x`` swings to -0.42 V as
   ``g`` rises, and Xpv brings it back near ``vdd`` by 290 ns, which joins
-  ``ps`` and ``dr`` to the clamped ``db``.
+  ``ps`` and ``dr`` to the clamped ``db``. Until then ``pbias`` couples
+  ``ps`` up through the ten units' gate-drain capacitance, to 2.09 V at
+  100 ns, where their drain junctions to the well hold it.
 * At 290 ns every node sits at its long power-down level.
 * ``pd_n`` rises at 125.3 us. The clamps on ``off`` and ``on`` open. The
   tail stays at ``vss``, ``a``, ``b`` and ``m1_drain`` rest near -6 mV
