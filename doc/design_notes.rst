@@ -630,42 +630,43 @@ the sign-off configuration and adds ten corners where the ranges cross
 the other way: ss and ff at the opposite supply and temperature, sf and
 fs at the least headroom (1.62 V, -40 C) and the most leakage (1.98 V, 85
 C), and ff_hot and ss_cold with the passives moved the other way. ``make
-crossings`` runs vref, power, loop, startup, psrr, wake and wake_pd at
-each of them at its own supply and temperature, line at each with the
+crossings`` runs vref, power, loop, startup, psrr, wake, wake_pd and
+reenable at each of them at its own supply and temperature, line at each with the
 temperature of its rows, and tc at the skewed and passive corners only,
 since it is a sweep of 26 transients. None of it runs in CI, because a
 corner in ``signoff/topal.toml`` would run every row there. The load,
 ramp and temperature sweeps of the rows still apply, so each figure below
 is the worst over 1 and 10 pF and, for the start-up, the 10 and 100 us
-ramps, with the 1 ms ramp apart. line_dc sweeps -40 and 85 C at each
-corner's process.
+ramps, with the 1 ms ramp apart, and for the re-enable both sleeps.
+line_dc sweeps -40 and 85 C at each corner's process.
 
-.. csv-table:: Crossings on the final circuits (make crossings, run corner by corner on the working tree between commits 8dd1c2b and e9962a3, whose circuits are those of 24712d2, drawn core extracted; pm_deg is the least, the others the most over the loads, ramps and temperatures named above)
-   :header: "Corner", "Process, supply, temp.", "vref_v", "idd_on_ua", "idd_pd_na", "pm_deg", "wake_us", "ramp overshoot", "1 ms overshoot", "wake overshoot", "wake dip", "psrr_dc_db", "dc_shift_mv", "tc_ppm"
+.. csv-table:: Crossings on the circuits of commit 2c952cd (make crossings on the working tree after commit 363b6ad, whose circuits and decks are those of 2c952cd, drawn core extracted; pm_deg is the least, the others the most over the loads, ramps, sleeps and temperatures named above)
+   :header: "Corner", "vref_v", "idd_on_ua", "idd_pd_na", "pm_deg", "wake_us", "ramp overshoot", "1 ms overshoot", "wake overshoot", "wake dip", "re-enable overshoot", "re-enable wake_us", "psrr_dc_db", "dc_shift_mv", "tc_ppm"
 
-   "ss_cold_1v98", "ss, 1.98 V, -40 C", "1.2112", "2.92", "0.063", "66.9", "58.5", "6.3", "4.9", "4.8", "0.10", "64.3", "0.43", "not run"
-   "ss_hot_1v62", "ss, 1.62 V, 85 C", "1.2072", "4.32", "0.092", "64.5", "42.8", "13.8", "16.2", "13.2", "0.45", "47.8", "0.43", "not run"
-   "ff_hot_1v62", "ff, 1.62 V, 85 C", "1.2066", "4.31", "0.107", "65.6", "41.4", "12.5", "11.1", "10.8", "0.30", "47.8", "0.50", "not run"
-   "ff_cold_1v98", "ff, 1.98 V, -40 C", "1.2103", "2.91", "0.065", "67.7", "56.7", "6.0", "4.2", "6.0", "0.10", "64.4", "0.50", "not run"
-   "sf_cold_1v62", "sf, 1.62 V, -40 C", "1.2080", "2.86", "0.053", "69.4", "58.6", "3.6", "4.0", "3.6", "0.00", "49.6", "0.41", "35.2"
-   "sf_hot_1v98", "sf, 1.98 V, 85 C", "1.2055", "4.33", "0.143", "64.1", "42.2", "17.4", "11.4", "12.7", "0.40", "64.9", "0.41", "34.4"
-   "fs_cold_1v62", "fs, 1.62 V, -40 C", "1.2115", "2.89", "0.051", "67.4", "58.3", "6.4", "2.2", "6.5", "0.12", "59.5", "0.94", "41.5"
-   "fs_hot_1v98", "fs, 1.98 V, 85 C", "1.2081", "4.35", "0.094", "65.6", "41.9", "11.4", "8.6", "9.8", "0.24", "54.6", "0.94", "37.2"
-   "ff_hot_rc_high", "ff, 1.98 V, 85 C, high R and C", "1.2063", "3.76", "0.121", "67.5", "49.1", "7.3", "18.4", "3.5", "0.03", "62.0", "0.44", "39.4"
-   "ss_cold_rc_low", "ss, 1.62 V, -40 C, low R and C", "1.2110", "3.40", "0.051", "65.0", "48.0", "15.7", "5.0", "16.1", "0.49", "53.9", "0.54", "33.1"
+   "ss_cold_1v98", "1.2112", "2.92", "0.078", "67.0", "43.1", "7.4", "6.9", "7.3", "0.00", "7.3", "16.7", "64.3", "0.43", "not run"
+   "ss_hot_1v62", "1.2072", "4.32", "0.103", "64.6", "38.2", "10.9", "16.2", "10.6", "0.00", "10.8", "14.9", "47.8", "0.43", "not run"
+   "ff_hot_1v62", "1.2066", "4.31", "0.121", "65.6", "36.4", "13.6", "11.1", "9.6", "0.00", "9.6", "13.4", "47.8", "0.50", "not run"
+   "ff_cold_1v98", "1.2103", "2.91", "0.076", "67.7", "41.1", "7.3", "7.0", "7.1", "0.00", "7.1", "15.0", "64.4", "0.50", "not run"
+   "sf_cold_1v62", "1.2080", "2.86", "0.057", "69.4", "46.9", "6.5", "6.6", "6.5", "0.00", "6.5", "20.4", "49.6", "0.41", "35.2"
+   "sf_hot_1v98", "1.2055", "4.33", "0.159", "64.2", "35.1", "13.3", "11.4", "9.3", "0.00", "9.3", "12.0", "64.9", "0.41", "34.4"
+   "fs_cold_1v62", "1.2115", "2.89", "0.057", "67.5", "46.0", "6.9", "2.9", "6.7", "0.00", "6.9", "19.0", "59.5", "0.94", "41.5"
+   "fs_hot_1v98", "1.2081", "4.35", "0.119", "65.7", "35.2", "11.1", "8.6", "8.0", "0.00", "8.0", "12.0", "54.6", "0.94", "37.1"
+   "ff_hot_rc_high", "1.2062", "3.76", "0.142", "67.5", "39.5", "10.8", "18.4", "6.9", "0.00", "6.9", "12.9", "62.0", "0.44", "39.5"
+   "ss_cold_rc_low", "1.2110", "3.40", "0.057", "65.0", "40.1", "9.2", "8.5", "9.2", "0.00", "9.2", "17.0", "53.9", "0.54", "33.1"
 
 Every locked row holds at every crossing, and so do the project's wake,
-start-up and line rows. The worst wake overshoot at a crossing is 16.1 mV
-(ss, 1.62 V, -40 C, low passives) and the worst ramp overshoot 17.4 mV
-(sf, 1.98 V, 85 C). The settled line shift is largest at fs and 85 C,
-0.94 mV against the 1.2 mV row and above our 0.8 mV aim, and the steps
-stay under 23.4 mV (1 us) and 9.1 mV (100 mV) at sf, 1.62 V, -40 C.
-psrr_dc, a stretch row, misses at three crossings on
-1.62 V: 47.8 dB at ss and ff at 85 C, where M3's saturation voltage is
-highest, and 49.6 dB at sf and -40 C. The earlier design read 30.0 to
-43.5 dB at the same crossings. The tc sweep at ff_hot_rc_high, which
-latched in the first cut's run because of the old bias kick, reads 39.4
-ppm/C.
+re-enable, start-up and line rows. The worst wake overshoot at a
+crossing is 10.6 mV (ss, 1.62 V, 85 C), against 16.1 mV with the kick
+(make crossings on the circuits of 24712d2), and no wake dips. The worst
+ramp overshoot is 18.4 mV, on the 1 ms ramp at ff, 1.98 V, 85 C with high
+passives, where the drive limit sets it as at the corners. The settled
+line shift is largest at fs, 0.94 mV against the 1.2 mV row, and the
+steps stay under 20.7 mV (1 us) and 8.2 mV (100 mV) at sf, 1.62 V,
+-40 C. psrr_dc, a stretch row, misses at three crossings on 1.62 V, 47.8
+dB at ss and ff at 85 C and 49.6 dB at sf at -40 C, as before the
+preset. The crossings do not include the ss process at 1.98 V and 85 C,
+where the 1 ms ramp overshoots by 24.9 mV with 1 pF (Start-up and
+wake-up, and ``signoff/pending``).
 
 Drawn core
 ----------
@@ -1045,9 +1046,11 @@ three drawn-cell configurations took the remaining 42 s. The spec stage
 is about twice the count above, because its last runs were two mismatch
 samples of the 1 ms ramp at ff_hot with 10 pF (samples 4 and 7), each of
 which took about a quarter of an hour. Each spends some 28,000 time
-points between 250 and 300 us, where the supply passes 0.55 to 0.6 V and
-the output is still at zero, and then finishes normally (17.61 and 13.76
-mV over, 1.2134 and 1.2073 V). The other samples take about 16 s.
+points between 290 and 300 us, where the supply passes 0.58 V and the
+power-down buffer switches, stepping at 0.1 to 0.2 ns on ringing of a
+few nV in the body-resistance nodes of the clamps, and then finishes
+normally (17.61 and 13.76 mV over, 1.2134 and 1.2073 V). The other
+samples take about 16 s.
 
 Design failures
 ---------------
@@ -1266,9 +1269,12 @@ it was seen.
      - ``git apply --check`` of every patch in a fresh clone
    * - Two 1 ms ramp samples at ff_hot with 10 pF took about a quarter of
        an hour each
-     - About 28,000 time points between 250 and 300 us, where the supply
-       passes 0.55 to 0.6 V and the output is still at zero; the figures
-       come out normal (17.61 and 13.76 mV over)
+     - About 28,000 time points between 290 and 300 us, where the supply
+       passes 0.58 V and ``hold`` and ``off`` switch. The trapezoidal rule
+       steps at 0.1 to 0.2 ns there on ringing of a few nV in the
+       body-resistance nodes of the power-down clamps, while no node of
+       the circuit itself oscillates (sample 7 to 300 us with every node
+       saved), and the figures come out normal (17.61 and 13.76 mV over)
      - None yet. Gear finished sample 4 in about a minute with the same
        figure (17.611 against 17.607 mV) but not sample 7 within three
        minutes, so the deck keeps the trapezoidal rule (listed in

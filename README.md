@@ -62,7 +62,7 @@ Figures from `signoff run` on `signoff/topal.toml` in a fresh clone's `.ci/run` 
 | vref_drawn_pnp, vref_drawn_res, vref_drawn_pair | see the CI run | all | 1.14 to 1.26 V | | one cell extracted | met in CI, DRC and LVS clean |
 | area_pnp, area_res, area_pair | 526.6, 1983.7, 716.2 um2 | | | | layout | drawn |
 
-The rows from line_step down to startup_spread are the project's own, in `signoff/topal.toml`. The wake and start-up rows sweep the supply (1.62 and 1.98 V), the temperature (-40 and 85 C) and the load (1 and 10 pF) at each corner's process, the re-enable rows the supply and temperature with 1 pF, and line_dc the temperature, so they reach the crossings of the ranges that the three corners miss. The re-enable rows wake the macro, power it down for 300 ns and for 5 us and wake it again, and judge each second wake. Every wake starts from the same state, because every node of the macro is clamped in power-down. The 1 ms ramp runs only at the three corners, and outside them it overshoots by up to 24.9 mV at the slow process, 1.98 V and 85 C (listed in `signoff/pending`). The design notes give the benches at ten further corners where the specification's ranges cross (`make crossings`, not part of CI), run on the circuits of commit 24712d2 and not rerun since the start-up preset and the power-down clamps. The five planted faults (`signoff/topal.toml`, patches in `tests/faults/`) are caught in CI: cc_small by loop_pm, m3b_length and preset_on_bz by vref_typical, seq_en_sync_clear by logic_bench and pnp_q1_off_centre by the layout test.
+The rows from line_step down to startup_spread are the project's own, in `signoff/topal.toml`. The wake and start-up rows sweep the supply (1.62 and 1.98 V), the temperature (-40 and 85 C) and the load (1 and 10 pF) at each corner's process, the re-enable rows the supply and temperature with 1 pF, and line_dc the temperature, so they reach the crossings of the ranges that the three corners miss. The re-enable rows wake the macro, power it down for 300 ns and for 5 us and wake it again, and judge each second wake. Every wake starts from the same state, because every node of the macro is clamped in power-down. The 1 ms ramp runs only at the three corners, and outside them it overshoots by up to 24.9 mV at the slow process, 1.98 V and 85 C (listed in `signoff/pending`). The design notes give the benches at ten further corners where the specification's ranges cross (`make crossings`, not part of CI), run on the circuits of commit 2c952cd: every locked and project row holds there, and only the stretch row psrr_dc misses, at three crossings on 1.62 V (47.8 to 49.6 dB). The five planted faults (`signoff/topal.toml`, patches in `tests/faults/`) are caught in CI: cc_small by loop_pm, m3b_length and preset_on_bz by vref_typical, seq_en_sync_clear by logic_bench and pnp_q1_off_centre by the layout test.
 
 ### The model
 
