@@ -572,7 +572,12 @@ script exits non-zero.
 
 Every row is met, with 13.2 mV to spare on the overshoot at ff, 1.62 V,
 85 C. With the gate-line kick the same sweep read 24.68 mV there (at
-commit 7b71935), and the wakes took 33.7, 43.1 and 27.5 us at worst.
+commit 7b71935), and the wakes took 33.7, 43.1 and 27.5 us at worst. With
+the kit's mismatch switched on (three seeds, the run.sp of signoff sim at
+commit 12b2a07 run by hand) every run finished, and each sample woke the
+same after 300 ns and 5 us: 11.1 to 11.7 mV over within 1 % at 11.4 to
+11.5 us at ff, 1.62 V, 85 C, and 7.9 to 8.2 mV over at 17.3 to 17.6 us at
+ss, 1.62 V, 85 C.
 
 On the circuits with the kick (commit 7b71935) the wake's figures at that
 point moved with the solver's accuracy more than with anything else in
