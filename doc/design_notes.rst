@@ -231,7 +231,9 @@ overridden, and the kick's circuit rerun by hand on the same decks). In
 power-down ``vref`` is clamped low, so ``x`` is high and the switches tie
 ``da`` and the replica to the clamp on ``db``, while ``pbias`` at ``vdd``
 holds the units off. Their off current adds about 13 pA to the
-power-down current at ff_hot (0.134 nA against 0.121 nA).
+power-down current at ff_hot (0.134 nA against 0.121 nA, power bench
+on the preset alone at commit cf7ec6a; 0.142 nA with the power-down
+clamps as well, in the fresh-clone CI at commit 2c952cd).
 
 Once settled, ``x`` sits at about 30 mV and every switch is off. The
 replica's node ``dr`` falls to 32 mV, so its switch to ``db`` carries
