@@ -14,8 +14,8 @@ Cload vref 0 {cload}
 Vpd pd_in 0 0
 Xdrv pd_in 0 0 vdd vdd pd_n sky130_fd_sc_hd__inv_1
 
-* The kick's hand-over needs 100 ns steps in a 10 or 100 us ramp (200 ns moved the overshoot by 2 mV at ff,
-* 85 C) and 200 ns in a 1 ms ramp (500 ns moved it by 0.23 mV at ss_cold with 1 pF). The output is within
+* The hand-over needs 100 ns steps in a 10 or 100 us ramp (with the earlier gate-line kick, 200 ns moved the
+* overshoot by 2 mV at ff, 85 C) and 200 ns in a 1 ms ramp (500 ns moved it by 0.23 mV at ss_cold with 1 pF). The output is within
 * 0.05 mV of its final value 120 us after a 10 us ramp at ss_cold with 10 pF, so 250 us after the ramp leave
 * the last 50 us flat.
 .tran {max(100n, ramp/5000)} {ramp + 250u}

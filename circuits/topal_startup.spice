@@ -31,7 +31,7 @@ Xpu9 ps pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps
 Xpu10 ps pbias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * With x low ps rises to vdd and the units carry nothing.
 Xps ps x dr vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* the transconductor's length at twice its width; at ff, 1.62 V, 85 C the wake overshoot moves by about 1 mV from
+* twice the transconductor's width at its length; at ff, 1.62 V, 85 C the wake overshoot moves by about 1 mV from
 * 5.5 to 6.5 um, and 9 um leaves db 14 mV low at the hand-over
 Xdr dr dr vss vss sky130_fd_pr__nfet_01v8 w=6 l=4 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * minimum switches; settled, da and db differ by 3 mV at most and dr falls near vss, so each leaks a few pA
