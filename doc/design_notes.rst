@@ -308,6 +308,11 @@ up at its own speed. The wake at ss_cold with 10 pF under the sequencer
 takes 54.6 us (wake bench), against 71.2 us with the kick, which leaves
 25.4 us against the 80 us row.
 
+The worst ramp point (the 100 us ramp at ff, 1.62 V, 85 C with 1 pF, 16.65
+mV in the fresh-clone CI at commit 2c952cd) holds under mismatch too:
+four seeds of the kit's mismatch (the run.sp of signoff sim at commit
+a6fd35f, run by hand) give 16.1 to 17.3 mV.
+
 Power-down state
 ----------------
 
