@@ -5,7 +5,7 @@
 * supply: 1.62 to 1.98 V and back with 10 us edges, then with 1 us edges, then 100 mV in 1 us at the low end
 Vdd vdd 0 pwl(0 1.62 120u 1.62 130u 1.98 250u 1.98 260u 1.62 380u 1.62 381u 1.98 500u 1.98 501u 1.62
 + 620u 1.62 621u 1.72 740u 1.72 741u 1.62 860u 1.62)
-Xdut vdd 0 pd_n vref topal
+Xdut vdd 0 pd_n 0 0 0 0 vref topal
 Cload vref 0 {cload}
 
 * enabled at 2 us through a kit inverter on the same supply

@@ -4,7 +4,7 @@
 .include $ROOT/circuits/topal_open.spice
 
 Vdd vdd 0 {vdd}
-Xdut vdd 0 pd_n vref amp_out g topal_open
+Xdut vdd 0 pd_n 0 0 0 0 vref amp_out g topal_open
 Cload vref 0 {cload}
 
 * probe: v(g) - v(amp_out) = Vi; Ii pushes current into amp_out

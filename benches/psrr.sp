@@ -3,7 +3,7 @@
 .include $ROOT/circuits/topal.spice
 
 Vdd vdd 0 dc {vdd} ac 1
-Xdut vdd 0 pd_n vref topal
+Xdut vdd 0 pd_n 0 0 0 0 vref topal
 Cload vref 0 10p
 
 Vdrv vdrv 0 {vdd}

@@ -7,7 +7,7 @@
 .param ramp=1m
 
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
-Xdut vdd 0 pd_n vref topal
+Xdut vdd 0 pd_n 0 0 0 0 vref topal
 Cload vref 0 {cload}
 
 * pd_n tied high through a kit inverter on the ramping supply

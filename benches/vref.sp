@@ -6,11 +6,12 @@
 .include $ROOT/circuits/topal_branch.spice
 .include $ROOT/circuits/topal_startup.spice
 .include $ROOT/circuits/topal_pd.spice
+.include $ROOT/circuits/topal_trim.spice
 .include $ROOT/circuits/topal_open.spice
 .include $ROOT/circuits/topal.spice
 
 Vdd vdd 0 {vdd}
-Xdut vdd 0 pd_n vref topal
+Xdut vdd 0 pd_n 0 0 0 0 vref topal
 Cload vref 0 10p
 
 * enable through a kit inverter on its own supply

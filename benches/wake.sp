@@ -5,7 +5,7 @@ TOPAL wake-up from power-down under topal_seq
 
 * supply and macro
 Vdd vdd 0 {vdd}
-Xtopal vdd 0 pd_n vref topal
+Xtopal vdd 0 pd_n 0 0 0 0 vref topal
 Cload vref 0 {cload}
 
 * bench drives, inverted by the kit inverters below

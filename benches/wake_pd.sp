@@ -6,7 +6,7 @@
 .param cload=1p
 
 Vdd vdd 0 {vdd}
-Xdut vdd 0 pd_n vref topal
+Xdut vdd 0 pd_n 0 0 0 0 vref topal
 Cload vref 0 {cload}
 
 * pd_n rises at 5 us through two kit inverters, as from the sequencer

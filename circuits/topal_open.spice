@@ -1,11 +1,14 @@
 * topal_open: TOPAL with the amplifier output and the gate line on separate ports
 
-.subckt topal_open vdd vss pd_n vref amp_out g
+.subckt topal_open vdd vss pd_n trim3 trim2 trim1 trim0 vref amp_out g
 
 * core
-Xbranch vdd vss g a b vref topal_branch
+Xbranch vdd vss g a b vref a8 a4 a2 a1 b8 b4 b2 b1 topal_branch
 Xpnp a e2 e3 vss topal_pnp
-Xres b e2 vref e3 vss topal_res
+Xres b e2 vref t8 t4 t2 t1 e3 vss topal_res
+
+* output trim
+Xtrim vdd vss trim3 trim2 trim1 trim0 t8 t4 t2 t1 e3 a8 a4 a2 a1 a b8 b4 b2 b1 b topal_trim
 
 * amplifier
 Xpair tail a b da db topal_pair

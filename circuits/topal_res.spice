@@ -1,7 +1,7 @@
 * topal_res: R1 and R2 of the bandgap core as equal res_xhigh_po units
 * Written by circuits/topal_res.py; edit the script, not this file.
 
-.subckt topal_res b e2 vref e3 vss
+.subckt topal_res b e2 vref t8 t4 t2 t1 e3 vss
 
 * R1, 20 units of 3.8 um (5.63 kOhm each at tt) for 0.5 uA from 56 mV
 Xr1_01 b r1_1 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
@@ -25,7 +25,7 @@ Xr1_18 r1_17 r1_18 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 Xr1_19 r1_18 r1_19 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 Xr1_20 r1_19 e2 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 
-* R2, 87 units, K = 2 R2 / R1 = 8.70
+* R2, 79 fixed units
 Xr2_01 vref r2_1 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 Xr2_02 r2_1 r2_2 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 Xr2_03 r2_2 r2_3 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
@@ -104,15 +104,30 @@ Xr2_75 r2_74 r2_75 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 Xr2_76 r2_75 r2_76 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 Xr2_77 r2_76 r2_77 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 Xr2_78 r2_77 r2_78 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
-Xr2_79 r2_78 r2_79 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
-Xr2_80 r2_79 r2_80 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
+Xr2_79 r2_78 t8 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
+
+* trim segment of 8, shorted by topal_trim from t8
+Xr2_80 t8 r2_80 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 Xr2_81 r2_80 r2_81 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 Xr2_82 r2_81 r2_82 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 Xr2_83 r2_82 r2_83 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 Xr2_84 r2_83 r2_84 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 Xr2_85 r2_84 r2_85 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 Xr2_86 r2_85 r2_86 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
-Xr2_87 r2_86 e3 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
+Xr2_87 r2_86 t4 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
+
+* trim segment of 4, shorted by topal_trim from t4
+Xr2_88 t4 r2_88 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
+Xr2_89 r2_88 r2_89 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
+Xr2_90 r2_89 r2_90 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
+Xr2_91 r2_90 t2 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
+
+* trim segment of 2, shorted by topal_trim from t2
+Xr2_92 t2 r2_92 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
+Xr2_93 r2_92 t1 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
+
+* trim segment of 1, shorted by topal_trim from t1
+Xr2_94 t1 e3 vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8
 
 * end dummies
 Xdummy_1 vss vss vss sky130_fd_pr__res_xhigh_po_1p41 l=3.8

@@ -3,7 +3,9 @@ TOPAL branch sources against the gate line over temperature
 .include @NETLIST@
 
 Vdd vdd 0 {vdd}
-Xbranch vdd 0 g a b vref topal_branch
+Xbranch vdd 0 g a b vref a8 a4 a2 a1 b8 b4 b2 b1 topal_branch
+* drain-chain switches at code 0000; R2's side idles at vss
+Xtrim vdd 0 0 0 0 0 0 0 0 0 0 a8 a4 a2 a1 a b8 b4 b2 b1 b topal_trim
 Vg g 0 0
 
 * drains at the core and output voltages that the loop sets at each temperature

@@ -5,7 +5,7 @@ TOPAL output over temperature, the whole macro
 .include @ROOT@/circuits/topal.spice
 
 Vdd vdd 0 {vdd}
-Xdut vdd 0 pd_n vref topal
+Xdut vdd 0 pd_n 0 0 0 0 vref topal
 Cload vref 0 10p
 
 Vdrv vdrv 0 {vdd}

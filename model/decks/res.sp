@@ -3,7 +3,10 @@ TOPAL split resistors at their branch currents over temperature
 .include @NETLIST@
 
 * the resistor ends sit near the emitter voltages of Q2 and Q3, R2 carries twice the R1 current
-Xres b e2 vref e3 0 topal_res
+Xres b e2 vref t8 t4 t2 t1 e3 0 topal_res
+* R2's segment switches at code 0000; the drain-chain side idles at vss
+Vdd vdd 0 {vdd}
+Xtrim vdd 0 0 0 0 0 t8 t4 t2 t1 e3 0 0 0 0 0 0 0 0 0 0 topal_trim
 Icore 0 sense @I_START@
 Vsense sense b 0
 Fr2 0 vref Vsense 2
