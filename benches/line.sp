@@ -5,8 +5,16 @@
 * supply: 1.62 to 1.98 V and back with 10 us edges, then with 1 us edges, then 100 mV in 1 us at the low end
 Vdd vdd 0 pwl(0 1.62 120u 1.62 130u 1.98 250u 1.98 260u 1.62 380u 1.62 381u 1.98 500u 1.98 501u 1.62
 + 620u 1.62 621u 1.72 740u 1.72 741u 1.62 860u 1.62)
-Xdut vdd 0 pd_n 0 0 0 0 vref topal
+Xdut vdd 0 pd_n trim3 trim2 trim1 trim0 vref topal
 Cload vref 0 {cload}
+
+* trim code, 0000 unless a row sets trim_code (two's complement, -8 to +7), at logic levels of the supply
+.param trim_code=0
+.param trim_word={trim_code < 0 ? trim_code + 16 : trim_code}
+Etrim3 trim3 0 vdd 0 {floor(trim_word / 8)}
+Etrim2 trim2 0 vdd 0 {floor(trim_word / 4) - 2 * floor(trim_word / 8)}
+Etrim1 trim1 0 vdd 0 {floor(trim_word / 2) - 2 * floor(trim_word / 4)}
+Etrim0 trim0 0 vdd 0 {trim_word - 2 * floor(trim_word / 2)}
 
 * enabled at 2 us through a kit inverter on the same supply
 Vpd pd_in 0 pwl(0 1.62 2u 1.62 2.1u 0)

@@ -4,8 +4,16 @@
 .include $ROOT/circuits/topal_open.spice
 
 Vdd vdd 0 {vdd}
-Xdut vdd 0 pd_n 0 0 0 0 vref amp_out g topal_open
+Xdut vdd 0 pd_n trim3 trim2 trim1 trim0 vref amp_out g topal_open
 Cload vref 0 {cload}
+
+* trim code, 0000 unless a row sets trim_code (two's complement, -8 to +7), at logic levels of the supply
+.param trim_code=0
+.param trim_word={trim_code < 0 ? trim_code + 16 : trim_code}
+Etrim3 trim3 0 vdd 0 {floor(trim_word / 8)}
+Etrim2 trim2 0 vdd 0 {floor(trim_word / 4) - 2 * floor(trim_word / 8)}
+Etrim1 trim1 0 vdd 0 {floor(trim_word / 2) - 2 * floor(trim_word / 4)}
+Etrim0 trim0 0 vdd 0 {trim_word - 2 * floor(trim_word / 2)}
 
 * probe: v(g) - v(amp_out) = Vi; Ii pushes current into amp_out
 Vi g amp_out dc 0 ac 1
