@@ -10,7 +10,8 @@ module topal_seq_reset_tb;
     localparam int SHOWN_FAILURES = 40;
 
     // Every lane starts clk, en and rst_n at one of 0, 1, x and z (64 lanes), and is released
-    // from reset with en low (lanes 0 to 63) or high (lanes 64 to 127).
+    // from reset with en low (lanes 0 to 63) or high (lanes 64 to 127). trim_in starts with its
+    // four bits at the four levels, in an order that turns with the lane, and then holds the lane's code.
     localparam logic [3:0] LEVELS = 4'bzx10;
 
     // bench phases, shared by every lane
@@ -22,22 +23,33 @@ module topal_seq_reset_tb;
     logic en_set = 1'b0;
     logic en_raised = 1'b0;
     logic en_unknown = 1'b0;
+    logic trim_in_unknown = 1'b0;
 
     logic [LANES-1:0] pd_n, ready;
+    logic [LANES-1:0][3:0] trim;
+
+    function automatic logic [3:0] code_of(input int lane);
+        return 4'(lane / 8);
+    endfunction
 
     for (genvar lane = 0; lane < LANES; lane++) begin : lanes
         localparam logic START_CLK = LEVELS[lane % 4];
         localparam logic START_EN = LEVELS[(lane / 4) % 4];
         localparam logic START_RST_N = LEVELS[(lane / 16) % 4];
         localparam logic RELEASE_EN = lane / 64;
+        localparam logic [3:0] START_TRIM_IN = {LEVELS[(lane + 3) % 4], LEVELS[(lane + 2) % 4],
+                                                LEVELS[(lane + 1) % 4], LEVELS[lane % 4]};
 
         logic lane_clk, lane_en, lane_rst_n;
+        logic [3:0] lane_trim_in;
         assign lane_clk = clock_unknown ? 1'bx : clock_running ? clk : START_CLK;
         assign lane_rst_n = at_start ? START_RST_N : !reset_asserted;
         assign lane_en = en_unknown ? 1'bx : en_raised ? 1'b1 : en_set ? RELEASE_EN : START_EN;
+        assign lane_trim_in = trim_in_unknown ? 4'bxxxx : at_start ? START_TRIM_IN : code_of(lane);
 
         topal_seq dut (
-            .clk(lane_clk), .rst_n(lane_rst_n), .en(lane_en), .pd_n(pd_n[lane]), .ready(ready[lane])
+            .clk(lane_clk), .rst_n(lane_rst_n), .en(lane_en), .trim_in(lane_trim_in),
+            .pd_n(pd_n[lane]), .ready(ready[lane]), .trim(trim[lane])
         );
     end
 
@@ -58,21 +70,24 @@ module topal_seq_reset_tb;
     int checks = 0;
     int failures = 0;
 
+    // Every lane takes its code at the first edge after the release, since pd_n is low there.
     task automatic check_lanes(input string when);
         int edges;
         logic pd_n_expected, ready_expected;
+        logic [3:0] trim_expected;
         #(SETTLE);
         for (int lane = 0; lane < LANES; lane++) begin
             edges = lane >= 64 ? released_edges : raised_edges;
             pd_n_expected = edges >= 2;
             ready_expected = edges >= 2 + READY_COUNT;
+            trim_expected = released_edges >= 1 ? code_of(lane) : 4'b0000;
             checks++;
-            if (pd_n[lane] !== pd_n_expected || ready[lane] !== ready_expected) begin
+            if (pd_n[lane] !== pd_n_expected || ready[lane] !== ready_expected || trim[lane] !== trim_expected) begin
                 failures++;
                 if (failures <= SHOWN_FAILURES)
-                    $display("FAIL at %0.3f ns: lane %0d (clk %b, en %b, rst_n %b at start) %s: pd_n %b, ready %b, expected %b and %b",
+                    $display("FAIL at %0.3f ns: lane %0d (clk %b, en %b, rst_n %b at start) %s: pd_n %b, ready %b, trim %b, expected %b, %b and %b",
                              $realtime, lane, LEVELS[lane % 4], LEVELS[(lane / 4) % 4], LEVELS[(lane / 16) % 4], when,
-                             pd_n[lane], ready[lane], pd_n_expected, ready_expected);
+                             pd_n[lane], ready[lane], trim[lane], pd_n_expected, ready_expected, trim_expected);
             end
         end
     endtask
@@ -134,6 +149,10 @@ module topal_seq_reset_tb;
         #(2 * PERIOD);
         clock_unknown = 1'b0;
         run_edges(2, "clock back in reset");
+        #100;
+        trim_in_unknown = 1'b1;
+        check_lanes("trim_in unknown in reset");
+        run_edges(2, "trim_in unknown in reset");
 
         $display("topal_seq_reset_tb: %0d checks", checks);
         $display("failures = %0d", failures);

@@ -4,23 +4,37 @@
 module topal_seq_model #(
     parameter int READY_COUNT = 96
 ) (
-    input  logic clk,
-    input  logic rst_n,
-    input  logic en,
-    output logic pd_n,
-    output logic ready
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic [3:0] trim_in,
+    output logic       pd_n,
+    output logic       ready,
+    output logic [3:0] trim
 );
 
     logic first_stage;
     int   edges_released;
 
+    task automatic clear;
+        first_stage    = 1'b0;
+        pd_n           = 1'b0;
+        ready          = 1'b0;
+        edges_released = 0;
+    endtask
+
     // The clear acts on the level of en and rst_n, so a clock edge while either is low clears too.
-    always @(posedge clk or negedge en or negedge rst_n) begin
+    // Only rst_n reaches the trim code.
+    always @(negedge en or negedge rst_n) begin
+        if (!rst_n) trim = 4'b0000;
+        clear();
+    end
+
+    // The code is taken at every clock edge that finds pd_n low, before pd_n moves.
+    always @(posedge clk) begin
+        if (rst_n && !pd_n) trim = trim_in;
         if (!en || !rst_n) begin
-            first_stage    = 1'b0;
-            pd_n           = 1'b0;
-            ready          = 1'b0;
-            edges_released = 0;
+            clear();
         end else begin
             if (pd_n) edges_released++;
             ready       = pd_n && edges_released >= READY_COUNT;
@@ -49,21 +63,25 @@ module topal_seq_tb;
     logic rst_n = 1'b1;
     logic en = 1'b0;
     logic clock_running = 1'b1;
+    logic [3:0] trim_in = 4'b1011;
 
     logic [LANES-1:0] pd_n, ready, model_pd_n, model_ready;
+    logic [LANES-1:0][3:0] trim, model_trim;
 
     // lane 0 at the default count, lane 1 overridden
     topal_seq dut (
-        .clk(clk), .rst_n(rst_n), .en(en), .pd_n(pd_n[0]), .ready(ready[0])
+        .clk(clk), .rst_n(rst_n), .en(en), .trim_in(trim_in), .pd_n(pd_n[0]), .ready(ready[0]), .trim(trim[0])
     );
     topal_seq #(.READY_COUNT(SHORT_COUNT)) dut_short (
-        .clk(clk), .rst_n(rst_n), .en(en), .pd_n(pd_n[1]), .ready(ready[1])
+        .clk(clk), .rst_n(rst_n), .en(en), .trim_in(trim_in), .pd_n(pd_n[1]), .ready(ready[1]), .trim(trim[1])
     );
     topal_seq_model #(.READY_COUNT(DEFAULT_COUNT)) model (
-        .clk(clk), .rst_n(rst_n), .en(en), .pd_n(model_pd_n[0]), .ready(model_ready[0])
+        .clk(clk), .rst_n(rst_n), .en(en), .trim_in(trim_in), .pd_n(model_pd_n[0]), .ready(model_ready[0]),
+        .trim(model_trim[0])
     );
     topal_seq_model #(.READY_COUNT(SHORT_COUNT)) model_short (
-        .clk(clk), .rst_n(rst_n), .en(en), .pd_n(model_pd_n[1]), .ready(model_ready[1])
+        .clk(clk), .rst_n(rst_n), .en(en), .trim_in(trim_in), .pd_n(model_pd_n[1]), .ready(model_ready[1]),
+        .trim(model_trim[1])
     );
 
     function automatic int count_of(input int lane);
@@ -95,11 +113,13 @@ module topal_seq_tb;
                   $sformatf("lane %0d pd_n is %b, the model's is %b", lane, pd_n[lane], model_pd_n[lane]));
             check(ready[lane] === model_ready[lane],
                   $sformatf("lane %0d ready is %b, the model's is %b", lane, ready[lane], model_ready[lane]));
+            check(trim[lane] === model_trim[lane],
+                  $sformatf("lane %0d trim is %b, the model's is %b", lane, trim[lane], model_trim[lane]));
         end
     endtask
 
     // DUT against the model after every clock edge, input change and output change
-    always @(posedge clk or negedge clk or en or rst_n or pd_n or ready) begin
+    always @(posedge clk or negedge clk or en or rst_n or trim_in or pd_n or ready or trim) begin
         #(SETTLE);
         if (checking) compare_outputs();
     end
@@ -109,13 +129,19 @@ module topal_seq_tb;
     int armed_edges = 0;
     realtime last_posedge_at = 0.0;
     realtime last_clear_at = 0.0;
+    realtime last_reset_at = 0.0;
+    logic [LANES-1:0] pd_n_at_edge;
+    logic [3:0] trim_in_at_edge;
     int released_edges [LANES];
     int pd_n_rises [LANES];
     int ready_rises [LANES];
 
+    // The outputs still hold their values from before the edge here, since the DUT's flops update later in the step.
     always @(posedge clk) begin
         posedges++;
         last_posedge_at = $realtime;
+        pd_n_at_edge = pd_n;
+        trim_in_at_edge = trim_in;
         if (en && rst_n) armed_edges++;
     end
 
@@ -123,6 +149,8 @@ module topal_seq_tb;
         armed_edges = 0;
         last_clear_at = $realtime;
     end
+
+    always @(negedge rst_n) last_reset_at = $realtime;
 
     // Each output edge is checked on its own, apart from the model: a rise comes on a clock
     // edge after the expected number of edges, and a fall in the time step of en or rst_n falling.
@@ -156,6 +184,20 @@ module topal_seq_tb;
         always @(negedge ready[lane]) if (checking)
             check($realtime == last_clear_at, $sformatf("lane %0d ready fell apart from en or rst_n (last fell at %0.3f ns)",
                                                         lane, last_clear_at));
+
+        // trim moves only on an edge that found pd_n low, or to 0000 as rst_n falls
+        always @(trim[lane]) if (checking)
+            check(($realtime == last_posedge_at && pd_n_at_edge[lane] === 1'b0)
+                  || ($realtime == last_reset_at && trim[lane] === 4'b0000),
+                  $sformatf("lane %0d trim moved to %b with no edge that found pd_n low and no reset", lane, trim[lane]));
+
+        always @(posedge pd_n[lane]) begin
+            #(SETTLE);
+            if (checking)
+                check(trim[lane] === trim_in_at_edge,
+                      $sformatf("lane %0d trim is %b as pd_n rises, the code at that edge was %b",
+                                lane, trim[lane], trim_in_at_edge));
+        end
     end
 
     // bench functions
@@ -190,6 +232,19 @@ module topal_seq_tb;
         check(pd_n[lane] === pd_n_expected && ready[lane] === ready_expected,
               $sformatf("lane %0d %s: pd_n %b, ready %b, expected %b and %b",
                         lane, when, pd_n[lane], ready[lane], pd_n_expected, ready_expected));
+    endtask
+
+    // trim_in set between edges, like every other input
+    task automatic set_trim_in(input logic [3:0] code);
+        @(posedge clk);
+        #200;
+        trim_in = code;
+    endtask
+
+    task automatic expect_trim(input logic [3:0] code, input string when);
+        #(SETTLE);
+        for (int lane = 0; lane < LANES; lane++)
+            check(trim[lane] === code, $sformatf("lane %0d %s: trim %b, expected %b", lane, when, trim[lane], code));
     endtask
 
     task automatic power_down;
@@ -393,7 +448,164 @@ module topal_seq_tb;
         power_down();
     endtask
 
-    // random en, rst_n and clock stops, fixed seed, checked against the model
+    // trim_in changed after pd_n rose, at every edge of the count and after ready: trim holds
+    task automatic trim_change_while_on(input int edges, input logic [3:0] code, input logic [3:0] other);
+        string what;
+        what = $sformatf("trim_in changed %0d edges after en rose", edges);
+        set_trim_in(code);
+        raise_en_and_count(edges);
+        expect_trim(code, {what, ", before the change"});
+        trim_in = other;
+        expect_trim(code, {what, ", at the change"});
+
+        while (ready[0] !== 1'b1) begin
+            @(posedge clk);
+            expect_trim(code, {what, ", in the count"});
+        end
+        expect_trim(code, {what, ", as ready rose"});
+        repeat (5) @(posedge clk);
+        #300;
+        expect_trim(code, {what, ", five edges after ready"});
+        trim_in = code ^ 4'b1000;
+        repeat (5) @(posedge clk);
+        #300;
+        expect_trim(code, {what, ", a second change after ready"});
+
+        // the next edge with pd_n low takes the new code
+        en = 1'b0;
+        expect_trim(code, {what, ", en fell"});
+        @(posedge clk);
+        expect_trim(code ^ 4'b1000, {what, ", first edge after en fell"});
+        power_down();
+    endtask
+
+    // trim_in stepped at every edge of the count and after ready
+    task automatic trim_stepped_while_on(input logic [3:0] code);
+        set_trim_in(code);
+        raise_en_and_count(2);
+        expect_trim(code, "trim_in stepped, pd_n high");
+        for (int edges = 0; edges < DEFAULT_COUNT + 8; edges++) begin
+            trim_in = trim_in + 4'd1;
+            @(posedge clk);
+            #(phase_of(edges));
+            expect_trim(code, $sformatf("trim_in stepped, %0d edges after pd_n rose", edges + 1));
+        end
+        expect_state(0, 1'b1, 1'b1, "trim_in stepped, after the count");
+        power_down();
+    endtask
+
+    // trim_in changed between en rising and pd_n rising: the edge that raises pd_n takes it
+    task automatic trim_change_in_sync(input logic [3:0] code, input logic [3:0] other);
+        set_trim_in(code);
+        raise_en_and_count(1);
+        trim_in = other;
+        @(posedge clk);
+        expect_state(0, 1'b1, 1'b0, "trim_in changed after the first synchroniser edge, pd_n");
+        expect_trim(other, "trim_in changed after the first synchroniser edge");
+        power_down();
+    endtask
+
+    task automatic case_trim_while_on;
+        trim_change_while_on(2, 4'b0111, 4'b1000);
+        trim_change_while_on(3, 4'b1000, 4'b0111);
+        trim_change_while_on(2 + SHORT_COUNT, 4'b0001, 4'b1111);
+        trim_change_while_on(DEFAULT_COUNT / 2, 4'b1111, 4'b0000);
+        trim_change_while_on(2 + DEFAULT_COUNT - 1, 4'b0101, 4'b1010);
+        trim_change_while_on(2 + DEFAULT_COUNT, 4'b1010, 4'b0101);
+        trim_change_while_on(2 + DEFAULT_COUNT + 3, 4'b0011, 4'b1100);
+        trim_stepped_while_on(4'b0000);
+        trim_stepped_while_on(4'b1001);
+        trim_change_in_sync(4'b0110, 4'b1001);
+        trim_change_in_sync(4'b1001, 4'b0110);
+    endtask
+
+    // The clock stops in sleep and trim_in moves before en rises. The code present when en rises
+    // must be the one used, whether the clock starts again before or after en.
+    task automatic trim_change_in_sleep(input bit clock_high, input bit clock_first);
+        string what;
+        what = $sformatf("trim_in changed in sleep, clock stopped %s, started %s en",
+                         clock_high ? "high" : "low", clock_first ? "before" : "after");
+        set_trim_in(4'b0100);
+        raise_en_and_count(2 + DEFAULT_COUNT + 2);
+        expect_state(0, 1'b1, 1'b1, {what, ", awake"});
+
+        @(posedge clk);
+        #(clock_high ? 300 : 700);
+        en = 1'b0;
+        clock_running = 1'b0;
+        expect_low({what, ", en fell"});
+        expect_trim(4'b0100, {what, ", en fell"});
+        #(3 * PERIOD);
+        trim_in = 4'b1100;
+        #(2 * PERIOD);
+        expect_trim(4'b0100, {what, ", no edge since the change"});
+        trim_in = 4'b1110;
+        #(2 * PERIOD);
+
+        if (clock_first) begin
+            clock_running = 1'b1;
+            @(posedge clk);
+            #300;
+            expect_trim(4'b1110, {what, ", one edge with en low"});
+            en = 1'b1;
+        end else begin
+            en = 1'b1;
+            #(2 * PERIOD);
+            expect_low({what, ", en high with the clock stopped"});
+            expect_trim(4'b0100, {what, ", en high with the clock stopped"});
+            clock_running = 1'b1;
+        end
+
+        repeat (2) @(posedge clk);
+        expect_state(0, 1'b1, 1'b0, {what, ", two edges after the wake"});
+        expect_trim(4'b1110, {what, ", two edges after the wake"});
+        #300;
+        trim_in = 4'b0010;
+        repeat (DEFAULT_COUNT + 2) @(posedge clk);
+        expect_trim(4'b1110, {what, ", after ready"});
+        power_down();
+    endtask
+
+    task automatic case_trim_in_sleep;
+        for (int clock_high = 0; clock_high < 2; clock_high++)
+            for (int clock_first = 0; clock_first < 2; clock_first++)
+                trim_change_in_sleep(clock_high, clock_first);
+    endtask
+
+    // rst_n sets trim to 0000 at once and holds it while asserted, with the clock running or stopped
+    task automatic trim_reset(input int edges, input bit clock_stopped);
+        string what;
+        what = $sformatf("rst_n asserted %0d edges after en rose, clock %s",
+                         edges, clock_stopped ? "stopped" : "running");
+        set_trim_in(4'b1101);
+        raise_en_and_count(edges);
+        rst_n = 1'b0;
+        if (clock_stopped) clock_running = 1'b0;
+        expect_low(what);
+        expect_trim(4'b0000, what);
+        #(3 * PERIOD);
+        expect_trim(4'b0000, {what, ", three periods later"});
+
+        rst_n = 1'b1;
+        clock_running = 1'b1;
+        expect_trim(4'b0000, {what, ", released"});
+        repeat (2) @(posedge clk);
+        expect_state(0, 1'b1, 1'b0, {what, ", two edges after the release"});
+        expect_trim(4'b1101, {what, ", two edges after the release"});
+        power_down();
+    endtask
+
+    task automatic case_trim_reset;
+        for (int clock_stopped = 0; clock_stopped < 2; clock_stopped++) begin
+            trim_reset(0, clock_stopped);
+            trim_reset(1, clock_stopped);
+            trim_reset(2, clock_stopped);
+            trim_reset(2 + DEFAULT_COUNT / 2, clock_stopped);
+            trim_reset(2 + DEFAULT_COUNT + 3, clock_stopped);
+        end
+    endtask
+
+    // random en, rst_n, trim_in and clock stops, fixed seed, checked against the model
     integer random_seed = 4099;
 
     task automatic random_wait(input int longest);
@@ -419,6 +631,7 @@ module topal_seq_tb;
                     random_wait(4000);
                     clock_running = 1'b1;
                 end
+                6: trim_in = 4'($random(random_seed));
                 default: ;
             endcase
         end
@@ -440,6 +653,7 @@ module topal_seq_tb;
         #100;
         checking = 1'b1;
         compare_outputs();
+        expect_trim(4'b0000, "after the power-on reset");
 
         case_wake();
         case_fall_in_count();
@@ -448,6 +662,9 @@ module topal_seq_tb;
         case_clock_stopped();
         case_reset();
         case_short_count();
+        case_trim_while_on();
+        case_trim_in_sleep();
+        case_trim_reset();
         case_random();
 
         $display("topal_seq_tb: %0d checks", checks);
