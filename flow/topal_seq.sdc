@@ -23,5 +23,11 @@ set output_budget [expr {0.5 * $clk_period}]
 set_input_delay {*}$outside -max $input_budget [get_ports {en rst_n}]
 set_input_delay {*}$outside -min 0.0 [get_ports {en rst_n}]
 
+# trim_in comes from fuses or a register in the clk domain. It gets the same
+# budget, because the edge that raises pd_n takes it as the wake's code.
+set_input_delay {*}$outside -max $input_budget [get_ports {trim_in[*]}]
+set_input_delay {*}$outside -min 0.0 [get_ports {trim_in[*]}]
+
+# pd_n, ready and trim[3:0] go to the macro and the system alike
 set_output_delay {*}$outside -max $output_budget [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
