@@ -448,7 +448,7 @@ module topal_seq_tb;
         power_down();
     endtask
 
-    // trim_in changed after pd_n rose, at every edge of the count and after ready: trim holds
+    // trim_in changed some edges after en rose and again after ready, while trim holds
     task automatic trim_change_while_on(input int edges, input logic [3:0] code, input logic [3:0] other);
         string what;
         what = $sformatf("trim_in changed %0d edges after en rose", edges);
