@@ -38,9 +38,9 @@ CELLS = {
         "pairs": (("Q2", "Q1"), ("Q3", "Q1")),
     },
     "topal_res": {
-        "ports": ("b", "e2", "vref", "e3", "vss"),
-        "groups": {"R1": 20, "R2": 87},
-        "pairs": (("R1", "R2"),),
+        "ports": ("b", "e2", "vref", "t8", "t4", "t2", "t1", "e3", "vss"),
+        "groups": {"R1": 20, "R2": 79, "T8": 8, "T4": 4, "T2": 2, "T1": 1},
+        "pairs": (("R2", "R1"), ("T8", "R1"), ("T4", "R1"), ("T2", "R1"), ("T1", "R1")),
     },
     "topal_pair": {
         "ports": ("tail", "ina", "inb", "da", "db"),
@@ -49,6 +49,21 @@ CELLS = {
     },
 }
 DUMMY = "dummy"
+
+# Resistor segments in the order of their chains: R1, then R2's fixed part
+# and its trim segments, which end on the taps t8 to t1.
+SEGMENTS = (
+    ("R1", "b", "e2"),
+    ("R2", "vref", "t8"),
+    ("T8", "t8", "t4"),
+    ("T4", "t4", "t2"),
+    ("T2", "t2", "t1"),
+    ("T1", "t1", "e3"),
+)
+
+# A lone unit can't sit on the axis of a row with an even number of stripes,
+# so T1 may lie half a pitch further from R1 than the other groups.
+ALLOWANCE = {("T1", "R1"): 0.5}
 
 
 class LayoutError(Exception):
@@ -74,6 +89,7 @@ class Offset:
     second: str
     dx: float
     dy: float
+    allowance: float = 0.0
 
     @property
     def distance(self):
@@ -98,15 +114,15 @@ class Report:
 
     @property
     def worst(self):
-        return max(self.offsets, key=lambda offset: offset.distance)
+        return max(self.offsets, key=lambda offset: offset.distance - offset.allowance)
 
     @property
     def failures(self):
         return [
             f"{self.cell}: {offset.first} centroid lies {um(offset.distance)} um "
             f"from {offset.second} (dx {um(offset.dx, True)}, dy {um(offset.dy, True)} um), "
-            f"tolerance {um(self.tolerance)} um"
-            for offset in self.offsets if offset.distance > self.tolerance
+            f"tolerance {um(self.tolerance + offset.allowance)} um"
+            for offset in self.offsets if offset.distance > self.tolerance + offset.allowance
         ]
 
     @property
@@ -122,9 +138,10 @@ class Report:
                          f"centroid ({um(x)}, {um(y)}) um")
         lines.append(f"  {DUMMY:<5} {self.count(DUMMY):3d} units")
         for offset in self.offsets:
+            allowance = f", allowance {um(offset.allowance)} um" if offset.allowance else ""
             lines.append(f"  {offset.first} - {offset.second}: "
                          f"dx {um(offset.dx, True)}, dy {um(offset.dy, True)}, "
-                         f"distance {um(offset.distance)} um")
+                         f"distance {um(offset.distance)} um{allowance}")
         lines.extend(self.failures)
         worst = self.worst
         verdict = "PASS" if self.passed else "FAIL"
@@ -299,27 +316,27 @@ def resistor_units(extraction):
                               "has both heads on one net")
         ends.append(nets)
 
-    # Series chains from their end ports
+    # Segments from port to port
     vss = extraction.ports["vss"]
     groups = [None] * len(bodies)
     for index, nets in enumerate(ends):
         if nets[0] == vss and nets[1] == vss:
             groups[index] = DUMMY
-    for group, start, stop in (("R1", "b", "e2"), ("R2", "vref", "e3")):
+    for group, start, stop in SEGMENTS:
         net = extraction.ports[start]
         target = extraction.ports[stop]
         while net != target:
             attached = [index for index, nets in enumerate(ends)
                         if net in nets and groups[index] is None]
             if len(attached) != 1:
-                raise LayoutError(f"topal_res: the {group} chain from {start} meets "
+                raise LayoutError(f"topal_res: the {group} segment from {start} meets "
                                   f"{len(attached)} free units at one node, not 1")
             index = attached[0]
             groups[index] = group
             net = ends[index][1] if ends[index][0] == net else ends[index][0]
             port = extraction.port_of(net)
             if port is not None and net != target:
-                raise LayoutError(f"topal_res: the {group} chain from {start} "
+                raise LayoutError(f"topal_res: the {group} segment from {start} "
                                   f"reaches {port} before {stop}")
 
     units = []
@@ -327,7 +344,7 @@ def resistor_units(extraction):
         if group is None:
             point = body.bbox().center()
             raise LayoutError(f"topal_res: resistor at {extraction.where(point)} "
-                              "is in neither chain and is not a dummy on vss")
+                              "is on no segment and is not a dummy on vss")
         units.append(Unit(group, *centre(body, extraction.dbu)))
     return units
 
@@ -385,7 +402,8 @@ def measure(path):
     for first, second in CELLS[cell]["pairs"]:
         x1, y1 = report.centroid(first)
         x2, y2 = report.centroid(second)
-        report.offsets.append(Offset(first, second, x1 - x2, y1 - y2))
+        allowance = ALLOWANCE.get((first, second), 0.0) * pitch
+        report.offsets.append(Offset(first, second, x1 - x2, y1 - y2, allowance))
     return report
 
 

@@ -24,9 +24,14 @@ PNP_PLAN = ["DD3DD",
             "D222D",
             "DD3DD"]
 
-# resistor row: 109 stripes of res_xhigh_po_1p41, end dummies, R1 spread evenly and mirrored about the centre
-R1_UNITS, R2_UNITS, RES_LENGTH = 20, 87, 3.8
+# resistor row: 116 stripes of res_xhigh_po_1p41, end dummies, every group mirrored about the middle
+R1_UNITS, R2_UNITS, RES_LENGTH = 20, 79, 3.8
+TRIM_WEIGHTS = (8, 4, 2, 1)
 RES_PITCH = 1.89
+
+# metal 2 track centres over the bottom pads (0.595 to 2.7 um), mirrored onto the top pads as RES_TOP - y
+RES_TRACKS = (0.745, 1.195, 1.645, 2.095, 2.545)
+RES_TOP = 9.09
 
 # input pair: fingers a1 b1 b2 a2 on a shared n-tap ring, the right two mirrored
 PAIR_ORDER = "abba"
@@ -160,14 +165,51 @@ def pnp():
 
 
 def res_plan():
-    """Returns the role of each stripe: 'd' dummy, 'a' R1 unit, 'b' R2 unit."""
-    middle = R1_UNITS + R2_UNITS
-    half = middle // 2
-    plan = ["b"] * middle
+    """Returns the group of each stripe: d (dummy), R1, R2 (its fixed part) or T8 to T1 (its trim segments)."""
+    half = (R1_UNITS + R2_UNITS + sum(TRIM_WEIGHTS)) // 2
+    left, right = [None] * half, [None] * half
     for index in range(R1_UNITS // 2):
-        offset = int((index + 0.5) * half / (R1_UNITS // 2) + 0.5)
-        plan[half + offset] = plan[half - offset] = "a"
+        place = int((index + 0.5) * half / (R1_UNITS // 2))
+        left[place] = right[place] = "R1"
+
+    # Trim segments take the free places nearest the middle, smallest first. The single unit of T1 takes the
+    # right stripe beside the middle and R2, whose count is odd too, the left one.
+    right[0], left[0] = "T1", "R2"
+    for weight in sorted(TRIM_WEIGHTS)[1:]:
+        free = [place for place in range(half) if right[place] is None]
+        for place in free[:weight // 2]:
+            left[place] = right[place] = f"T{weight}"
+    plan = [group or "R2" for group in left[::-1] + right]
     return ["d"] + plan + ["d"]
+
+
+def res_chains():
+    """The series segments as (group, start port, end port, direction along the row, edge of the end port).
+
+    R2 snakes through its trim segments, so each tap leaves at the end of the row where its segment turns."""
+    chains = [("R1", "b", "e2", 1, "right"), ("R2", "vref", "t8", 1, "right")]
+    ports = [f"t{weight}" for weight in TRIM_WEIGHTS] + ["e3"]
+    for index, weight in enumerate(TRIM_WEIGHTS):
+        direction = -1 if index % 2 == 0 else 1
+        edge = "left" if direction < 0 else "right"
+        chains.append((f"T{weight}", ports[index], ports[index + 1], direction, edge))
+    return chains
+
+
+def res_tracks(wires):
+    """Puts each wire (a span along the row) on the first free track of its side of the row."""
+    tracks = {}
+    ends = {"bottom": [], "top": []}
+    for name, (side, left, right) in sorted(wires.items(), key=lambda item: (item[1][1], item[1][2], item[0])):
+        free = [index for index, end in enumerate(ends[side]) if end < left]
+        if free:
+            index = free[0]
+            ends[side][index] = right
+        else:
+            index = len(ends[side])
+            ends[side].append(right)
+        tracks[name] = side, index
+    return tracks
 
 
 def res():
@@ -178,26 +220,50 @@ def res():
 
     # stripe i: pads at x 0.615 to 1.925 plus i pitches, bottom pad 0.595 to 2.7, top pad 6.39 to 8.495
     x = lambda index: 1.27 + index * RES_PITCH
-    track = {("a", "bottom"): 1.1, ("b", "bottom"): 2.2, ("a", "top"): 7.9, ("b", "top"): 6.9}
-    right = x(len(plan) - 1) + 1.8
-    ends = {}
-    for role in "ab":
-        stripes = [index for index, kind in enumerate(plan) if kind == role]
-        for link, (first, second) in enumerate(zip(stripes, stripes[1:])):
-            y = track[role, "top" if link % 2 == 0 else "bottom"]
-            cell.via1(x(first), y)
-            cell.via1(x(second), y)
-            cell.box(M2, x(first), y - 0.15, x(second), y + 0.15)
-        exit_side = "bottom" if len(stripes) % 2 == 0 else "top"
-        ends[role] = (stripes[0], track[role, "bottom"]), (stripes[-1], track[role, exit_side])
+    left_edge, right_edge = -1.4, x(len(plan) - 1) + 1.8
+    edges = {"left": left_edge, "right": right_edge}
 
-    # chain ends out to the ports
-    for (role, end), name in zip([("a", 0), ("a", 1), ("b", 0), ("b", 1)], ["b", "e2", "vref", "e3"]):
-        stripe, y = ends[role][end]
-        cell.via1(x(stripe), y)
-        edge = -1.4 if end == 0 else right
-        cell.box(M2, min(edge, x(stripe)), y - 0.15, max(edge, x(stripe)), y + 0.15)
-        cell.port(name, M2, edge + (0.3 if end == 0 else -0.3), y)
+    # Every node of a chain becomes one metal 2 wire over the pads of one side. A segment enters on the side
+    # where the one before it left, so a tap's two pads and its run to the edge share one wire.
+    nodes = {}
+    side = {}
+    for group, start, end, direction, edge in res_chains():
+        stripes = [index for index, kind in enumerate(plan) if kind == group][::direction]
+        first = start not in side
+        chain_side = side.get(start, "bottom")
+        names = [start] + [f"{group}_{index}" for index in range(1, len(stripes))] + [end]
+        for index, stripe in enumerate(stripes):
+            other = "top" if chain_side == "bottom" else "bottom"
+            nodes.setdefault(names[index], (chain_side, []))[1].append(stripe)
+            nodes.setdefault(names[index + 1], (other, []))[1].append(stripe)
+            chain_side = other
+        side[end] = chain_side
+        if first:
+            nodes[start][1].append("left")
+        nodes[end][1].append(edge)
+
+    wires = {}
+    for name, (wire_side, stops) in nodes.items():
+        along = [edges[stop] if stop in edges else x(stop) for stop in stops]
+        wires[name] = wire_side, min(along), max(along)
+    tracks = res_tracks(wires)
+    count = 1 + max(index for _, index in tracks.values())
+    if count > len(RES_TRACKS):
+        sys.exit(f"topal_res needs {count} tracks a side, and the pads hold {len(RES_TRACKS)}")
+
+    # Tracks are 0.26 um wide, just the via's enclosure, so that five fit on a pad. The pads give the cuts
+    # their metal 1.
+    for name, (wire_side, stops) in nodes.items():
+        _, index = tracks[name]
+        y = RES_TRACKS[index] if wire_side == "bottom" else RES_TOP - RES_TRACKS[index]
+        _, left, right = wires[name]
+        cell.box(M2, left - 0.16, y - 0.13, right + 0.16, y + 0.13)
+        for stop in stops:
+            if stop in edges:
+                inset = 0.3 + 2.6 * (index % 2)
+                cell.port(name, M2, edges[stop] + (inset if stop == "left" else -inset), y)
+            else:
+                cell.box(VIA1, x(stop) - 0.075, y - 0.075, x(stop) + 0.075, y + 0.075)
 
     # dummies shorted onto the guard ring's metal, which ties the substrate to vss
     cell.box(M1, -0.115, 0.595, x(0), 2.7)
@@ -293,8 +359,8 @@ def notes():
     pnp_notes = [(("Q" + kind) if kind != "D" else "d", c * PNP_PITCH + 0.5, (4 - r) * PNP_PITCH + 3.3)
                  for r, line in enumerate(PNP_PLAN) for c, kind in enumerate(line)]
     plan = res_plan()
-    res_notes = [("R1" if kind == "a" else "d" if kind == "d" else "axis" if index == len(plan) // 2 else "",
-                  0.7 + index * RES_PITCH, 5.2) for index, kind in enumerate(plan)]
+    res_notes = [(kind if kind != "R2" else "", 0.7 + index * RES_PITCH, 5.2) for index, kind in enumerate(plan)]
+    res_notes.append(("axis", (len(plan) / 2) * RES_PITCH - 0.4, 3.6))
     pair_notes = [(side + str(1 + (index >= 2)), index * PAIR_PITCH + 2.3, 28.0) for index, side in enumerate(PAIR_ORDER)]
     return {"topal_pnp": pnp_notes, "topal_res": [n for n in res_notes if n[0]], "topal_pair": pair_notes}
 

@@ -124,28 +124,32 @@ def draw_pnp(folder, grid=None, pitch_x=4.0, pitch_y=4.0, labels=True, name="top
     return sketch.write(folder)
 
 
-# split resistors: one row, R1 placed symmetrically about the middle
+# split resistors: one row, every group mirrored about the middle, the trim segments nearest it
 
 RES_PITCH = 2.5
+RES_CHAINS = (
+    (("R1", "b", "e2"),),
+    (("R2", "vref", "t8"), ("T8", "t8", "t4"), ("T4", "t4", "t2"), ("T2", "t2", "t1"), ("T1", "t1", "e3")),
+)
 
 
-def res_plan(r1_count=20, r2_count=87):
-    total = r1_count + r2_count
-    middle = (total - 1) / 2
-    r1 = set()
-    for step in range(r1_count // 2):
-        offset = 0.5 + step * 5 if total % 2 == 0 else 3 + step * 5
-        r1.update({int(middle - offset), int(middle + offset)})
-    if r1_count % 2:
-        r1.add(int(middle))
-    plan = ["R1" if place in r1 else "R2" for place in range(total)]
-    return ["D"] + plan + ["D"]
+def res_plan():
+    """114 places between two dummies, counted from the middle out: R1 at every fifth, T1 right of the
+    middle, the other trim segments in the free places nearest it, and R2 in the rest."""
+    left, right = ["R2"] * 57, ["R2"] * 57
+    for distance in range(2, 52, 5):
+        left[distance] = right[distance] = "R1"
+    right[0] = "T1"
+    for group, distances in (("T2", (1,)), ("T4", (3, 4)), ("T8", (5, 6, 8, 9))):
+        for distance in distances:
+            left[distance] = right[distance] = group
+    return ["D"] + left[::-1] + right + ["D"]
 
 
-def draw_res(folder, plan=None):
+def draw_res(folder, plan=None, rename=None):
     plan = plan or res_plan()
+    rename = rename or {}
     sketch = Sketch("topal_res")
-    ends = {"R1": ("b", "e2"), "R2": ("vref", "e3")}
     head_top, head_bottom = 9.0, 1.0
     top_track, bottom_track = 11.0, -1.0
     links = []
@@ -158,18 +162,23 @@ def draw_res(folder, plan=None):
             sketch.contact(x, y)
             sketch.stack(x, y, 0, 1)
 
-    # chains run up, then down, through their units from left to right
-    for group, (start, stop) in ends.items():
-        places = [place for place, name in enumerate(plan) if name == group]
-        heads = []
-        for index, place in enumerate(places):
-            up = index % 2 == 0
-            heads.append(((place, head_bottom if up else head_top),
-                          (place, head_top if up else head_bottom)))
-        links.append((start, [heads[0][0]]))
-        for first, second in zip(heads, heads[1:]):
-            links.append((None, [first[1], second[0]]))
-        links.append((stop, [heads[-1][1]]))
+    # a chain runs up, then down, through the units of each segment from left to right, so a tap
+    # joins two heads on one side of the row
+    for chain in RES_CHAINS:
+        ports = {}
+        count = 0
+        for group, start, stop in chain:
+            heads = []
+            for place in [place for place, name in enumerate(plan) if name == group]:
+                up = count % 2 == 0
+                count += 1
+                heads.append(((place, head_bottom if up else head_top),
+                              (place, head_top if up else head_bottom)))
+            ports.setdefault(start, []).append(heads[0][0])
+            ports.setdefault(stop, []).append(heads[-1][1])
+            for first, second in zip(heads, heads[1:]):
+                links.append((None, [first[1], second[0]]))
+        links += [(rename.get(port, port), heads) for port, heads in ports.items()]
     for place, group in enumerate(plan):
         if group == "D":
             links.append(("vss", [(place, head_bottom), (place, head_top)]))
@@ -339,12 +348,21 @@ def test_pnp_without_labels(tmp_path):
 
 # split resistors
 
+RES_GROUPS = ("R1", "R2", "T8", "T4", "T2", "T1", "dummy")
+RES_AXIS = 57.5 * RES_PITCH
+
+
 def test_res_centred(tmp_path):
     report = measure(draw_res(tmp_path))
     assert report.passed, report.text()
-    assert [report.count(group) for group in ("R1", "R2", "dummy")] == [20, 87, 2]
-    assert report.centroid("R1") == pytest.approx((54 * RES_PITCH, 5.0), abs=1e-9)
-    assert report.centroid("R2") == pytest.approx((54 * RES_PITCH, 5.0), abs=1e-9)
+    assert [report.count(group) for group in RES_GROUPS] == [20, 79, 8, 4, 2, 1, 2]
+    for group in ("R1", "T8", "T4", "T2"):
+        assert report.centroid(group) == pytest.approx((RES_AXIS, 5.0), abs=1e-9)
+    assert report.centroid("T1") == pytest.approx((RES_AXIS + RES_PITCH / 2, 5.0), abs=1e-9)
+    assert report.centroid("R2") == pytest.approx((RES_AXIS - RES_PITCH / 2 / 79, 5.0), abs=1e-9)
+    assert [offset.first for offset in report.offsets] == ["R2", "T8", "T4", "T2", "T1"]
+    assert report.offsets[-1].allowance == pytest.approx(RES_PITCH / 2)
+    assert report.worst is report.offsets[0]
     assert report.tolerance == pytest.approx(0.01 * RES_PITCH)
 
 
@@ -354,16 +372,51 @@ def test_res_neighbours_swapped(tmp_path):
     assert plan[place - 1] == "R2"
     plan[place - 1], plan[place] = "R1", "R2"
     report = measure(draw_res(tmp_path, plan))
-    (offset,) = report.offsets
-    assert offset.dx == pytest.approx(-RES_PITCH * (1 / 20 + 1 / 87), abs=1e-9)
+    offset = report.offsets[0]
+    assert offset.dx == pytest.approx(RES_PITCH * (1 / 20 + 1 / 79 - 1 / 158), abs=1e-9)
     assert offset.dy == pytest.approx(0.0, abs=1e-9)
     assert not report.passed
-    assert "R1 centroid lies 0.1537 um from R2" in report.failures[0]
+    assert "R2 centroid lies 0.1408 um from R1" in report.failures[0]
+
+
+def test_res_trim_units_swapped(tmp_path):
+    # the T4 unit next to the middle's right side changes places with its T8 neighbour
+    plan = res_plan()
+    place = 1 + 57 + 4
+    assert plan[place:place + 2] == ["T4", "T8"]
+    plan[place], plan[place + 1] = "T8", "T4"
+    report = measure(draw_res(tmp_path, plan))
+    assert [report.count(group) for group in RES_GROUPS] == [20, 79, 8, 4, 2, 1, 2]
+    offsets = {offset.first: offset for offset in report.offsets}
+    assert offsets["T8"].dx == pytest.approx(-RES_PITCH / 8, abs=1e-9)
+    assert offsets["T4"].dx == pytest.approx(RES_PITCH / 4, abs=1e-9)
+    assert report.worst is offsets["T4"]
+    assert report.failures == [
+        "topal_res: T8 centroid lies 0.3125 um from R1 (dx -0.3125, dy +0.0000 um), tolerance 0.0250 um",
+        "topal_res: T4 centroid lies 0.6250 um from R1 (dx +0.6250, dy +0.0000 um), tolerance 0.0250 um",
+    ]
+
+
+def test_res_lone_unit_off_the_middle(tmp_path):
+    plan = res_plan()
+    place = plan.index("T1")
+    plan[place], plan[place + 10] = plan[place + 10], "T1"
+    report = measure(draw_res(tmp_path, plan))
+    assert [offset.first for offset in report.offsets if offset.distance > 1.0] == ["T1"]
+    assert "T1 centroid lies 26.2500 um from R1" in report.failures[-1]
+    assert "tolerance 1.2750 um" in report.failures[-1]
 
 
 def test_res_wrong_count(tmp_path):
+    plan = res_plan()
+    plan[plan.index("R1")] = "R2"
     with pytest.raises(LayoutError, match="R1 has 19 units, not 20"):
-        measure(draw_res(tmp_path, res_plan(19, 88)))
+        measure(draw_res(tmp_path, plan))
+
+
+def test_res_taps_out_of_order(tmp_path):
+    with pytest.raises(LayoutError, match="the R2 segment from vref reaches t4 before t8"):
+        measure(draw_res(tmp_path, rename={"t8": "t4", "t4": "t8"}))
 
 
 def test_res_stray_unit(tmp_path):
@@ -374,7 +427,7 @@ def test_res_stray_unit(tmp_path):
     cell.shapes(layout.layer(*centroids.POLY)).insert(db.DBox(-10.7, 0.0, -9.3, 10.0))
     cell.shapes(layout.layer(*centroids.POLY_RES)).insert(db.DBox(-10.7, 3.1, -9.3, 6.9))
     layout.write(str(path))
-    with pytest.raises(LayoutError, match=r"resistor at \(-10.000, 5.000\) um is in neither chain"):
+    with pytest.raises(LayoutError, match=r"resistor at \(-10.000, 5.000\) um is on no segment"):
         measure(path)
 
 
