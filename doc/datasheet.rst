@@ -403,9 +403,9 @@ Drawn core
      - 24.18 by 21.78 um
      - 526.6 um2
    * - ``topal_res``
-     - R1 (20 units) and R2 (87 units) interdigitated, with end dummies
-     - 208.59 by 9.51 um
-     - 1983.7 um2
+     - R1 (20 units) and R2 (79 fixed units and trim segments of 8, 4, 2 and 1) interdigitated, with end dummies
+     - 222.14 by 9.51 um
+     - 2112.6 um2
    * - ``topal_pair``
      - lvt input pair, a1 b1 b2 a2
      - 22.25 by 32.19 um

@@ -694,14 +694,19 @@ Q2 in the rest of the inner 3 by 3 and the two units of Q3 at the middle
 of the top and bottom rows, so the centroids of Q2 and Q3 both fall on
 Q1. A metal 1 sheet ties every base, collector and dummy emitter to
 ``vss``, and each active emitter comes up to metal 2 through a hole in the
-sheet. ``topal_res`` is one row of 109 res_xhigh_po_1p41 stripes from a
-single generator call. The 20 stripes of R1 are spread evenly through R2
-and mirrored about the centre stripe, and each chain is joined in series
-on metal 2 on tracks of its own. ``topal_pair`` places four 30 by 4 um
+sheet. ``topal_res`` is one row of 116 res_xhigh_po_1p41 stripes from a
+single generator call, and every group is mirrored about the axis between
+the two middle stripes. The 20 stripes of R1 are spread evenly along the
+row, R2's trim segments take the free places nearest the axis, and the 79
+fixed units of R2 fill the rest. The lone unit of T1 sits just right of
+the axis and one fixed unit just left of it. Each node of the chains is
+one metal 2 wire over the pads of one side, and wires that don't overlap
+share a track. R2 snakes through its segments, so each tap leaves at the
+row end where its segment turns. ``topal_pair`` places four 30 by 4 um
 fingers in the order a1 b1 b2 a2, with the right two mirrored, on one
 n-tap ring tied to ``tail``.
 
-.. list-table:: Drawn cells (signoff run signoff/topal_pnp.toml, topal_res.toml and topal_pair.toml at commit bdcb8f6, extracted)
+.. list-table:: Drawn cells (signoff run signoff/topal_pnp.toml and topal_pair.toml at commit bdcb8f6, topal_res.toml at commit ab793ff, extracted)
    :header-rows: 1
 
    * - Cell
@@ -715,8 +720,8 @@ n-tap ring tied to ``tail``.
      - 0, 0
      - match
    * - topal_res
-     - 1983.7 um2
-     - 175.3 fF
+     - 2112.6 um2
+     - 280.2 fF
      - 0, 0
      - match
    * - topal_pair
@@ -731,17 +736,24 @@ row of each drawn cell. ``layout/centroids.py`` therefore checks the
 placement in the written GDS, and pytest runs it after ``make``. It
 flattens each cell, traces the nets from diffusion, tap and poly up to
 met4, and sorts the units by what they reach: a pnp unit by its emitter's
-port (e1, e2, e3, or vss for a dummy), a resistor unit by the chain it
-lies on (b to e2 for R1, vref to e3 for R2), and a pair finger by its gate
-(ina or inb). Q2 and Q3 are then compared with Q1, R1 with R2 and the A
-fingers with the B fingers. Two centroids match within 1 % of the cell's
-unit pitch. Swapping two neighbouring resistor units moves R1 against R2
-by 6 % of a pitch, and the planted layout fault (Q1 one place to the
-left) moves Q2 by 5.006 um from Q1. The check fails on a missing file or
-port label, a unit that reaches no port, or a count other than 1, 8 and
-2 (pnp), 20 and 87 (resistors) or two fingers a side. In the GDS that
-``make layout`` writes every offset is zero apart from float rounding,
-because each group is placed symmetrically on the 5 nm grid.
+port (e1, e2, e3, or vss for a dummy), a resistor unit by the segment it
+lies on between two ports (b to e2 for R1, vref to t8 for R2's fixed part,
+then t8 to t4 for T8 and so on to t1 to e3 for T1), and a pair finger by
+its gate (ina or inb). Q2 and Q3 are then compared with Q1, R2 and the
+four trim segments with R1, and the A fingers with the B fingers. Two
+centroids match within 1 % of the cell's unit pitch. A lone unit can't
+sit on the axis of a row with an even number of stripes, so T1 is
+allowed half a pitch more. Swapping two neighbouring units of R1 and R2
+moves R2 against R1 by 6 % of a pitch, swapping a T8 unit with a
+neighbour of another group moves T8 by 12.5 %, and the planted layout
+fault (Q1 one place to the left) moves Q2 by 5.006 um from Q1. The check
+fails on a missing file or port label, a unit that reaches no port, a
+segment that reaches a tap out of order, or a count other than 1, 8 and
+2 (pnp), 20, 79, 8, 4, 2 and 1 (resistors) or two fingers a side. In the
+GDS that ``make layout`` writes every offset is zero apart from float
+rounding, because each group is placed symmetrically on the 5 nm grid.
+The exceptions are T1, 0.945 um right of R1, and R2's fixed part, 0.012
+um left of it.
 
 Magic finds no tap on the substrate under the pair, so its extracted
 netlist carries 82 fF from ``tail`` to an untied substrate node that

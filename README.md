@@ -91,14 +91,14 @@ The matched core is drawn by `layout/topal_core.py` (`make layout`), which write
 | Cell | Ports | Size | Area |
 |---|---|---|---|
 | topal_pnp | e1 e2 e3 vss | 24.18 by 21.78 um | 526.6 um2 |
-| topal_res | b e2 vref e3 vss | 208.59 by 9.51 um | 1983.7 um2 |
+| topal_res | b e2 vref t8 t4 t2 t1 e3 vss | 222.14 by 9.51 um | 2112.6 um2 |
 | topal_pair | tail ina inb da db | 22.25 by 32.19 um | 716.2 um2 |
 
 The pnp array is 5 by 5 units at a 4.45 um pitch. Q1 sits at the centre, the eight units of Q2 fill the rest of the inner 3 by 3, and the two units of Q3 sit at the middle of the top and bottom rows, so both groups share Q1's centre. The other 14 ring units are dummies. A metal 1 sheet ties every base, collector and dummy emitter to `vss`, and the active emitters come up through holes in it to metal 2.
 
 ![topal_pnp](doc/layout_topal_pnp.png)
 
-The resistors are one row of 109 res_xhigh_po_1p41 stripes (l = 3.8 um, 1.89 um pitch) inside one guard ring, drawn below in three pieces from left to right. The 20 units of R1 (marked) are spread evenly among the 87 of R2 and mirrored about the centre stripe, so both resistors have their centroid on the row's axis. Each chain is joined in series on metal 2, R1 on the outer tracks and R2 on the inner ones. The end stripes are dummies shorted to the guard ring, which is `vss`.
+The resistors are one row of 116 res_xhigh_po_1p41 stripes (l = 3.8 um, 1.89 um pitch) inside one guard ring, drawn below in three pieces from left to right. Every group is mirrored about the row's axis, which lies between the two middle stripes. The 20 units of R1 are spread evenly along the row. R2's trim segments (T8, T4, T2 and T1, marked like R1) take the free places nearest the axis, and the 79 fixed units of R2 fill the rest. The single unit of T1 sits just right of the axis and one fixed unit just left of it, so T1 lies half a pitch (0.945 um) from the common centroid and the fixed part 0.012 um. Each node of the chains is one metal 2 wire over the pads of one side of the row, and wires that don't overlap share a track (four tracks over the bottom pads and five over the top ones). R2 snakes through its segments, so each tap leaves at the row end where its segment turns: `t8` and `t2` on the right, `t4` and `t1` on the left. The end stripes are dummies shorted to the guard ring, which is `vss`.
 
 ![topal_res](doc/layout_topal_res.png)
 
