@@ -24,7 +24,9 @@ Xdrv pd_in 0 0 vdd vdd pd_n sky130_fd_sc_hd__inv_1
 set num_threads=1
 save v(vref) v(vdd)
 * 100 ns steps move the deviations by less than 0.1 mV and the settled shift not at all against 20 ns
-tran 100n 860u
+* Start from zero with pd_n low, as a wake-up does: at ss, 85 C and code 1000 the DC operating point in power-down
+* landed on a false solution of the drain chain (node b at -0.86 V, e2 at 1.12 V) and the macro never started.
+tran 100n 860u uic
 set wr_singlescale
 set wr_vecnames
 wrdata line.txt v(vref) v(vdd)
