@@ -3,8 +3,16 @@
 .include $ROOT/circuits/topal.spice
 
 Vdd vdd 0 {vdd}
-Xdut vdd 0 pd_n 0 0 0 0 vref topal
+Xdut vdd 0 pd_n trim3 trim2 trim1 trim0 vref topal
 Cload vref 0 10p
+
+* trim code, 0000 unless a row sets trim_code (two's complement, -8 to +7), at logic levels of the supply
+.param trim_code=0
+.param trim_word={trim_code < 0 ? trim_code + 16 : trim_code}
+Etrim3 trim3 0 vdd 0 {floor(trim_word / 8)}
+Etrim2 trim2 0 vdd 0 {floor(trim_word / 4) - 2 * floor(trim_word / 8)}
+Etrim1 trim1 0 vdd 0 {floor(trim_word / 2) - 2 * floor(trim_word / 4)}
+Etrim0 trim0 0 vdd 0 {trim_word - 2 * floor(trim_word / 2)}
 
 * pd_n through a kit inverter on its own supply, so the driver stays out of the figure
 Vdrv vdrv 0 {vdd}

@@ -7,8 +7,16 @@
 .param ramp=1m
 
 Vdd vdd 0 pwl(0 0 {ramp} {vdd})
-Xdut vdd 0 pd_n 0 0 0 0 vref topal
+Xdut vdd 0 pd_n trim3 trim2 trim1 trim0 vref topal
 Cload vref 0 {cload}
+
+* trim code, 0000 unless a row sets trim_code (two's complement, -8 to +7), at logic levels of the supply
+.param trim_code=0
+.param trim_word={trim_code < 0 ? trim_code + 16 : trim_code}
+Etrim3 trim3 0 vdd 0 {floor(trim_word / 8)}
+Etrim2 trim2 0 vdd 0 {floor(trim_word / 4) - 2 * floor(trim_word / 8)}
+Etrim1 trim1 0 vdd 0 {floor(trim_word / 2) - 2 * floor(trim_word / 4)}
+Etrim0 trim0 0 vdd 0 {trim_word - 2 * floor(trim_word / 2)}
 
 * pd_n tied high through a kit inverter on the ramping supply
 Vpd pd_in 0 0

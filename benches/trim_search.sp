@@ -4,7 +4,7 @@
 
 Vdd vdd 0 {vdd}
 Xtopal vdd 0 pd_n trim3 trim2 trim1 trim0 vref topal
-Cload vref 0 10p
+Cload vref 0 1p
 
 * supply level for the control block
 .csparam vdd_level = {vdd}
@@ -15,11 +15,12 @@ Cmeter vref 0 5p
 Imeter vref 0 0.5n
 
 * bench drives, inverted by the kit inverters below
-* en: up at 5 us, then low for 1 us at 175 us and at 345 us, so that the sequencer takes the written code
-Vclk clk_b 0 PWL(0 {vdd} 0.499u {vdd} 0.5u 0 0.999u 0 1u {vdd}) r=0
+* en: up at 5 us, then low for 1 us at 131 us and at 258 us, so that the sequencer takes the written code
+* The clock's source has 50 ns edges, which the kit inverter sharpens; it saves a fifth of the steps against 1 ns.
+Vclk clk_b 0 PWL(0 {vdd} 0.45u {vdd} 0.5u 0 0.95u 0 1u {vdd}) r=0
 Vrst rst_b 0 PWL(0 {vdd} 2u {vdd} 2.001u 0)
-Ven en_b 0 PWL(0 {vdd} 5u {vdd} 5.001u 0 175u 0 175.001u {vdd} 176u {vdd} 176.001u 0
-+ 345u 0 345.001u {vdd} 346u {vdd} 346.001u 0)
+Ven en_b 0 PWL(0 {vdd} 5u {vdd} 5.001u 0 131u 0 131.001u {vdd} 132u {vdd} 132.001u 0
++ 258u 0 258.001u {vdd} 259u {vdd} 259.001u 0)
 Xclk clk_b 0 0 vdd vdd clk sky130_fd_sc_hd__inv_1
 Xrst rst_b 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_1
 Xen en_b 0 0 vdd vdd en sky130_fd_sc_hd__inv_1
@@ -64,13 +65,13 @@ echo "target_v = $&target"
 echo "step_v = $&step"
 echo "target_reading_v = $&target_reading"
 
-* READY rises near 104 us; the meter settles with 0.52 MOhm on 15 pF, 7.8 us, and is read eight of those later
-stop when time > 170u
-tran 100n 510u
+* READY rises near 103 us; the meter settles with 0.52 MOhm on 6 pF, 3.1 us, and is read eight of those later
+stop when time > 130u
+tran 100n 384u
 
 * measure at code 0000
-meas tran reading avg v(vref) from=165u to=170u
-meas tran ready_level find v(ready) at=170u
+meas tran reading avg v(vref) from=128u to=130u
+meas tran ready_level find v(ready) at=130u
 let reading_0000 = reading
 echo "ready_0000_v = $&ready_level"
 echo "reading_0000_v = $&reading_0000"
@@ -101,12 +102,12 @@ alter vt2 dc = $&level2
 alter vt1 dc = $&level1
 alter vt0 dc = $&level0
 
-* en cycles at 175 us; measure again once READY is back and the meter has settled
+* en cycles at 131 us; measure again once READY is back and the meter has settled
 delete all
-stop when time > 340u
+stop when time > 257u
 resume
-meas tran reading avg v(vref) from=335u to=340u
-meas tran ready_level find v(ready) at=340u
+meas tran reading avg v(vref) from=255u to=257u
+meas tran ready_level find v(ready) at=257u
 let reading_trimmed = reading
 echo "ready_trimmed_v = $&ready_level"
 echo "reading_trimmed_v = $&reading_trimmed"
@@ -150,8 +151,8 @@ else
   alter vt0 dc = $&level0
   delete all
   resume
-  meas tran reading avg v(vref) from=505u to=510u
-  meas tran ready_level find v(ready) at=510u
+  meas tran reading avg v(vref) from=382u to=384u
+  meas tran ready_level find v(ready) at=384u
   let reading_final = reading
   echo "reading_final_v = $&reading_final"
   echo "ready_final_v = $&ready_level"
