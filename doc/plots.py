@@ -355,6 +355,35 @@ def plot_noise(jobs):
     return Entry("plot_noise.png", run, {"loads": "10 pF, fixed in the deck", "estimate": "from .noise"})
 
 
+def plot_trim(jobs):
+    corners = ("tt", "ss_cold", "ff_hot")
+    run = simulate("trim", corners, jobs)
+    figure, axis = plt.subplots(figsize=SIZE)
+
+    # each code holds for 40 us from 120 us, and its level is the mean of its last 5 us
+    codes = np.arange(-8, 8)
+    for corner in corners:
+        folders = sorted((run.folder / "spec" / "trim").glob(f"{corner}_*"))
+        if len(folders) != 1:
+            raise PlotError(f"expected one trim run at {corner}, found {len(folders)}")
+        waves = read_columns(folders[0] / "trim.txt", ("time", "v(vref)"))
+        levels = []
+        for index in range(len(codes)):
+            end = (160 + 40 * index) / TO_US
+            window = (waves["time"] > end - 5 / TO_US) & (waves["time"] <= end)
+            levels.append(waves["v(vref)"][window].mean())
+        axis.plot(codes, levels, marker="o", markersize=3, color=COLOURS[corner], label=f"{corner} process")
+
+    axis.set_xticks(codes)
+    axis.set_xlabel("trim code (two's complement, 0 = 0000)")
+    axis.set_ylabel("vref (V)")
+    axis.set_title("27 C, 1.8 V, 1 pF", fontsize="medium")
+    axis.grid(alpha=0.3)
+    axis.legend(loc="upper left")
+    save(figure, "plot_trim.png")
+    return Entry("plot_trim.png", run, {"loads": "1 pF, fixed in the deck", "conditions": "27 C, 1.8 V"})
+
+
 PLOTS = {
     "tc": plot_tc,
     "noise": plot_noise,
@@ -363,6 +392,7 @@ PLOTS = {
     "psrr": plot_psrr,
     "line": plot_line,
     "startup": plot_startup,
+    "trim": plot_trim,
 }
 
 
