@@ -358,7 +358,7 @@ def plot_noise(jobs):
 def plot_trim(jobs):
     corners = ("tt", "ss_cold", "ff_hot")
     run = simulate("trim", corners, jobs)
-    figure, axis = plt.subplots(figsize=SIZE)
+    figure, (output, steps) = plt.subplots(2, 1, sharex=True, figsize=SIZE, gridspec_kw={"height_ratios": (2, 1)})
 
     # each code holds for 40 us from 120 us, and its level is the mean of its last 5 us
     codes = np.arange(-8, 8)
@@ -372,14 +372,18 @@ def plot_trim(jobs):
             end = (160 + 40 * index) / TO_US
             window = (waves["time"] > end - 5 / TO_US) & (waves["time"] <= end)
             levels.append(waves["v(vref)"][window].mean())
-        axis.plot(codes, levels, marker="o", markersize=3, color=COLOURS[corner], label=f"{corner} process")
+        levels = np.array(levels)
+        output.plot(codes, levels, marker="o", markersize=3, color=COLOURS[corner], label=f"{corner} process")
+        steps.plot(codes[1:] - 0.5, np.diff(levels) * 1e3, marker="o", markersize=3, color=COLOURS[corner])
 
-    axis.set_xticks(codes)
-    axis.set_xlabel("trim code (two's complement, 0 = 0000)")
-    axis.set_ylabel("vref (V)")
-    axis.set_title("27 C, 1.8 V, 1 pF", fontsize="medium")
-    axis.grid(alpha=0.3)
-    axis.legend(loc="upper left")
+    output.set_ylabel("vref (V)")
+    output.set_title("27 C, 1.8 V, 1 pF", fontsize="medium")
+    output.legend(loc="upper left")
+    steps.set_ylabel("step (mV)")
+    steps.set_xticks(codes)
+    steps.set_xlabel("trim code (two's complement, 0 = 0000)")
+    for axis in (output, steps):
+        axis.grid(alpha=0.3)
     save(figure, "plot_trim.png")
     return Entry("plot_trim.png", run, {"loads": "1 pF, fixed in the deck", "conditions": "27 C, 1.8 V"})
 
