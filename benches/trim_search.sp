@@ -16,8 +16,9 @@ Imeter vref 0 0.5n
 
 * bench drives, inverted by the kit inverters below
 * en: up at 5 us, then low for 1 us at 131 us and at 258 us, so that the sequencer takes the written code
-* The clock's source has 50 ns edges, which the kit inverter sharpens; it saves a fifth of the steps against 1 ns.
-Vclk clk_b 0 PWL(0 {vdd} 0.45u {vdd} 0.5u 0 0.95u 0 1u {vdd}) r=0
+* The clock comes from a sine that the kit inverter squares: a PWL source's corners restart the time step four
+* times a period, and the run took twice as long with them.
+Vclk clk_b 0 SIN({vdd/2} {vdd/2} 1meg 0 0 90)
 Vrst rst_b 0 PWL(0 {vdd} 2u {vdd} 2.001u 0)
 Ven en_b 0 PWL(0 {vdd} 5u {vdd} 5.001u 0 131u 0 131.001u {vdd} 132u {vdd} 132.001u 0
 + 258u 0 258.001u {vdd} 259u {vdd} 259.001u 0)
@@ -61,9 +62,11 @@ let step = 5.6e-3
 let limit = 6e-3
 let source = 0.52e6
 let target_reading = target * 1e9 / (1e9 + source) - 0.5e-9 * source * 1e9 / (1e9 + source)
-echo "target_v = $&target"
-echo "step_v = $&step"
-echo "target_reading_v = $&target_reading"
+* print keeps every digit, where echo of a variable keeps six
+let target_v = target
+let step_v = step
+let target_reading_v = target_reading
+print target_v step_v target_reading_v
 
 * READY rises near 103 us; the meter settles with 0.52 MOhm on 6 pF, 3.1 us, and is read eight of those later
 stop when time > 130u
@@ -73,18 +76,24 @@ tran 100n 384u
 meas tran reading avg v(vref) from=128u to=130u
 meas tran ready_level find v(ready) at=130u
 let reading_0000 = reading
-echo "ready_0000_v = $&ready_level"
-echo "reading_0000_v = $&reading_0000"
+let ready_0000_v = ready_level
+let reading_0000_v = reading_0000
+print ready_0000_v reading_0000_v
 
-* code from the nominal step, rounded and clamped, written as two's complement
-let code = floor((target_reading - reading_0000) / step + 0.5)
+* code from the nominal step, halves rounded away from zero, clamped, written as two's complement
+let steps = (target_reading - reading_0000) / step
+let code = floor(abs(steps) + 0.5)
+if steps < 0
+  let code = -code
+end
 if code > 7
   let code = 7
 end
 if code < -8
   let code = -8
 end
-echo "code_written = $&code"
+let code_written = code
+print code_written
 let word = code
 if word < 0
   let word = code + 16
@@ -109,8 +118,9 @@ resume
 meas tran reading avg v(vref) from=255u to=257u
 meas tran ready_level find v(ready) at=257u
 let reading_trimmed = reading
-echo "ready_trimmed_v = $&ready_level"
-echo "reading_trimmed_v = $&reading_trimmed"
+let ready_trimmed_v = ready_level
+let reading_trimmed_v = reading_trimmed
+print ready_trimmed_v reading_trimmed_v
 
 * one step more where the part still misses the target by more than the limit
 let final_code = code
@@ -127,11 +137,12 @@ end
 if final_code < -8
   let final_code = -8
 end
-echo "code_final = $&final_code"
+let code_final = final_code
+print code_final
 if final_code = code
-  let reading_final = reading_trimmed
-  echo "reading_final_v = $&reading_final"
-  echo "ready_final_v = $&ready_level"
+  let reading_final_v = reading_trimmed
+  let ready_final_v = ready_level
+  print reading_final_v ready_final_v
 else
   let word = final_code
   if word < 0
@@ -153,9 +164,9 @@ else
   resume
   meas tran reading avg v(vref) from=382u to=384u
   meas tran ready_level find v(ready) at=384u
-  let reading_final = reading
-  echo "reading_final_v = $&reading_final"
-  echo "ready_final_v = $&ready_level"
+  let reading_final_v = reading
+  let ready_final_v = ready_level
+  print reading_final_v ready_final_v
 end
 .endc
 .end
