@@ -1299,11 +1299,41 @@ it was seen.
        body-resistance nodes of the power-down clamps, while no node of
        the circuit itself oscillates (sample 7 to 300 us with every node
        saved), and the figures come out normal (17.61 and 13.76 mV over)
-     - None yet. Gear finished sample 4 in about a minute with the same
+     - None made. Gear finished sample 4 in about a minute with the same
        figure (17.611 against 17.607 mV) but not sample 7 within three
-       minutes, so the deck keeps the trapezoidal rule (listed in
-       ``signoff/pending``)
+       minutes, so the deck keeps the trapezoidal rule. With the trim's
+       circuits the same two samples take about a minute each (signoff sim
+       startup at ff_hot with 10 pF, 1 ms, seven samples, commit 75e375e),
+       so the step no longer collapses there; why it did was not found
      - fresh-clone CI at commit 2c952cd
+   * - Line bench at ss, 85 C and code 1000 stuck at 1.493 V, 0.13 V
+       under the supply, with a settled shift of 369 mV
+     - The DC operating point in power-down was a false solution of the
+       drain chain (``b`` at -0.86 V, ``e2`` at 1.12 V, ``m2_drain`` at -0.49
+       V), from which the macro never started
+     - The deck starts from zero with ``uic``, as a wake-up does (0.106 mV
+       at that point, and code 0000 reads the same as before, 0.2585 mV)
+     - line at ss_cold with temp 85, commit b24ddda
+   * - tc bench at ss_cold gave no figure: the -40 C point settled at
+       1.537 V
+     - Each point starts with a supply step from zero. The second inverter
+       of each trim bit rose with the supply and then fell, and through
+       the switches' pfet gates it pulled the drain-chain taps below
+       ``vss``, where the chains settled in a false solution (``a`` at 1.69
+       V, ``b`` at -1.02 V). A 20 us supply ramp in ``optran`` avoided it but
+       left the hot points moving 0.07 mV over their last 10 us
+     - One inverter a bit, the other gate of each pair driven straight from
+       the input, so no gate falls at power-up (tc_box 41.49, 35.68 and
+       29.70 ppm/C)
+     - tc at ss_cold, commit 75e375e; the fix at commit 65735b0
+   * - The production trim deck took 204 s a sample
+     - The sequencer's clock came from a PWL source whose corners restart
+       the time step four times a microsecond, and the deck waited for a
+       10 pF load
+     - A sine that the kit inverter squares (half the time to the first
+       reading), a 1 pF load with the wait set to eight time constants of
+       it
+     - trim_search at tt, commits b24ddda to e70fbfc
 
 Attempts at the missed figures
 ------------------------------
@@ -1540,4 +1570,41 @@ on the working tree of the attempt.
      - Attempt 7 with the transconductor 4 by 4 um, Cc 9.6 or 11.5 pF, or
        a 1 uA tail
      - Overshoots back to 37 to 82 mV
+     - no
+
+.. list-table:: 1 ms supply ramp at the slow process, 1.98 V, 85 C (startup bench, signoff sim at ss_cold with vdd 1.98 and temp 85, 1 pF, code 0000; attempts on scratch copies of the run at commit 2b559c7)
+   :header-rows: 1
+   :widths: 6 40 40 14
+
+   * - No.
+     - Change
+     - Result
+     - Kept
+   * - 0
+     - The circuits with the trim
+     - 25.44 mV over (26.73 mV at code 0111), against 24.9 mV before the
+       trim. From 575 to 690 us the gate line sits at ``vss`` because the
+       supply can't yet carry the core current, and the drive limit holds
+       ``db`` 47 mV over its final level. Once the supply passes 1.37 V the
+       transconductor sinks 1.3 to 1.5 times the diode's current, and the
+       loop takes about 40 us to lift ``g``: ``a - b`` reaches -2.9 mV and
+       the output peaks at 709 us
+     -
+   * - 1
+     - Limit injection twice as strong (``Xinject`` 8 um)
+     - 24.65 mV
+     - no
+   * - 2
+     - Limit injection four times as strong (16 um)
+     - 23.77 mV
+     - no
+   * - 3
+     - Tighter limit (``Xsense`` 0.95 um, acting at about 1.3 times instead
+       of 1.5)
+     - 18.12 mV (17.80 mV with 10 pF, 19.10 mV at code 0111), and the wake
+       overshoot at ff, 1.62 V, 85 C read 13.12 mV. Settled at ff_hot, the
+       limit starts to inject once ``Xsense`` reaches about 1.06 um, so the
+       margin is 12 % of current against about 6 % of mismatch sigma
+       between replica and copy; a part that crosses it injects into
+       ``da`` and moves the output by tens of millivolts
      - no
