@@ -413,7 +413,7 @@ trim.
        offset, so vref_spread moves only from 10.7 to 10.2 mV sigma. The
        trim's TC budget is left to the trim.
      - row vref_spread (sigma printed in the README); stretch row noise;
-       the model's yield
+       the model's yield before and after trim (row trim_tc_yield)
    * - 28
      - A trim to 1.200 V would break tc_box (K from 8.7 to 8.45, about 63
        ppm/C at tt and 78 at ss_cold in ngspice), and even a trim to the
@@ -425,7 +425,8 @@ trim.
        budgeted against loop_pm before it was built: the tail and Cc were raised with the mirror, so the crossover
        (65 to 116 kHz) and the mirror's pole (near 340 kHz at tt) stay
        apart, and loop_pm is 61.8 deg at worst.
-     - row loop_pm; the trim rows when the trim is built
+     - rows loop_pm and loop_pm_code; the model's trimmed TC (row
+       trim_tc_yield) and the make target ``trim-tc``
    * - 32
      - A tap at the top of R2 or a cascode on M3 competes for the 0.41 V
        that M3a and M3b have at 1.62 V. M3 needs about 0.29 V at 85 C, a
@@ -441,7 +442,7 @@ trim.
        old figure would be doubled.
      - minor
      - Corrected in the design notes.
-     - the trim bench's nominal step, when the trim is built
+     - the trim bench's steps (rows trim_step_min and trim_step_max)
 
 Review of the change for findings 23 to 27
 ==========================================
@@ -690,8 +691,9 @@ built yet, and each finding names the rows that will cover it.
      - The switched segments of R2 sit at the ``e3`` end, where Q3's 22
        to 30 kOhm absorbs the coupled current, or the drivers run from a
        filtered rail.
-     - line_step_small and line_dc at codes 0111 and 1000, when the trim
-       is built
+     - rows line_step_small_code and line_dc_code (codes 0111 and 1000 at
+       ff_hot, 85 C, 1 pF, where the codes move the figures most); the
+       switched segments sit at the ``e3`` end
    * - 51
      - Positive codes raise the wake overshoot with R2's drop: about
        25.2 mV at +3 and 26.3 mV at +7 from 24.45 mV at 0000 (ff, 1.62 V,
@@ -700,7 +702,9 @@ built yet, and each finding names the rows that will cover it.
      - serious
      - The wake margin is set for code +7, so about 14 mV at code 0000
        (finding 46).
-     - wake_overshoot at codes 0111 and 1000, when the trim is built
+     - row wake_overshoot_code (code 0111 at ff, 1.62 V, 85 C, 1 pF);
+       the start-up ramps at codes 0111 and 1000 were run by hand and are
+       tabled in the design notes
    * - 52
      - Keeping the trim inside what line_dc allows gives about +9 mV of
        range, not +38 mV: 0.066 mV of settled shift per mV of R2 trim on
@@ -709,7 +713,8 @@ built yet, and each finding names the rows that will cover it.
      - The drain resistors of M1 and M2 switch matching units with the
        same code bits, each segment twice R2's unit, so their offset from
        M3 holds at every code.
-     - line_dc at codes 0111 and 1000, when the trim is built
+     - row line_dc_code (codes 0111 and 1000 at ff_hot, 85 C); the spread
+       over mismatch at code 0111 is listed in ``signoff/pending``
    * - 53
      - The trim's own runs do not fit in CI: at 37 minutes before the
        trim, a 90-sample procedure with a settled TC per sample is about
@@ -720,4 +725,7 @@ built yet, and each finding names the rows that will cover it.
        trimmed TC per sample comes from the model with a few transistor
        samples in a make target, and extra-code rows run only where they
        bite. CI is first brought back to 22 min 10 s (finding 44).
-     - the CI time of the landing runs
+     - the CI time of the landing run; rows trim_step_min, trim_step_max,
+       trim_range_low, trim_range_high (one transient a process), trim_error
+       and trim_error_corners (one ngspice process a sample), the model's
+       trim_tc_yield, and the make target ``trim-tc``
