@@ -598,6 +598,169 @@ same deck at a 5 ns step, the overshoot reads 24.675 and 24.671 mV against
 18.140 against 18.129 us. The 12 runs take 19 to 63 s each, about 6
 minutes in all.
 
+Output trim
+-----------
+
+The trim shorts units of R2, so it scales the PTAT term. A code c from -8 to
++7 (two's complement on ``trim[3:0]``, 0000 untrimmed) leaves R2 at 87 + c
+units, and one unit moves the output by 2/20 of dVBE.
+
+Budget by hand
+~~~~~~~~~~~~~~
+
+At 27 C dVBE is about 55.9 mV, so a step is 5.59 mV and the codes reach
+-44.7 and +39.1 mV about code 0000. The +7 side has 1.1 mV over the 38 mV
+that three sigma of the model's 11.8 mV and the corners' 4 mV ask for, so
+the switches that stay on at code 0000 (the 1, 2 and 4-unit segments) may
+take at most about 0.05 of a unit together at 27 C. A step scales with
+absolute temperature: 4.3 mV at -40 C and 6.7 mV at 85 C, so steps and
+range are judged at 27 C.
+
+A correction of E at 27 C leaves E (1 - T / 300 K) over temperature, a
+span of 0.42 E from -40 to 85 C, about 2.75 ppm/C for each millivolt of
+constant error corrected. The amplifier's offset (8.9 of the 11.8 mV
+sigma) is nearly constant, so a part one sigma out in offset gains about
+24 ppm/C and one three sigma out about 73 ppm/C, while the PTAT errors
+(pnp, resistor and source ratios) are repaired exactly. Untrimmed, 93 % of
+the model's parts are within 60 ppm/C in ngspice terms, and the PTAT trim
+can only lower that. The model's figures after trim are in the section
+on yield below.
+
+The trim must not cost the output branch its headroom, so nothing sits
+above ``vref``. M3a and M3b keep 0.41 V at 1.62 V and code 0000, and 0.37 V
+at +7 against about 0.29 V of saturation at 85 C. The drain chains of M1
+and M2 must follow: +60 mV of R2 alone would give about 4 mV of settled
+line shift at 85 C, so each chain switches segments of twice R2's unit
+(two units in series, since it carries half the current) on the same bits.
+
+Circuit
+~~~~~~~
+
+R2's segments of 8, 4, 2 and 1 units sit at the ``e3`` end, ending on taps
+``t8`` to ``t1`` (``circuits/topal_res.py``). There Q3's 22 to 30 kOhm takes
+what a supply step couples through the switches' gates, where at the
+``vref`` end it would reach the output behind 0.52 MOhm. Each drain chain is
+eight 0p35 stripes (14.96 um, about 110 kOhm each) and then 16, 8, 4 and 2
+units down to ``a`` or ``b``, so their switches sit at the pair's inputs,
+where their capacitance adds no pole to the loop. The stripes were
+shortened from 16.5 um so that the drains keep the same 6.5 mV below
+``vref`` as before at code 0000 (6.7 mV at tt in a probe of the vref
+bench at commit 3b3ec26).
+
+The segments sit 0.5 to 0.85 V above ``vss``. A standard nfet there is near
+threshold cold and a standard pfet never turns on, so each switch is a
+transmission gate of lvt devices with the pfet's well on its upper
+terminal. A deck of one gate carrying 1 uA gave:
+
+============================  ==============  =============
+Condition                     Source at       30 + 30 um
+============================  ==============  =============
+ss, -40 C, 1.62 V             0.80 V          247 Ohm
+ss, -40 C, 1.62 V             0.85 V          401 Ohm
+ss, 85 C, 1.62 V              0.55 V          72 Ohm
+tt, 27 C, 1.8 V               0.65 V          39 Ohm
+============================  ==============  =============
+
+The nfet carries the hot end and the pfet the cold end. R2's switches are
+30 um each (0.007 of a unit at tt, 0.044 at ss, -40 C, 1.62 V), and the
+chains' are 15 um, so a chain's step with its switch's resistance stays
+twice R2's. Code 0000 must give the untrimmed output, so bits 0 to 2
+short their segment when low and the sign bit shorts the 8-unit segment
+when high. One static CMOS inverter a bit (l = 0.5 um, for leakage) drives
+one gate of each pair, and the input drives the other straight, so no gate
+falls while the supply comes up (the failure table has the case). In power-down every segment and switch node hangs on
+the string, which the ``vref`` clamp and Q3 hold at ``vss``, and the drivers'
+inputs come from the sequencer's flops, so nothing floats.
+
+Steps and range
+~~~~~~~~~~~~~~~
+
+The trim bench steps the port through the 16 codes in one transient at
+27 C and 1.8 V, 40 us a code, and reads each code's last 5 us. Every code
+settles to 0.05 mV within about 9 us at tt.
+
+==========  ===========  ===========  ============  =============
+Process     Step min     Step max     Range low     Range high
+==========  ===========  ===========  ============  =============
+tt          5.571 mV     5.714 mV     -44.92 mV     +39.19 mV
+ss          5.565 mV     5.710 mV     -44.88 mV     +39.16 mV
+ff          5.578 mV     5.720 mV     -44.97 mV     +39.24 mV
+==========  ===========  ===========  ============  =============
+
+(signoff sim trim, schematic, at commit b24ddda.) The largest step is the
+major carry, where three switches leave the string and one enters it.
+Against the hand budget the step is within 0.1 mV. At ss, -40 C and 1.62 V
+the steps read 4.07 to 4.79 mV and the range -34.5 and +29.6 mV, the PTAT
+scaling of the 27 C figures plus about 250 Ohm of switch resistance, so
+every switch still conducts there (signoff sim trim at ss_cold with vdd
+1.62 and temp -40, at commit 2b559c7).
+
+Extreme codes
+~~~~~~~~~~~~~
+
+The codes bear on the transient rows through M3's headroom and the
+switches' capacitance. We ran the wake, line and loop benches at codes
+0111 and 1000 beside 0000 at the points where each is worst, and kept a
+row where the code moves the figure (signoff sim, schematic, at commits
+b24ddda and 2b559c7):
+
+=================================  ===========  ===========  ===========
+Figure, point                      1000 (-8)    0000         0111 (+7)
+=================================  ===========  ===========  ===========
+wake overshoot, ff, 1.62 V, 85 C   13.00 mV     13.67 mV     13.39 mV
+100 mV step, ff, 85 C, 1 pF        4.62 mV      5.89 mV      8.33 mV
+line_dc, ff, 85 C                  0.276 mV     0.518 mV     1.065 mV
+line_dc, ff, -40 C                 -0.023 mV                 0.301 mV
+100 mV step, ss, -40 C, 1 pF       4.82 mV      5.28 mV      5.76 mV
+line_dc, ss, 85 C                  0.106 mV     0.259 mV     0.607 mV
+loop_pm, ff_hot, 10 pF             58.90 deg    58.82 deg
+loop_pm, tt, 10 pF                 63.12 deg    63.03 deg
+=================================  ===========  ===========  ===========
+
+The trim's capacitance on ``a``, ``b`` and ``e3`` raised the worst wake
+overshoot from 12.3 to 13.7 mV at code 0000 (schematic, ff, 1.62 V, 85 C,
+1 pF, the previous circuits at commit d1a11f7 against 3b3ec26), and the
+codes hardly move it, since the preset now ends the hand-over before the
+output branch's drop matters. The settled line shift grows at +7, because
+M3 and the sources lose 40 mV of headroom at 1.62 V and 85 C, and it is
+the figure where a code bites: four mismatch samples at ff, 85 C and +7
+read 0.22 to 1.33 mV, one of them over the 1.2 mV row, against 0.19 to
+0.63 mV at code 0000 (signoff sim line --samples 4 at commit 2b559c7). A part gets +7 only when it sits about
+39 mV low, so this is a case of three-sigma parts at the hot, fast, low
+supply corner. It stays on the open list with its figures.
+
+Power-down and start-up hold at the extreme codes. At ff_hot the
+power-down current is 0.185 nA at codes 0111, 0000 and 1000 (0.142 nA
+before the trim), and the enabled current moves by under 3 nA. The 10 and
+100 us ramps at ff, 1.62 V, 85 C with 1 pF overshoot by 12.7 and 18.5 mV at
+0111 and 12.3 and 15.4 mV at 1000 (signoff sim power and startup at
+commit 2b559c7). The 1 ms ramp at ss, 1.98 V, 85 C overshoots by 25.4 mV
+at 0000 and 26.7 mV at 0111, which no row covers. It is listed in
+``signoff/pending`` with three attempts in the table at the end.
+
+Production procedure
+~~~~~~~~~~~~~~~~~~~~
+
+The trim_search deck runs the procedure of the datasheet on one mismatch
+sample in one ngspice process: the macro with ``topal_seq`` in Icarus, 27 C
+and 1.8 V, 1 pF of load and the stated meter on ``vref`` (1 GOhm, 5 pF,
+0.5 nA out of the pin). It reads the output 27 us after ``ready``, computes
+the code in the control block, writes it to ``trim_in`` while the
+transient is stopped, lets ``en`` fall for 1 us, reads again after the
+next ``ready``, and corrects by one step if it still misses by more than
+6 mV. ``benches/trim_search.py`` checks every step against
+``model/trim.py`` and prints the trimmed error and the code.
+
+The meter reads the target 0.89 mV low through the output's 0.52 MOhm,
+so the deck aims at that reading. A 10 MOhm meter would read 60 mV low
+and push every part to code 0111.
+
+Over 20 samples at tt the codes ran from 1000 to 0100 and the trimmed
+error from -4.68 to +2.24 mV (signoff sim trim_search --samples 20 at
+commit 8677824, 63 s a sample). The largest error is a part that read
+44.0 mV high and got the clamped code 1000, which corrects 44.9 mV. No
+sample needed the correction step.
+
 Output noise
 ------------
 

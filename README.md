@@ -9,17 +9,19 @@ TOPAL is a power-gated 1.2 V bandgap reference for SKY130. It sets the reference
      M1            M2        M3a  M3b        topal_amp: bias, tail, mirror,
       | a           | b          | vref       transconductor, diode on g, Cc
       |             |            +--- 1 to 10 pF  |
-    Q1 (1)         R1           R2                |
+    Q1 (1)         R1           R2  <- trim       |
       |             |            |           topal_pair: lvt inputs a, b
      vss          Q2 (8)       Q3 (2)             |
                     |            |                |
                    vss          vss     g: gate of the diode, gates of M1 to M3b
 
-   en, clk --> topal_seq --> pd_n --> topal_pd (buffer, clamps)
-                         --> ready    topal_startup (senses vref, presets db)
+   en, clk, trim_in --> topal_seq --> pd_n --> topal_pd (buffer, clamps)
+                                  --> ready    topal_startup (senses vref, presets db)
+                                  --> trim     topal_trim (segment switches of R2
+                                               and of the drain resistors)
 ```
 
-The amplifier holds the branch nodes `a` and `b` at the same voltage, so both core branches carry dVBE / R1 (0.5 uA at 27 C). The output branch is a replica at twice that current, and VREF = VBE3 + 2 (R2 / R1) dVBE with R1 of 20 res_xhigh_po units and R2 of 87. The load hangs on the output branch, outside the loop, so the loop does not see it. The amplifier's second stage is an NMOS transconductor whose current flows into a PMOS diode, one unit of the branch sources, and the diode's gate is the gate line `g`. The source-gate voltage of every branch source is therefore set by a current that does not depend on the supply, and a supply step moves `g` with `vdd` instead of landing on the output branch. M1 and M2 reach `a` and `b` through about 2 R2 each, so all four sources sit at the same source-drain voltage and the settled output hardly moves with the supply. While the output is below its start-up threshold, the start-up joins the first-stage output to the mirror diode and to a replica of the transconductor and feeds them from the bias, so the transconductor comes up near its operating current and the loop takes over from its operating point, once. In power-down every node of the macro is clamped to a rail, so a wake-up starts from the same state after any length of sleep. The design and its figures are explained in `doc/design_notes.rst`, and the review of the plan is in `doc/design_review.rst`.
+The amplifier holds the branch nodes `a` and `b` at the same voltage, so both core branches carry dVBE / R1 (0.5 uA at 27 C). The output branch is a replica at twice that current, and VREF = VBE3 + 2 (R2 / R1) dVBE with R1 of 20 res_xhigh_po units and R2 of 87. The load hangs on the output branch, outside the loop, so the loop does not see it. The amplifier's second stage is an NMOS transconductor whose current flows into a PMOS diode, one unit of the branch sources, and the diode's gate is the gate line `g`. The source-gate voltage of every branch source is therefore set by a current that does not depend on the supply, and a supply step moves `g` with `vdd` instead of landing on the output branch. M1 and M2 reach `a` and `b` through about 2 R2 each, so all four sources sit at the same source-drain voltage and the settled output hardly moves with the supply. While the output is below its start-up threshold, the start-up joins the first-stage output to the mirror diode and to a replica of the transconductor and feeds them from the bias, so the transconductor comes up near its operating current and the loop takes over from its operating point, once. In power-down every node of the macro is clamped to a rail, so a wake-up starts from the same state after any length of sleep. A 4-bit two's-complement code on `trim[3:0]` shorts segments of R2 and matching segments of the drain resistors of M1 and M2, in steps of about 5.6 mV at 27 C from -8 to +7, and 0000 gives the untrimmed output. The sequencer takes the code from `trim_in[3:0]` while `pd_n` is low and holds it while the macro is on. The design and its figures are explained in `doc/design_notes.rst`, and the review of the plan is in `doc/design_review.rst`.
 
 ## Results
 
