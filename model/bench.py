@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "circuits"))
 
 import topal_model as model  # noqa: E402
 import topal_res  # noqa: E402
+import trim  # noqa: E402
 
 DECKS = ROOT / "model" / "decks"
 
@@ -37,6 +38,13 @@ YIELD_SEED = 1
 FULL_CHECKS = 100
 VREF_WINDOW = (1.176, 1.224)
 TC_LIMIT = 60.0
+
+# production trim at 27 C, read by a 1 GOhm meter that draws 0.5 nA, and its window
+TRIM_TEMP = 27.0
+METER_OHM = 1e9
+METER_LEAKAGE = 0.5e-9
+TRIM_WINDOW = 0.005
+SWITCH_CURRENT = 1e-6
 
 # movement allowed over the last 10 us of each point of the macro's sweep
 SETTLE_LIMIT = 0.05e-3
@@ -203,6 +211,80 @@ def run_branch(folder, base, temps, gates, core, output):
     return by_temperature(read_columns(Path(folder) / "branch.txt", 4), temps, len(gates))
 
 
+def switch_units(folder, base, corner, points):
+    """On-resistance of each of R2's trim switches over temperature, in units of R2's unit.
+
+    All four switches are on at code 1000, each beside e3, which sits where the loop puts it.
+    """
+    temps = corner.temps
+    e3 = np.array([np.interp(np.log(p.output_current), np.log(2 * corner.core_current), corner.vbe3[k])
+                   for k, p in enumerate(points)])
+    tokens = dict(base, I_R2=SWITCH_CURRENT, E3_PWL=pwl(temps, e3))
+    run_ngspice(write_deck("switches", folder, tokens), folder)
+    return read_switches(Path(folder) / "switches.txt", temps)
+
+
+def read_switches(path, temps):
+    """Switch on-resistances in units from the switch run (temperature, fixed part, four switches in ohms)."""
+    data = read_columns(path, 5)
+    if data.shape[0] != len(temps) or not np.allclose(data[:, 0], temps):
+        raise BenchError("the switch run does not cover the temperature grid")
+    unit = data[:, 1] / topal_res.R2_FIXED_UNITS
+    switches = data[:, 2:].T
+    if np.any(switches <= 0) or np.any(switches > 0.1 * unit):
+        raise BenchError("a trim switch reads outside 0 to a tenth of a unit")
+    return switches / unit
+
+
+def trim_ratios(r2_units, switches):
+    """R2's ratio over temperature at every code, indexed by code - CODE_MIN."""
+    return np.array([model.trim_r2_ratio(code, r2_units, topal_res.TRIM_WEIGHTS, switches)
+                     for code in range(trim.CODE_MIN, trim.CODE_MAX + 1)])
+
+
+def at_temperature(temps, temp):
+    """Weights that interpolate a curve on the grid at one temperature."""
+    return np.array([np.interp(temp, temps, row) for row in np.eye(len(temps))])
+
+
+def production_trim(temps, curves, terms, ratios, source_ohm, target_v=trim.TARGET_V):
+    """Codes that the production trim writes, each part read at its own output and output resistance."""
+    weights = at_temperature(temps, TRIM_TEMP)
+    outputs, trimmed_terms, steps = curves @ weights, terms @ weights, ratios @ weights - 1
+    codes = [
+        model.trim_part(lambda code, v=v, p=p: v + steps[code - trim.CODE_MIN] * p,
+                        lambda code: source_ohm[code - trim.CODE_MIN], METER_OHM, METER_LEAKAGE, target_v)
+        for v, p in zip(outputs, trimmed_terms)
+    ]
+    return np.array(codes)
+
+
+def source_resistances(corner, points, ratios, scale):
+    """Output resistance at the trim temperature at every code."""
+    weights = at_temperature(corner.temps, TRIM_TEMP)
+    return np.array([
+        weights @ [model.output_resistance(corner, k, p, scale[k], ratio[k]) for k, p in enumerate(points)]
+        for ratio in ratios
+    ])
+
+
+def trim_figures(temps, curves, codes, target_v):
+    weights = at_temperature(temps, TRIM_TEMP)
+    error = curves @ weights - target_v
+    tc = model.box_tc_ppm(temps, curves)
+    return {
+        "window": float(np.mean(np.abs(error) <= TRIM_WINDOW * target_v)),
+        "tc": float(np.mean(tc <= TC_LIMIT)),
+        "error_mean": float(error.mean()),
+        "error_sigma": float(error.std(ddof=1)),
+        "tc_p50": float(np.percentile(tc, 50)),
+        "tc_p90": float(np.percentile(tc, 90)),
+        "tc_p99": float(np.percentile(tc, 99)),
+        "tc_worst": float(tc.max()),
+        "clamped": float(np.mean((codes == trim.CODE_MIN) | (codes == trim.CODE_MAX))),
+    }
+
+
 def transistor_curve(env, folder, temps):
     base = {"HEADER": env["HEADER"], "NETLIST": env["NETLIST"], "ROOT": ROOT,
             "T_START": T_START, "T_STEP": T_STEP, "COUNT": len(temps), "TEMPS": " ".join(f"{t:g}" for t in temps)}
@@ -366,14 +448,14 @@ def main():
     temps = corner.temps
     corner_index = int(np.argmin(np.abs(temps - corner_temp)))
 
-    modelled = model.vref_curve(corner, corner_temp=corner_temp)
+    modelled, modelled_ptat = model.output_curves(corner, corner_temp=corner_temp)
     transistors = transistor_curve(env, folder, temps)
     agreement = model.largest_difference(modelled, transistors)
 
     body_ohm, body_share, tc1, tc2, tnom = resistor_body(env, folder)
     scale = model.resistor_scale(temps, body_share, tc1, tc2, tnom)
-    silicon = model.vref_curve(silicon_corner(folder, base, corner, scale, drain_ohm, corner_temp),
-                               resistor_scale=scale, corner_temp=corner_temp)
+    silicon_blocks = silicon_corner(folder, base, corner, scale, drain_ohm, corner_temp)
+    silicon, silicon_ptat = model.output_curves(silicon_blocks, resistor_scale=scale, corner_temp=corner_temp)
 
     freq, macro_density, density = noise(env, folder, body_ohm)
     noise_rms = model.integrated_noise(freq, density, *NOISE_BAND)
@@ -381,15 +463,38 @@ def main():
 
     spread = unit_spread(env, folder, corner, corner_index, corner_temp)
     sigmas = model.sample_sigmas(spread, topal_res.R1_UNITS, topal_res.R2_UNITS)
-    slopes = model.sensitivities(corner, corner_temp, {name: 2 * value for name, value in sigmas.items()})
+    slopes, ptat_slopes = model.sensitivities(corner, corner_temp, {name: 2 * value for name, value in sigmas.items()})
     samples = model.draw_samples(spread, YIELD_SAMPLES, YIELD_SEED, topal_res.R1_UNITS, topal_res.R2_UNITS,
                                  corner_temp)
     curves = model.sample_curves(modelled, slopes, samples)
+    silicon_curves = model.sample_curves(silicon, slopes, samples)
     figures = model.yield_figures(temps, curves, VREF_WINDOW, TC_LIMIT, at_temp=corner_temp)
-    silicon_figures = model.yield_figures(temps, model.sample_curves(silicon, slopes, samples), VREF_WINDOW,
-                                          TC_LIMIT, at_temp=corner_temp)
+    silicon_figures = model.yield_figures(temps, silicon_curves, VREF_WINDOW, TC_LIMIT, at_temp=corner_temp)
 
-    # first-order sample curves against full solutions of the first samples
+    # production trim of every sample at 27 C, in ngspice terms and with the resistor coefficient restored
+    points = [model.solve_point(corner, k, corner_temp=corner_temp) for k in range(len(temps))]
+    silicon_points = [model.solve_point(silicon_blocks, k, resistor_scale=scale[k], corner_temp=corner_temp)
+                      for k in range(len(temps))]
+    switches = switch_units(folder, base, corner, points)
+    ratios = trim_ratios(topal_res.R2_UNITS, switches)
+    silicon_ratios = trim_ratios(topal_res.R2_UNITS, switches / scale)
+    source_ohm = source_resistances(corner, points, ratios, np.ones(len(temps)))
+    silicon_source_ohm = source_resistances(silicon_blocks, silicon_points, silicon_ratios, scale)
+
+    ptat_curves = model.sample_curves(modelled_ptat, ptat_slopes, samples)
+    codes = production_trim(temps, curves, ptat_curves, ratios, source_ohm)
+    trimmed = model.trimmed_curves(curves, ptat_curves, codes, ratios)
+    silicon_ptat_curves = model.sample_curves(silicon_ptat, ptat_slopes, samples)
+    silicon_codes = production_trim(temps, silicon_curves, silicon_ptat_curves, silicon_ratios, silicon_source_ohm)
+    silicon_trimmed = model.trimmed_curves(silicon_curves, silicon_ptat_curves, silicon_codes, silicon_ratios)
+
+    untrimmed_figures = trim_figures(temps, curves, np.zeros(YIELD_SAMPLES, dtype=int), trim.TARGET_V)
+    trimmed_figures = trim_figures(temps, trimmed, codes, trim.TARGET_V)
+    silicon_trimmed_figures = trim_figures(temps, silicon_trimmed, silicon_codes, trim.TARGET_V)
+    weights = at_temperature(temps, TRIM_TEMP)
+    step = ((ratios[1 - trim.CODE_MIN] - 1) * modelled_ptat) @ weights
+
+    # first-order sample curves against full solutions of the first samples, untrimmed and trimmed
     full = np.array([
         model.vref_curve(corner, model.Mismatch(**{name: float(values[k]) for name, values in samples.items()}),
                          corner_temp=corner_temp)
@@ -398,7 +503,19 @@ def main():
     linear_error = model.largest_difference(full, curves[:FULL_CHECKS])
     full_sigma = np.std(full[:, corner_index], ddof=1)
     linear_sigma = np.std(curves[:FULL_CHECKS, corner_index], ddof=1)
+    full_trimmed = np.array([
+        model.vref_curve(corner, model.Mismatch(**{name: float(values[k]) for name, values in samples.items()}),
+                         corner_temp=corner_temp, r2_ratio=ratios[codes[k] - trim.CODE_MIN])
+        for k in range(FULL_CHECKS)
+    ])
+    trim_linear_error = model.largest_difference(full_trimmed, trimmed[:FULL_CHECKS])
 
+    np.savez(Path(folder) / "trim.npz", temps=temps, modelled=modelled, modelled_ptat=modelled_ptat, silicon=silicon,
+             silicon_ptat=silicon_ptat, ratios=ratios, silicon_ratios=silicon_ratios, source_ohm=source_ohm,
+             silicon_source_ohm=silicon_source_ohm,
+             **{f"slope_{name}": value for name, value in slopes.items()},
+             **{f"ptat_slope_{name}": value for name, value in ptat_slopes.items()},
+             **{f"sample_{name}": value for name, value in samples.items()})
     np.savetxt(Path(folder) / "model_vref.csv", np.column_stack([temps, transistors, modelled, silicon]),
                delimiter=",", header="temp_c,vref_transistors_v,vref_model_v,vref_silicon_v", comments="")
     np.savetxt(Path(folder) / "model_noise.csv", np.column_stack([freq, macro_density, density]),
@@ -435,6 +552,25 @@ def main():
         "yield_tc_silicon_pct": silicon_figures["share_tc"] * 100,
         "yield_silicon_pct": silicon_figures["share_both"] * 100,
         "yield_linear_error_mv": linear_error * 1e3,
+        "output_kohm": source_ohm[-trim.CODE_MIN] / 1e3,
+        "trim_step_mv": step * 1e3,
+        "untrim_window_pct": untrimmed_figures["window"] * 100,
+        "trim_window_pct": trimmed_figures["window"] * 100,
+        "trim_window_silicon_pct": silicon_trimmed_figures["window"] * 100,
+        "trim_error_mean_mv": trimmed_figures["error_mean"] * 1e3,
+        "trim_error_sigma_mv": trimmed_figures["error_sigma"] * 1e3,
+        "trim_clamped_pct": trimmed_figures["clamped"] * 100,
+        "trim_tc_ngspice_pct": trimmed_figures["tc"] * 100,
+        "trim_tc_yield_pct": silicon_trimmed_figures["tc"] * 100,
+        "trim_tc_p50_ppm": trimmed_figures["tc_p50"],
+        "trim_tc_p90_ppm": trimmed_figures["tc_p90"],
+        "trim_tc_p99_ppm": trimmed_figures["tc_p99"],
+        "trim_tc_worst_ppm": trimmed_figures["tc_worst"],
+        "trim_tc_silicon_p50_ppm": silicon_trimmed_figures["tc_p50"],
+        "trim_tc_silicon_p90_ppm": silicon_trimmed_figures["tc_p90"],
+        "trim_tc_silicon_p99_ppm": silicon_trimmed_figures["tc_p99"],
+        "trim_tc_silicon_worst_ppm": silicon_trimmed_figures["tc_worst"],
+        "trim_linear_error_mv": trim_linear_error * 1e3,
         "full_sigma_mv": full_sigma * 1e3,
         "linear_sigma_mv": linear_sigma * 1e3,
     }

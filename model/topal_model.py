@@ -5,6 +5,8 @@ from dataclasses import dataclass, field, replace
 import numpy as np
 from scipy.optimize import brentq
 
+import trim
+
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
@@ -93,7 +95,7 @@ def _log_interp(current, grid, values):
     return np.interp(np.log(current), np.log(grid), values)
 
 
-def solve_point(corner, index, mismatch=None, resistor_scale=1.0, corner_temp=27.0):
+def solve_point(corner, index, mismatch=None, resistor_scale=1.0, corner_temp=27.0, r2_ratio=1.0):
     """Closed-loop operating point at one temperature.
 
     The amplifier holds V(a) - V(b) at the input difference vid that puts its output on the
@@ -104,7 +106,8 @@ def solve_point(corner, index, mismatch=None, resistor_scale=1.0, corner_temp=27
 
     K is 2 R2 / R1 with the sources' own ratio in it. The amplifier's finite gain and its
     offset both enter through vid, which reaches the output times K plus the shift of VBE3 with
-    the current, about 9 here.
+    the current, about 9 here. r2_ratio is R2 at a trim code against R2 at code 0000; the drain
+    chains follow R2, so the sources' ratios hold and the trim moves only K.
     """
     m = mismatch or Mismatch()
     temp = corner.temps[index]
@@ -149,17 +152,84 @@ def solve_point(corner, index, mismatch=None, resistor_scale=1.0, corner_temp=27
     _, i2, i3 = currents(gate)
     delta_vbe, drop = core(gate)
     vid = delta_vbe - drop
-    r2 = np.interp(i3, 2 * grid, corner.r2[index]) * resistor_scale * (1 + m.r2)
+    r2 = np.interp(i3, 2 * grid, corner.r2[index]) * resistor_scale * (1 + m.r2) * r2_ratio
     vbe3 = _log_interp(i3, 2 * grid, corner.vbe3[index]) + m.vbe3 * ptat
     gain_k = i3 * r2 / drop
     return Point(vbe3 + gain_k * (delta_vbe - vid), vbe3, delta_vbe, gain_k, vid, i2, i3, gate)
 
 
-def vref_curve(corner, mismatch=None, resistor_scale=None, corner_temp=27.0):
-    scale = np.ones(len(corner.temps)) if resistor_scale is None else np.asarray(resistor_scale)
-    return np.array([
-        solve_point(corner, k, mismatch, scale[k], corner_temp).vref for k in range(len(corner.temps))
-    ])
+def output_curves(corner, mismatch=None, resistor_scale=None, corner_temp=27.0, r2_ratio=None):
+    """VREF(T) and its PTAT term K (dVBE - vid), which is the part that R2's trim scales."""
+    count = len(corner.temps)
+    scale = np.ones(count) if resistor_scale is None else np.asarray(resistor_scale)
+    ratio = np.ones(count) if r2_ratio is None else np.broadcast_to(r2_ratio, (count,))
+    points = [solve_point(corner, k, mismatch, scale[k], corner_temp, ratio[k]) for k in range(count)]
+    return np.array([p.vref for p in points]), np.array([p.vref - p.vbe3 for p in points])
+
+
+def vref_curve(corner, mismatch=None, resistor_scale=None, corner_temp=27.0, r2_ratio=None):
+    return output_curves(corner, mismatch, resistor_scale, corner_temp, r2_ratio)[0]
+
+
+def output_resistance(corner, index, point, resistor_scale=1.0, r2_ratio=1.0):
+    """DC output resistance: R2 in series with Q3's small-signal resistance, M3 an ideal source."""
+    grid = 2 * corner.core_current
+    r2 = np.interp(point.output_current, grid, corner.r2[index]) * resistor_scale * r2_ratio
+    slope = np.gradient(corner.vbe3[index], grid)
+    return float(r2 + np.interp(point.output_current, grid, slope))
+
+
+def segment_switches(code):
+    """On state of each trim switch, largest segment first.
+
+    The sign bit shorts the largest segment when high and the other bits short theirs when low,
+    so code 0000 keeps only the largest segment in R2.
+    """
+    sign, *others = trim.bits(code)
+    return (sign == 1, *(bit == 0 for bit in others))
+
+
+def trim_r2_ratio(code, r2_units, weights, switch_units):
+    """R2 at a code against R2 at code 0000.
+
+    R2 holds its fixed units, the segments whose switch is off and the switches that are on, all
+    in units of R2's unit: R2(c) = 87 + c units plus the on-resistance of the switches that are on.
+    switch_units has one entry a switch, largest segment first, a number or an array over temperature.
+    """
+    if len(weights) != trim.BITS or len(switch_units) != trim.BITS:
+        raise ValueError(f"the trim has {trim.BITS} segments and as many switches")
+
+    def total(code):
+        on = segment_switches(code)
+        units = r2_units - weights[0] + sum(w for w, shorted in zip(weights, on) if not shorted)
+        return units + sum(s for s, shorted in zip(switch_units, on) if shorted)
+
+    return total(code) / total(0)
+
+
+def trim_part(output_at, source_ohm_at, meter_ohm, leakage_a, target_v=trim.TARGET_V, step_v=trim.STEP_V):
+    """Code that the production trim leaves on one part.
+
+    output_at(code) and source_ohm_at(code) give the part's settled output and output resistance
+    at a code at the trim temperature. The part is read at code 0000, written with the code for
+    that reading, read again and moved one step if it still misses the target by the limit.
+    """
+    def reading(code):
+        return trim.meter_reading(output_at(code), source_ohm_at(code), meter_ohm, leakage_a)
+
+    code = trim.code_for(reading(0), target_v, step_v)
+    return trim.correction(code, reading(code), target_v)
+
+
+def trimmed_curves(curves, trimmed_terms, codes, ratios):
+    """Each sample's curve with its trimmed term scaled by R2's ratio at the sample's code.
+
+    ratios[code - CODE_MIN] is the ratio over temperature. For R2's trim the trimmed term is the
+    PTAT term K (dVBE - vid).
+    """
+    codes = np.asarray(codes)
+    scale = np.asarray(ratios)[codes - trim.CODE_MIN]
+    return curves + (scale - 1) * trimmed_terms
 
 
 def resistor_scale(temps, body_share, tc1, tc2, tnom):
@@ -173,17 +243,19 @@ def resistor_scale(temps, body_share, tc1, tc2, tnom):
 
 
 def sensitivities(corner, corner_temp, steps):
-    """d VREF(T) / d parameter for each mismatch parameter, by central differences.
+    """d VREF(T) / d parameter and the same for the PTAT term, for each mismatch parameter.
 
-    Steps near two sigma of each parameter make each slope a secant over the bulk of the spread.
+    Central differences with steps near two sigma of each parameter make each slope a secant
+    over the bulk of the spread.
     """
-    slopes = {}
+    slopes, ptat_slopes = {}, {}
     for name in Mismatch().names:
         step = steps[name]
-        plus = vref_curve(corner, replace(Mismatch(), **{name: step}), corner_temp=corner_temp)
-        minus = vref_curve(corner, replace(Mismatch(), **{name: -step}), corner_temp=corner_temp)
-        slopes[name] = (plus - minus) / (2 * step)
-    return slopes
+        plus = output_curves(corner, replace(Mismatch(), **{name: step}), corner_temp=corner_temp)
+        minus = output_curves(corner, replace(Mismatch(), **{name: -step}), corner_temp=corner_temp)
+        slopes[name] = (plus[0] - minus[0]) / (2 * step)
+        ptat_slopes[name] = (plus[1] - minus[1]) / (2 * step)
+    return slopes, ptat_slopes
 
 
 def sample_sigmas(spread, r1_units, r2_units):

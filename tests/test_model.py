@@ -6,6 +6,7 @@ import pytest
 
 import bench
 import topal_model as model
+import trim
 
 CASES = Path(__file__).parent / "cases"
 
@@ -182,6 +183,123 @@ def test_sample_curves_add_each_slope():
     assert np.allclose(curves, [[1.201, 1.212], [1.2, 1.208]])
 
 
+# output trim
+
+def test_segment_switches_follow_the_bits():
+    assert model.segment_switches(0) == (False, True, True, True)
+    assert model.segment_switches(-8) == (True, True, True, True)
+    assert model.segment_switches(-1) == (True, False, False, False)
+    assert model.segment_switches(7) == (False, False, False, False)
+    assert model.segment_switches(5) == (False, False, True, False)
+
+
+def test_trim_ratio_is_87_plus_code_units():
+    for code in range(trim.CODE_MIN, trim.CODE_MAX + 1):
+        ratio = model.trim_r2_ratio(code, 87, (8, 4, 2, 1), (0, 0, 0, 0))
+        assert ratio == pytest.approx((87 + code) / 87, rel=1e-12)
+
+
+def test_trim_ratio_with_switches_on():
+    # 0.01 unit a switch: three are on at code 0000, none at +7, all four at -8, one at -1
+    switches = (0.01, 0.01, 0.01, 0.01)
+    assert model.trim_r2_ratio(7, 87, (8, 4, 2, 1), switches) == pytest.approx(94 / 87.03, rel=1e-12)
+    assert model.trim_r2_ratio(-8, 87, (8, 4, 2, 1), switches) == pytest.approx(79.04 / 87.03, rel=1e-12)
+    assert model.trim_r2_ratio(-1, 87, (8, 4, 2, 1), switches) == pytest.approx(86.01 / 87.03, rel=1e-12)
+    over_temperature = [np.array([0.01, 0.02])] * 4
+    assert np.allclose(model.trim_r2_ratio(7, 87, (8, 4, 2, 1), over_temperature), [94 / 87.03, 94 / 87.06])
+
+
+def test_trim_ratio_needs_four_switches():
+    with pytest.raises(ValueError):
+        model.trim_r2_ratio(0, 87, (8, 4, 2, 1), (0.01, 0.01, 0.01))
+    with pytest.raises(ValueError):
+        model.trim_r2_ratio(8, 87, (8, 4, 2, 1), (0, 0, 0, 0))
+
+
+def test_trim_step_is_ptat_through_k():
+    corner = ideal_corner()
+    vt = model.thermal_voltage(corner.temps)
+    ratio = 88 / 87
+    for index in range(3):
+        nominal = model.solve_point(corner, index)
+        trimmed = model.solve_point(corner, index, r2_ratio=ratio)
+        assert trimmed.vbe3 == pytest.approx(nominal.vbe3, abs=1e-9)
+        assert trimmed.core_current == pytest.approx(nominal.core_current, rel=1e-9)
+        # one unit of 87 in K = 2 R2 / R1 moves the output by K VT ln 8 / 87
+        expected = 2 * R2 / R1 * vt[index] * math.log(8) / 87
+        assert trimmed.vref - nominal.vref == pytest.approx(expected, rel=1e-3)
+
+
+def test_output_curves_give_the_ptat_term():
+    corner = ideal_corner()
+    vref, ptat = model.output_curves(corner)
+    vt = model.thermal_voltage(corner.temps)
+    assert np.allclose(ptat, 2 * R2 / R1 * vt * math.log(8), rtol=1e-4)
+    assert np.allclose(vref, model.vref_curve(corner))
+    assert np.allclose(model.output_curves(corner, r2_ratio=1.1)[1], 1.1 * ptat, rtol=1e-9)
+
+
+def test_sensitivities_of_the_offset():
+    corner = ideal_corner()
+    steps = {name: 1e-3 for name in model.Mismatch().names}
+    slopes, ptat_slopes = model.sensitivities(corner, 27.0, steps)
+    k = 2 * R2 / R1
+    assert ptat_slopes["offset"][1] == pytest.approx(-k, rel=0.02)
+    assert slopes["offset"][1] == pytest.approx(-(k + 1 / math.log(8)), rel=0.02)
+    # R2 scales the PTAT term alone
+    _, ptat = model.output_curves(corner)
+    assert np.allclose(ptat_slopes["r2"], ptat, rtol=1e-3)
+    assert np.allclose(slopes["r2"], ptat, rtol=1e-3)
+
+
+def test_output_resistance_is_r2_and_q3():
+    corner = ideal_corner()
+    point = model.solve_point(corner, 1)
+    vt = model.thermal_voltage(27.0)
+    assert point.output_current == pytest.approx(2 * vt * math.log(8) / R1, rel=1e-3)
+    expected = R2 + vt / point.output_current
+    assert model.output_resistance(corner, 1, point) == pytest.approx(expected, rel=1e-3)
+    assert model.output_resistance(corner, 1, point) == pytest.approx(514e3, rel=0.01)
+    assert model.output_resistance(corner, 1, point, r2_ratio=88 / 87) == pytest.approx(expected + R2 / 87, rel=1e-3)
+
+
+def linear_part(error_v, step_v):
+    return lambda code: trim.TARGET_V + error_v + code * step_v
+
+
+def test_trim_part_known_codes():
+    assert model.trim_part(linear_part(-11.2e-3, 5.6e-3), lambda code: 0.0, 1e9, 0.0) == 2
+    assert model.trim_part(linear_part(16.8e-3, 5.6e-3), lambda code: 0.0, 1e9, 0.0) == -3
+
+
+def test_trim_part_corrects_a_short_step_both_ways():
+    # a step of 3 mV against the nominal 5.6: 20 mV low gives 4 and 8 mV left, so one more step
+    assert model.trim_part(linear_part(-20e-3, 3e-3), lambda code: 0.0, 1e9, 0.0) == 5
+    assert model.trim_part(linear_part(20e-3, 3e-3), lambda code: 0.0, 1e9, 0.0) == -5
+
+
+def test_trim_part_reads_through_the_meter():
+    # 3.2 mV high is 0.57 step; the meter on 0.52 MOhm reads 0.89 mV low, which leaves 0.41 step
+    part = linear_part(3.2e-3, 5.6e-3)
+    assert model.trim_part(part, lambda code: 0.0, 1e9, 0.5e-9) == -1
+    assert model.trim_part(part, lambda code: 0.52e6, 1e9, 0.5e-9) == 0
+
+
+def test_trim_part_with_a_failed_reading_fails():
+    with pytest.raises(ValueError):
+        model.trim_part(lambda code: math.nan, lambda code: 0.0, 1e9, 0.0)
+
+
+def test_trimmed_curves_scale_the_term_at_each_code():
+    curves = np.array([[1.2, 1.2], [1.21, 1.22]])
+    terms = np.array([[0.5, 0.6], [0.4, 0.3]])
+    ratios = np.ones((16, 2))
+    ratios[1 - trim.CODE_MIN] = [1.01, 1.02]
+    ratios[0] = [0.9, 0.95]
+    trimmed = model.trimmed_curves(curves, terms, [1, -8], ratios)
+    assert np.allclose(trimmed, [[1.205, 1.212], [1.17, 1.205]])
+
+
 # the bench's reading of ngspice output
 
 def test_read_columns_known_answer():
@@ -289,3 +407,116 @@ def test_settled_curve_off_grid_fails():
 def test_settled_curve_without_movement_column_fails():
     with pytest.raises(bench.BenchError, match="columns"):
         bench.read_columns(CASES / "model_macro_tc.txt", 4)
+
+
+# the bench's trim
+
+def test_read_switches_known_answer():
+    units = bench.read_switches(CASES / "model_switches.txt", TEMPS)
+    assert units.shape == (4, 26)
+    # 44.95 Ohm against 446.07 kOhm / 79 at 25 C
+    assert units[0, 13] == pytest.approx(44.9496 / (447069.18 / 79), rel=1e-5)
+    assert units[3, 0] == pytest.approx(50.906 / (446746.44 / 79), rel=1e-4)
+
+
+def test_read_switches_garbled_fails():
+    with pytest.raises(bench.BenchError):
+        bench.read_switches(CASES / "model_switches_garbled.txt", TEMPS)
+
+
+def test_read_switches_negative_fails():
+    with pytest.raises(bench.BenchError, match="switch"):
+        bench.read_switches(CASES / "model_switches_negative.txt", TEMPS)
+
+
+def test_read_switches_off_grid_fails():
+    with pytest.raises(bench.BenchError, match="grid"):
+        bench.read_switches(CASES / "model_switches.txt", TEMPS[:-1])
+
+
+def test_at_temperature_weights():
+    assert np.allclose(bench.at_temperature([20.0, 25.0, 30.0], 27.0), [0, 0.6, 0.4])
+    assert np.array([[1.0, 2.0, 3.0]]) @ bench.at_temperature([20.0, 25.0, 30.0], 27.0) == pytest.approx(2.4)
+
+
+def ideal_trim(temps):
+    # no switches, and a PTAT term of 87 steps of 5.6 mV at 27 C
+    ratios = bench.trim_ratios(87, np.zeros((4, len(temps))))
+    terms = 87 * trim.STEP_V * (np.asarray(temps) + model.KELVIN) / (27 + model.KELVIN)
+    return ratios, terms
+
+
+def test_production_trim_known_codes():
+    temps = np.array([-40.0, 27.0, 85.0])
+    ratios, terms = ideal_trim(temps)
+    errors = np.array([-11.2e-3, 16.8e-3, 0.0, 60e-3, 3.2e-3])
+    curves = trim.TARGET_V + errors[:, None] + np.zeros(3)
+    ideal_meter = np.zeros(16)
+    codes = bench.production_trim(temps, curves, np.tile(terms, (5, 1)), ratios, ideal_meter)
+    assert list(codes) == [2, -3, 0, -8, -1]
+    # the meter on 0.52 MOhm reads 0.89 mV low, so the last part stays at 0000
+    loaded = bench.production_trim(temps, curves, np.tile(terms, (5, 1)), ratios, np.full(16, 0.52e6))
+    assert list(loaded) == [2, -3, 0, -8, 0]
+
+
+def test_trimmed_constant_error_leaves_a_tilt():
+    # 11.2 mV of constant error taken out at 27 C by a PTAT step leaves 11.2 mV (1 - T / 300.15 K)
+    temps = np.array([-40.0, 27.0, 85.0])
+    ratios, terms = ideal_trim(temps)
+    curves = np.array([np.full(3, trim.TARGET_V - 11.2e-3)])
+    codes = bench.production_trim(temps, curves, terms[None, :], ratios, np.zeros(16))
+    trimmed = model.trimmed_curves(curves, terms[None, :], codes, ratios)
+    kelvin = temps + model.KELVIN
+    assert np.allclose(trimmed[0], trim.TARGET_V - 11.2e-3 * (1 - kelvin / 300.15), atol=1e-9)
+    # 2.75 ppm/C for each millivolt corrected
+    assert model.box_tc_ppm(temps, trimmed[0]) == pytest.approx(2.75 * 11.2, rel=0.01)
+
+
+def test_trim_figures_in_both_orders():
+    temps = np.array([-40.0, 27.0, 85.0])
+    inside = np.array([1.2125, 1.2125, 1.2125])
+    tilted = np.array([1.2125 - 10e-3, 1.2125 + 7e-3, 1.2125 + 12e-3])
+    for curves, codes in ((np.array([inside, tilted]), np.array([0, 7])), (np.array([tilted, inside]), np.array([7, 0]))):
+        figures = bench.trim_figures(temps, curves, codes, trim.TARGET_V)
+        assert figures["window"] == 0.5
+        assert figures["tc"] == 0.5
+        assert figures["tc_worst"] == pytest.approx(22e-3 / (np.mean(tilted) * 125) * 1e6, rel=1e-9)
+        assert figures["clamped"] == 0.5
+        assert figures["error_mean"] == pytest.approx(3.5e-3)
+
+
+# trim alternatives
+
+def study_data(offsets):
+    # flat nominal output, the offset alone: 9.2 at the output, 8.7 of it through the PTAT term
+    import trim_study
+    temps = np.array([-40.0, 27.0, 85.0])
+    kelvin = (temps + model.KELVIN) / (27 + model.KELVIN)
+    ratios, _ = ideal_trim(temps)
+    data = {"temps": temps, "modelled": np.full(3, trim.TARGET_V), "silicon": np.full(3, trim.TARGET_V),
+            "modelled_ptat": 0.4872 * kelvin, "silicon_ptat": 0.4872 * kelvin, "ratios": ratios,
+            "silicon_ratios": ratios, "source_ohm": np.zeros(16), "silicon_source_ohm": np.zeros(16)}
+    for name in model.Mismatch().names:
+        data[f"slope_{name}"] = np.full(3, -9.2 if name == "offset" else 0.0)
+        data[f"ptat_slope_{name}"] = np.full(3, -8.7 if name == "offset" else 0.0)
+        data[f"sample_{name}"] = np.array(offsets if name == "offset" else [0.0] * len(offsets))
+    return trim_study, data
+
+
+def test_study_constant_error_in_both_orders():
+    # 1.2 mV of offset is 11.04 mV at the output: two steps of R2 leave 2.75 ppm/C a millivolt of tilt
+    for offsets in ([1.2e-3, -1.2e-3], [-1.2e-3, 1.2e-3]):
+        trim_study, data = study_data(offsets)
+        ptat = trim_study.trimmed_figures(data, "silicon")
+        assert ptat["tc_worst"] == pytest.approx(2.75 * 11.04, rel=0.02)
+        assert ptat["window"] == 1.0
+        output = trim_study.trimmed_figures(data, "ngspice", output_trim=True)
+        assert output["tc_worst"] < 0.5
+        halved = trim_study.trimmed_figures(data, "ngspice", offset_scale=0.5)
+        assert halved["tc_worst"] == pytest.approx(2.75 * 5.52, rel=0.05)
+
+
+def test_study_without_a_run_fails(tmp_path):
+    import trim_study
+    with pytest.raises(bench.BenchError, match="trim.npz"):
+        trim_study.load(tmp_path)
