@@ -45,6 +45,8 @@ METER_OHM = 1e9
 METER_LEAKAGE = 0.5e-9
 TRIM_WINDOW = 0.005
 SWITCH_CURRENT = 1e-6
+# a tenth of a resistor unit
+SWITCH_LIMIT = 560.0
 
 # movement allowed over the last 10 us of each point of the macro's sweep
 SETTLE_LIMIT = 0.05e-3
@@ -145,7 +147,14 @@ def characterise(env, folder):
     run_ngspice(write_deck("res", folder, tokens), folder)
     res = by_temperature(read_columns(Path(folder) / "res.txt", 2), temps, len(currents))
     r1 = (res[:, :, 1] - float(tokens["V_E2"])) / currents
-    r2 = (res[:, :, 2] - float(tokens["V_E3"])) / (2 * currents)
+    r2_units_only = (res[:, :, 2] - float(tokens["V_E3"])) / (2 * currents)
+
+    # R2's trim switches, in series with the units; three are on at code 0000
+    switches = switch_ohms(folder, base, temps, core)
+    on_at_zero = sum(ohm for ohm, shorted in zip(switches, model.segment_switches(0)) if shorted)
+    r2 = r2_units_only + on_at_zero[:, None]
+    unit = np.array([np.interp(SWITCH_CURRENT, 2 * currents, row) for row in r2_units_only]) / topal_res.R2_UNITS
+    switch_units = switches / unit
 
     # branch sources against the gate line, with the drains at the first estimate
     vdd = float(env["VDD"])
@@ -185,7 +194,7 @@ def characterise(env, folder):
     if np.any(current <= 0):
         raise BenchError("M1 carries no current at the solved gate voltage")
     drain_ohm = (drain - core) / current
-    return corner, base, drain_ohm
+    return corner, base, drain_ohm, switch_units
 
 
 def silicon_corner(folder, base, corner, scale, drain_ohm, corner_temp):
@@ -211,29 +220,25 @@ def run_branch(folder, base, temps, gates, core, output):
     return by_temperature(read_columns(Path(folder) / "branch.txt", 4), temps, len(gates))
 
 
-def switch_units(folder, base, corner, points):
-    """On-resistance of each of R2's trim switches over temperature, in units of R2's unit.
+def switch_ohms(folder, base, temps, e3):
+    """On-resistance of each of R2's trim switches over temperature, largest segment first.
 
-    All four switches are on at code 1000, each beside e3, which sits where the loop puts it.
+    All four are on at code 1000 and carry R2's current in series, each beside e3.
     """
-    temps = corner.temps
-    e3 = np.array([np.interp(np.log(p.output_current), np.log(2 * corner.core_current), corner.vbe3[k])
-                   for k, p in enumerate(points)])
     tokens = dict(base, I_R2=SWITCH_CURRENT, E3_PWL=pwl(temps, e3))
     run_ngspice(write_deck("switches", folder, tokens), folder)
     return read_switches(Path(folder) / "switches.txt", temps)
 
 
 def read_switches(path, temps):
-    """Switch on-resistances in units from the switch run (temperature, fixed part, four switches in ohms)."""
-    data = read_columns(path, 5)
+    """Switch on-resistances from the switch run (temperature, then one column a switch in ohms)."""
+    data = read_columns(path, 4)
     if data.shape[0] != len(temps) or not np.allclose(data[:, 0], temps):
         raise BenchError("the switch run does not cover the temperature grid")
-    unit = data[:, 1] / topal_res.R2_FIXED_UNITS
-    switches = data[:, 2:].T
-    if np.any(switches <= 0) or np.any(switches > 0.1 * unit):
-        raise BenchError("a trim switch reads outside 0 to a tenth of a unit")
-    return switches / unit
+    switches = data[:, 1:].T
+    if np.any(switches <= 0) or np.any(switches > SWITCH_LIMIT):
+        raise BenchError(f"a trim switch reads outside 0 to {SWITCH_LIMIT:g} Ohm")
+    return switches
 
 
 def trim_ratios(r2_units, switches):
@@ -443,7 +448,7 @@ def main():
     (Path(folder) / ".spiceinit").write_text("set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\n")
     corner_temp = float(env["TEMP"])
 
-    corner, base, drain_ohm = characterise(env, folder)
+    corner, base, drain_ohm, switches = characterise(env, folder)
     np.savez(Path(folder) / "corner.npz", **vars(corner))
     temps = corner.temps
     corner_index = int(np.argmin(np.abs(temps - corner_temp)))
@@ -475,7 +480,6 @@ def main():
     points = [model.solve_point(corner, k, corner_temp=corner_temp) for k in range(len(temps))]
     silicon_points = [model.solve_point(silicon_blocks, k, resistor_scale=scale[k], corner_temp=corner_temp)
                       for k in range(len(temps))]
-    switches = switch_units(folder, base, corner, points)
     ratios = trim_ratios(topal_res.R2_UNITS, switches)
     silicon_ratios = trim_ratios(topal_res.R2_UNITS, switches / scale)
     source_ohm = source_resistances(corner, points, ratios, np.ones(len(temps)))

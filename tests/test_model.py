@@ -412,11 +412,17 @@ def test_settled_curve_without_movement_column_fails():
 # the bench's trim
 
 def test_read_switches_known_answer():
-    units = bench.read_switches(CASES / "model_switches.txt", TEMPS)
-    assert units.shape == (4, 26)
-    # 44.95 Ohm against 446.07 kOhm / 79 at 25 C
-    assert units[0, 13] == pytest.approx(44.9496 / (447069.18 / 79), rel=1e-5)
-    assert units[3, 0] == pytest.approx(50.906 / (446746.44 / 79), rel=1e-4)
+    switches = bench.read_switches(CASES / "model_switches.txt", TEMPS)
+    assert switches.shape == (4, 26)
+    assert switches[0, 13] == pytest.approx(48.3917, rel=1e-5)
+    assert switches[3, 0] == pytest.approx(56.8220, rel=1e-5)
+
+
+def test_read_switches_above_a_tenth_of_a_unit_fails(tmp_path):
+    text = (CASES / "model_switches.txt").read_text().replace("4.83916722e+01", "5.83916722e+02")
+    (tmp_path / "switches.txt").write_text(text)
+    with pytest.raises(bench.BenchError, match="switch"):
+        bench.read_switches(tmp_path / "switches.txt", TEMPS)
 
 
 def test_read_switches_garbled_fails():

@@ -3,10 +3,9 @@ TOPAL split resistors at their branch currents over temperature
 .include @NETLIST@
 
 * the resistor ends sit near the emitter voltages of Q2 and Q3, R2 carries twice the R1 current
-Xres b e2 vref t8 t4 t2 t1 e3 0 topal_res
-* R2's segment switches at code 0000; the drain-chain side idles at vss
-Vdd vdd 0 {vdd}
-Xtrim vdd 0 0 0 0 0 t8 t4 t2 t1 e3 0 0 0 0 0 0 0 0 0 0 topal_trim
+* R2 at code 0000 keeps its 8-unit segment and shorts the others. The taps are tied here and the bench adds the
+* switches from their own run, because with the switches in this sweep ngspice can jump to a false state at ss_cold.
+Xres b e2 vref t8 e3 e3 e3 e3 0 topal_res
 Icore 0 sense @I_START@
 Vsense sense b 0
 Fr2 0 vref Vsense 2
