@@ -8,9 +8,9 @@ Xbranch vdd 0 g a b vref a8 a4 a2 a1 b8 b4 b2 b1 topal_branch
 Xtrim vdd 0 0 0 0 0 0 0 0 0 0 a8 a4 a2 a1 a b8 b4 b2 b1 b topal_trim
 Vg g 0 0
 
-* Each operating point starts with gmin stepping. A plain Newton start puts the drain chains' trim segments at
-* tens of volts a unit, where the kit's res_xhigh_po turns negative, and holds that false state from 25 to 45 C
-* at ss_cold.
+* Operating points are found by gmin stepping alone. A plain Newton start puts the drain chains' trim segments at
+* tens of volts a unit, where the kit's res_xhigh_po turns negative, and the sweep held that false state from 25
+* to 45 C at ss_cold.
 .option noopiter
 
 * drains at the core and output voltages that the loop sets at each temperature
