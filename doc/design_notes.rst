@@ -783,6 +783,11 @@ with every quantity on the right taken from a block run:
      - the currents of M1, M2 and M3a with M3b against the gate line, with
        ``a``, ``b`` and the output where the loop puts them (run twice, the
        second time at the solved output), and the drain voltage of M1
+   * - ``decks/switches.sp``
+     - the on-resistance of R2's four trim switches over temperature, all
+       on at code 1000 and beside ``e3``; ``decks/res.sp`` ties the taps
+       that code 0000 shorts, and the bench adds the three switches that
+       are on at that code
    * - ``decks/amp.sp``
      - the gate line against the input difference, at the core voltage of
        each temperature, so the amplifier's finite gain and systematic
@@ -852,6 +857,63 @@ terms and 90.6 % with the resistor coefficient restored. An error of M2 acts twi
 Q2 and through the ratio of the output current to the core current, and
 a pnp mismatch adds a PTAT term (about 13 ppm/C for one sigma), which sets
 the worst sample's TC (105 ppm/C in ngspice terms).
+
+Yield after trim
+~~~~~~~~~~~~~~~~
+
+A trim code c sets R2 to 87 + c units plus the switches that are on, and
+the drain chains switch with the same bits, so the sources' ratios hold
+and the code moves only K. The model therefore scales each sample's PTAT
+term K (dVBE - vid) by R2's ratio at its code, a step of 5.57 mV at 27 C
+at tt (5.51 mV at ss_cold, 5.59 mV at ff_hot). The bench runs the
+production trim on each of the 10,000 samples at 27 C: a reading at code
+0000 through a 1 GOhm meter that draws 0.5 nA, ``code_for`` of that
+reading, a second reading at the written code, and ``correction``. The
+meter sees the output through R2 and Q3 (520 kOhm at tt, 598 kOhm at
+ss_cold, 442 kOhm at ff_hot), so it reads 0.6 to 0.9 mV low, and trimmed
+parts sit about 0.6 mV above 1.2125 V on average.
+
+A PTAT step cancels a PTAT error at every temperature, but a constant
+error E taken out at 27 C leaves E (1 - T / 300.15 K), a tilt of 2.75
+ppm/C for each millivolt. The amplifier's offset is the constant part of
+the spread (about 8.2 mV of 11.1 mV at tt), and the pnp, resistor and
+source errors are the PTAT part. The trim therefore swaps the tilt of
+the PTAT errors for that of the offset. Nearly every part lands within
+0.5 % of the target, but the TC share in ngspice terms moves by a few
+points either way, and with the coefficient restored it falls at tt and
+ff_hot. The restored curves peak
+at 50 to 60 C (the ngspice ones at 0 to 10 C), so they already lean one
+way, and a tilt of that sign reaches 60 ppm/C first.
+
+.. list-table:: Yield before and after trim (model bench, signoff sim at commit e4ad62b, ss_cold at d37f21c, which differs in a deck comment; 10,000 samples; shares in %, TC in ppm/C)
+   :header-rows: 1
+
+   * - Corner
+     - Within 0.5 %, untrimmed / trimmed
+     - 60 ppm/C in ngspice terms, untrimmed / trimmed
+     - 60 ppm/C restored, untrimmed / trimmed
+     - 99th percentile restored, trimmed
+   * - tt
+     - 41.86 / 99.99
+     - 94.26 / 94.43
+     - 90.97 / 87.74
+     - 86.5
+   * - ss_cold
+     - 37.92 / 99.95
+     - 82.61 / 90.26
+     - 92.40 / 93.93
+     - 76.7
+   * - ff_hot
+     - 44.15 / 100.00
+     - 98.96 / 97.20
+     - 88.62 / 82.84
+     - 90.9
+
+Only parts at an end of the code range can miss 0.5 % (0.13 % of the
+parts at tt sit at an end, and 0.01 % miss). The trim_window row asks for 99.73 %, the share of a
+three-sigma window, which the range and the step of the trim meet with
+room. Both trim rows are stretch rows, since the specification sets no
+trimmed figure and both come from the model.
 
 Planted faults
 --------------
@@ -1478,6 +1540,41 @@ on the working tree of the attempt.
      - 20.4 and 17.7 mV at ss_cold, but dc_shift 0.86 and 1.18 mV. The
        trip at 1.16 times (13.3 mV) lies within the limit's mismatch and
        would inject current into ``da`` when settled
+     - no
+
+.. list-table:: Trimmed TC yield (``model/trim_study.py`` on the three model runs of "Yield after trim"; share within 60 ppm/C with the coefficient restored at tt, ss_cold and ff_hot, in %)
+   :header-rows: 1
+   :widths: 6 40 40 14
+
+   * - No.
+     - Change
+     - Result
+     - Kept
+   * - 1
+     - R2's trim as built, target 1.2125 V
+     - 87.74, 93.93, 82.84
+     - yes
+   * - 2
+     - Whole-output trim: a trimmed gain stage behind the core scales
+       VBE3 and the PTAT term together, with the same step and a low
+       output resistance
+     - 90.97, 92.40, 88.62, the shares before trim. It cancels the offset but
+       keeps the tilt of the PTAT errors. It would cost an amplifier of
+       about 1 uA with its own drift and noise, and headroom at 1.62 V
+     - no
+   * - 3
+     - Amplifier offset halved. Four times the pair's area gives about
+       0.55 of today's offset, since the mirror keeps its 0.25 mV
+     - 98.54, 99.87, 96.34. The pair would put about four times its gate
+       capacitance on ``a`` and ``b``. At ``b`` (about 118 kOhm) that is a
+       pole near 560 kHz against a crossover of 65 to 89 kHz, roughly 7
+       deg of the 61.9 deg margin (estimate, loop bench not run)
+     - no
+   * - 4
+     - Target 12 mV lower (1.2005 V), the best of the worst corner from
+       -16 to +6 mV in 1 mV steps
+     - 99.15, 98.72, 98.83, but in ngspice terms 53.81, 40.22 and 66.70. It acts as K
+       2.5 % lower, so it stakes the yield on the restored coefficient
      - no
 
 .. list-table:: Output noise (model bench at tt; transients at ff_hot with 1 pF; every earlier trial on the amplifier of the first stage at 0.2 uA)
