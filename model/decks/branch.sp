@@ -3,15 +3,12 @@ TOPAL branch sources against the gate line over temperature
 .include @NETLIST@
 
 Vdd vdd 0 {vdd}
-Xbranch vdd 0 g a b vref a8 a4 a2 a1 b8 b4 b2 b1 topal_branch
-* drain-chain switches at code 0000; R2's side idles at vss
-Xtrim vdd 0 0 0 0 0 0 0 0 0 0 a8 a4 a2 a1 a b8 b4 b2 b1 b topal_trim
+Xbranch vdd 0 g a b vref a8 a a a b8 b b b topal_branch
+* The drain chains' segments are tied as code 0000 shorts them, and their switches are left out: with the switches
+* in, a plain Newton start put the trim segments at tens of volts a unit, where the kit's res_xhigh_po turns
+* negative, and the sweep held that false state from 25 to 45 C at ss_cold. Gmin stepping at every point avoided
+* it but doubled the model bench's time. The three switches that are on add about 0.3 kOhm to 972 kOhm.
 Vg g 0 0
-
-* Operating points are found by gmin stepping alone. A plain Newton start puts the drain chains' trim segments at
-* tens of volts a unit, where the kit's res_xhigh_po turns negative, and the sweep held that false state from 25
-* to 45 C at ss_cold.
-.option noopiter
 
 * drains at the core and output voltages that the loop sets at each temperature
 Va a a_drive 0
