@@ -11,7 +11,7 @@ VENV = build/venv
 PYTHON = $(VENV)/bin/python
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-SIM_BENCHES = vref tc power loop startup wake wake_pd reenable psrr line zout model logic flow
+SIM_BENCHES = vref tc power loop startup wake wake_pd reenable psrr line trim trim_search zout model logic flow
 
 # crossings of the specification's ranges, from crossings/topal.toml, as name:supply:temperature
 CROSSINGS = ss_cold_1v98:1.98:-40 ss_hot_1v62:1.62:85 ff_hot_1v62:1.62:85 ff_cold_1v98:1.98:-40 \

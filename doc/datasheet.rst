@@ -49,6 +49,10 @@ Ports
      - topal
      - output
      - the reference, for a capacitive load of 1 to 10 pF
+   * - ``trim[3:0]``
+     - topal
+     - input
+     - trim code from ``topal_seq``, two's complement, 0000 untrimmed
    * - ``clk``
      - topal_seq
      - input
@@ -69,6 +73,14 @@ Ports
      - topal_seq
      - output
      - high while the reference is valid
+   * - ``trim_in[3:0]``
+     - topal_seq
+     - input
+     - trim code from the fuses or a register, taken while ``pd_n`` is low
+   * - ``trim[3:0]``
+     - topal_seq
+     - output
+     - the code held for the macro
 
 ``vref`` must see no DC load. Its output resistance is 518 kOhm at tt
 (440 to 593 kOhm over the corners), so a leakage of 1 nA moves the

@@ -126,7 +126,7 @@ Run the tests:
 make test
 ```
 
-Both commands create the Python environment `build/venv` from `requirements.txt` if it is missing and run from it, with its `bin` first on the path, so signoff's bench scripts use it too. `make sim` runs vref, tc, power, loop, startup, wake, wake_pd, reenable, psrr, line, zout, the model bench, the logic bench and the flow at tt without mismatch samples, on two cores (`make sim SIGNOFF_JOBS=8` takes more), prints every figure as signoff reports it and then the table of rows, and fails when a bench fails. `make plots` redraws the datasheet plots from fresh runs and records them in `doc/plots.txt`. `make crossings` runs the benches at the corners where the specification's ranges cross, which `crossings/topal.toml` adds, prints each row's figure at each corner, and is not part of CI.
+Both commands create the Python environment `build/venv` from `requirements.txt` if it is missing and run from it, with its `bin` first on the path, so signoff's bench scripts use it too. `make sim` runs vref, tc, power, loop, startup, wake, wake_pd, reenable, psrr, line, trim, trim_search, zout, the model bench, the logic bench and the flow at tt without mismatch samples, on two cores (`make sim SIGNOFF_JOBS=8` takes more), prints every figure as signoff reports it and then the table of rows, and fails when a bench fails. `make plots` redraws the datasheet plots from fresh runs and records them in `doc/plots.txt`. `make crossings` runs the benches at the corners where the specification's ranges cross, which `crossings/topal.toml` adds, prints each row's figure at each corner, and is not part of CI.
 
 CI (`.ci/run`) installs the Debian packages it uses, builds with `make`, runs `make test`, then `make signoff`, which runs `signoff run` on every configuration in `signoff/` from the same environment.
 
