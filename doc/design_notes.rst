@@ -1551,6 +1551,23 @@ it was seen.
        the input, so no gate falls at power-up (tc_box 41.49, 35.68 and
        29.70 ppm/C)
      - tc at ss_cold, commit 75e375e; the fix at commit 65735b0
+   * - Model bench at ss_cold: the resistor run put the output below
+       ``e3``
+     - With the trim switches in the sweep of R1 and R2, the chain settled
+       in a false solution of the kit's res_xhigh_po
+     - The run ties the shorted taps, and a run of its own
+       (``model/decks/switches.sp``) measures R2's four switches (about 48
+       Ohm at tt); the model adds the three that are on at code 0000
+     - model at ss_cold, commit aab966d
+   * - Model bench at ss_cold: the branch run held ``m1_drain`` at -0.09 V
+       from 25 to 45 C
+     - A plain Newton start put the drain chains' trim segments at tens of
+       volts a unit, and the sweep kept that false state
+     - Gmin stepping at every point (``noopiter``) cured it but took each
+       model corner from about 12 to 22 min. The run now ties the segments
+       as code 0000 shorts them and leaves the switches out (0.3 kOhm in
+       972 kOhm): 9.2 min at ss_cold, model_agreement 0.098 mV
+     - model at ss_cold, commits d37f21c and 26536fa
    * - The production trim deck took 204 s a sample
      - The sequencer's clock came from a PWL source whose corners restart
        the time step four times a microsecond, and the deck waited for a
