@@ -25,46 +25,59 @@ The amplifier holds the branch nodes `a` and `b` at the same voltage, so both co
 
 ## Results
 
-Figures from `signoff run` on `signoff/topal.toml` in a fresh clone's `.ci/run` at commit 2c952cd on 2026-12-26 (SIGNOFF PASS, every row met but the stretch row noise; the run took 22 min 10 s on 8 cores). Each is the worst over the corners, loads, supplies, temperatures, ramps and samples that its row names. Every row of `signoff/topal.toml` simulates the drawn core (`topal_pnp`, `topal_res`, `topal_pair`) extracted with capacitance and every other block as schematic, so the rows that the specification judges on the extracted core are judged on it. signoff's own table still words these rows "met on the schematic", while its notes list the three drawn cells as extracted (listed in `signoff/pending` as a tool row). The mismatch row vref_spread, which the specification words as a schematic figure, is run the same way. Model figures come from the model bench (`model/bench.py`), which simulates its blocks in that same run. The drawn cells themselves are unchanged since commit bdcb8f6, and their configurations (DRC, LVS and the vref row with one cell extracted) passed in the same CI run.
+Figures from `signoff run` on `signoff/topal.toml` in a fresh clone's `.ci/run` at commit 5e27e77 on 2026-12-26. `topal` ends SIGNOFF PASS (every row met but the stretch rows psrr_dc, noise and trim_tc_yield), `topal_pair` and `topal_res` SIGNOFF PASS, and `topal_pnp` SIGNOFF OPEN: its vref row at ss_cold lands on a false solution of ngspice (listed in `signoff/pending`). The run took 53 min 51 s on 8 cores, three of them busy with another run, against the 30 minutes that CI aims at (also listed). Each figure is the worst over the corners, loads, supplies, temperatures, ramps, codes and samples that its row names. Every row of `signoff/topal.toml` simulates the drawn core (`topal_pnp`, `topal_res`, `topal_pair`) extracted with capacitance and every other block as schematic. signoff's own table still words these rows "met on the schematic", while its notes list the three drawn cells as extracted (a tool row in `signoff/pending`). Model figures come from the model bench (`model/bench.py`), which simulates its blocks in that same run.
 
 | Row | Figure | Corner | Limit | Margin | Source | State |
 |---|---|---|---|---|---|---|
-| vref_typical | 1.2123 V | tt | 1.176 to 1.224 V | 11.7 mV | extracted | met |
-| vref_corners | 1.2083 to 1.2123 V | all, 1 and 10 pF | 1.14 to 1.26 V | 47.7 mV | extracted | met |
-| vref_spread | sigma 10.4 mV, 50 samples | tt | 20 mV | 9.6 mV | extracted | met |
-| tc_box | 41.1 ppm/C | ss_cold (tt 36.3, ff_hot 30.3) | 60 ppm/C | 18.9 ppm/C | extracted | met |
+| vref_typical | 1.2125 V | tt | 1.176 to 1.224 V | 11.5 mV | extracted | met |
+| vref_corners | 1.2085 to 1.2125 V | all, 1 and 10 pF | 1.14 to 1.26 V | 47.5 mV | extracted | met |
+| vref_spread | sigma 12.9 mV, 50 samples | tt | 20 mV | 7.1 mV | extracted | met |
+| tc_box | 41.5 ppm/C | ss_cold (tt 35.7, ff_hot 29.7) | 60 ppm/C | 18.5 ppm/C | extracted | met |
 | idd_on | 3.655 uA | tt | 6 uA | 2.34 uA | extracted | met |
-| idd_pd | 0.142 nA | ff_hot | 100 nA | 99.9 nA | extracted | met |
-| loop_pm | 61.9 deg | ff_hot, 10 pF | 45 deg | 16.9 deg | extracted | met |
-| startup_vref | 1.2083 to 1.2123 V | all | 1.14 to 1.26 V | 47.7 mV | extracted | met |
-| wake_time | 54.9 us | ss_cold, 10 pF | 80 us | 25.1 us | extracted | met |
+| idd_pd | 0.170 nA | ff_hot | 100 nA | 99.8 nA | extracted | met |
+| loop_pm | 58.8 deg | ff_hot, 10 pF | 45 deg | 13.8 deg | extracted | met |
+| startup_vref | 1.2085 to 1.2125 V | all | 1.14 to 1.26 V | 47.5 mV | extracted | met |
+| wake_time | 55.4 us | ss_cold, 10 pF | 80 us | 24.6 us | extracted | met |
 | ready_time | 97.5 us | all | 128 us | 30.5 us | extracted | met |
 | ready_settled | 0.001 % | ss_cold, 10 pF | 1 % | 0.999 % | extracted | met |
-| model_agreement | 0.121 mV | tt | 2 mV | 1.88 mV | model | met |
+| model_agreement | 0.127 mV | tt | 2 mV | 1.87 mV | model | met |
 | logic_bench | 0 failures | RTL | 0 | 0 | logic bench | met |
-| flow_setup | 496.95 ns | slow | 0 ns | 496.95 ns | routed, sky130hd | met |
-| flow_hold | 0.192 ns | fast | 0 ns | 0.192 ns | routed, sky130hd | met |
+| flow_setup | 497.71 ns | slow | 0 ns | 497.71 ns | routed, sky130hd | met |
+| flow_hold | 0.069 ns | slow (removal, en to sync[1]) | 0 ns | 0.069 ns | routed, sky130hd | met |
 | flow_violations | 0 | | 0 | 0 | routed, sky130hd | met |
-| psrr_dc (stretch) | 56.6 dB | ss_cold (tt 63.1, ff_hot 61.6) | 50 dB | 6.6 dB | extracted | met |
-| noise (stretch) | 42.9 uV rms | ff_hot (tt 42.4, ss_cold 41.0) | 30 uV rms | 12.9 uV over | model, estimate from .noise | missed, pending |
-| line_step | 6.0 mV | ss_cold, 1 pF | 60 mV | 54.0 mV | extracted | met, binding |
-| line_step_fast | 18.9 mV | ff_hot, 1 pF | 60 mV | 41.1 mV | extracted | met, binding |
-| line_step_small | 6.5 mV | ff_hot, 1 pF | 12 mV | 5.5 mV | extracted | met, binding |
-| line_dc | 0.60 mV | ff_hot, 85 C | -1.2 to 1.2 mV | 0.60 mV | extracted | met, binding |
-| startup_overshoot | 16.7 mV | ff_hot, 1.62 V, 85 C, 1 pF, 100 us ramp | 25 mV | 8.3 mV | extracted | met, binding |
-| startup_overshoot_slow | 15.4 mV | tt, 1 pF, 1 ms ramp | 25 mV | 9.6 mV | extracted | met, binding |
-| wake_overshoot | 11.8 mV | ff_hot, 1.62 V, 85 C, 1 pF | 25 mV | 13.2 mV | extracted | met, binding |
-| wake_dip | 1.37 mV | ff_hot, 1.98 V, 85 C, 1 pF | 25 mV | 23.6 mV | extracted | met, binding |
-| wake_overshoot_spread | 11.3 to 12.3 mV, 20 samples | ff_hot, 1.62 V, 85 C, 1 pF | 25 mV | 12.7 mV | extracted | met, binding |
-| reenable_vref_300n, reenable_vref_5u | 1.2064 to 1.2111 V | all | 1.14 to 1.26 V | 48.9 mV | extracted | met, binding |
-| reenable_time_300n, reenable_time_5u | 24.1 us | ss_cold, 1.62 V, -40 C | 80 us | 55.9 us | extracted | met, binding |
-| reenable_overshoot_300n, reenable_overshoot_5u | 11.8 mV | ff_hot, 1.62 V, 85 C | 25 mV | 13.2 mV | extracted | met, binding |
-| reenable_dip_300n, reenable_dip_5u | 1.43 mV | ff_hot, 1.98 V, 85 C | 25 mV | 23.6 mV | extracted | met, binding |
-| startup_spread | 1.1909 to 1.2296 V, 20 samples | ss_cold and ff_hot | 1.14 to 1.26 V | 30.4 mV | extracted | met |
-| vref_drawn_pnp, vref_drawn_res, vref_drawn_pair | see the CI run | all | 1.14 to 1.26 V | | one cell extracted | met in CI, DRC and LVS clean |
-| area_pnp, area_res, area_pair | 526.6, 1983.7, 716.2 um2 | | | | layout | drawn |
+| psrr_dc (stretch) | 44.9 dB | ss_cold (tt 67.9, ff_hot 63.2) | 50 dB | 5.1 dB under | extracted | missed since the trim, pending |
+| noise (stretch) | 42.9 uV rms | ff_hot (tt 42.4, ss_cold 41.1) | 30 uV rms | 12.9 uV over | model, estimate from .noise | missed, pending |
+| line_step | 4.0 mV | ss_cold, 1 pF | 60 mV | 56.0 mV | extracted | met, binding |
+| line_step_fast | 17.1 mV | ff_hot, 1 pF | 60 mV | 42.9 mV | extracted | met, binding |
+| line_step_small | 5.9 mV | ff_hot, 1 pF | 12 mV | 6.1 mV | extracted | met, binding |
+| line_dc | 0.52 mV | ff_hot, 85 C | -1.2 to 1.2 mV | 0.68 mV | extracted | met, binding |
+| startup_overshoot | 17.0 mV | ff_hot, 1.62 V, 85 C, 1 pF, 100 us ramp | 25 mV | 8.0 mV | extracted | met, binding |
+| startup_overshoot_slow | 16.4 mV | tt, 1 pF, 1 ms ramp | 25 mV | 8.6 mV | extracted | met, binding |
+| wake_overshoot | 13.1 mV | ff_hot, 1.62 V, 85 C, 1 pF | 25 mV | 11.9 mV | extracted | met, binding |
+| wake_dip | 2.36 mV | ff_hot, 1.98 V, 85 C, 1 pF | 25 mV | 22.6 mV | extracted | met, binding |
+| wake_overshoot_spread | 11.7 to 15.0 mV, 20 samples | ff_hot, 1.62 V, 85 C, 1 pF | 25 mV | 10.0 mV | extracted | met, binding |
+| reenable_vref_300n, reenable_vref_5u | 1.2067 to 1.2115 V | all | 1.14 to 1.26 V | 48.5 mV | extracted | met, binding |
+| reenable_time_300n, reenable_time_5u | 24.4 us | ss_cold, 1.62 V, -40 C | 80 us | 55.6 us | extracted | met, binding |
+| reenable_overshoot_300n, reenable_overshoot_5u | 13.1 mV | ff_hot, 1.62 V, 85 C | 25 mV | 11.9 mV | extracted | met, binding |
+| reenable_dip_300n, reenable_dip_5u | 2.66 mV | ff_hot, 1.98 V, 85 C | 25 mV | 22.3 mV | extracted | met, binding |
+| startup_spread | 1.1840 to 1.2513 V, 20 samples | ss_cold and ff_hot | 1.14 to 1.26 V | 8.7 mV | extracted | met |
+| wake_overshoot_code | 12.6 mV at 0111 | ff_hot, 1.62 V, 85 C, 1 pF | 25 mV | 12.4 mV | extracted | met, binding |
+| line_step_small_code | 8.1 mV at 0111 | ff_hot, 85 C, 1 pF | 12 mV | 3.9 mV | extracted | met, binding |
+| line_dc_code | 1.07 mV at 0111 | ff_hot, 85 C, 1 pF | -1.2 to 1.2 mV | 0.13 mV | extracted | met, binding |
+| loop_pm_code | 58.9 deg at 1000 | ff_hot, 10 pF | 45 deg | 13.9 deg | extracted | met, binding |
+| trim_step_min | 5.565 mV | ss, 27 C, 1.8 V | above 0 mV | 5.565 mV | extracted | met, binding |
+| trim_step_max | 5.72 mV | ff, 27 C, 1.8 V | 7 mV | 1.28 mV | extracted | met, binding |
+| trim_range_low | -44.88 mV | ss, 27 C, 1.8 V | -38 mV | 6.88 mV | extracted | met, binding |
+| trim_range_high | +39.16 mV | ss, 27 C, 1.8 V | 38 mV | 1.16 mV | extracted | met, binding |
+| trim_error | -4.68 to +2.24 mV, 20 samples | tt, 27 C, 1.8 V | -6 to 6 mV | 1.32 mV | extracted and sequencer | met, binding |
+| trim_error_corners | -2.92 to +2.30 mV, 10 samples each | ss and ff, 27 C, 1.8 V | -6 to 6 mV | 3.08 mV | extracted and sequencer | met, binding |
+| trim_tc_yield (stretch) | 81.6 % | ff_hot (tt 86.3, ss_cold 92.5) | 99 % | 17.4 % under | model | missed, pending |
+| trim_window (stretch) | 99.89 % | ss_cold (tt 99.97, ff_hot 99.99) | 99.73 % | 0.16 % | model | met |
+| vref_drawn_res, vref_drawn_pair | see the CI run | all | 1.14 to 1.26 V | | one cell extracted | met, DRC and LVS clean |
+| vref_drawn_pnp | 1.537 V | ss_cold (tt and ff_hot met) | 1.14 to 1.26 V | | one cell extracted | false ngspice state at ss_cold, pending |
+| area_pnp, area_res, area_pair | 526.6, 2112.6, 716.2 um2 | | | | layout | drawn |
 
-The rows from line_step down to startup_spread are the project's own, in `signoff/topal.toml`. The wake and start-up rows sweep the supply (1.62 and 1.98 V), the temperature (-40 and 85 C) and the load (1 and 10 pF) at each corner's process, the re-enable rows the supply and temperature with 1 pF, and line_dc the temperature, so they reach the crossings of the ranges that the three corners miss. The re-enable rows wake the macro, power it down for 300 ns and for 5 us and wake it again, and judge each second wake. Every wake starts from the same state, because every node of the macro is clamped in power-down. The 1 ms ramp runs only at the three corners, and outside them it overshoots by up to 24.9 mV at the slow process, 1.98 V and 85 C (listed in `signoff/pending`). The design notes give the benches at ten further corners where the specification's ranges cross (`make crossings`, not part of CI), run on the circuits of commit 2c952cd: every locked and project row holds there, and only the stretch row psrr_dc misses, at three crossings on 1.62 V (47.8 to 49.6 dB). The five planted faults (`signoff/topal.toml`, patches in `tests/faults/`) are caught in CI: cc_small by loop_pm, m3b_length and preset_on_bz by vref_typical, seq_en_sync_clear by logic_bench and pnp_q1_off_centre by the layout test.
+The rows from line_step down are the project's own, in `signoff/topal.toml`. The wake and start-up rows sweep the supply (1.62 and 1.98 V), the temperature (-40 and 85 C) and the load (1 and 10 pF) at each corner's process, the re-enable rows the supply and temperature with 1 pF, and line_dc the temperature, so they reach the crossings of the ranges that the three corners miss. The rows that end in _code run the trim's extreme codes where they move the figure most. The trim rows run at 27 C and 1.8 V, the production test's conditions, at each corner's process. trim_error runs the production procedure of the datasheet on each mismatch sample, with the sequencer in Icarus and the stated meter on `vref`. The seven planted faults (`signoff/topal.toml`, patches in `tests/faults/`) are caught in CI: cc_small by loop_pm, m3b_length and preset_on_bz by vref_typical, trim_bits_swapped by trim_step_min, seq_en_sync_clear and seq_trim_follows by logic_bench, and pnp_q1_off_centre by the layout test. `signoff/pending` also lists the finds that no row covers yet: the 1 ms ramp at the slow process, 1.98 V and 85 C (25.4 mV over at code 0000), the settled line shift at code 0111 over mismatch, the brief excursions below `vss`, and mismatch sample 18, which settles 40 mV high.
 
 ### The model
 
@@ -74,11 +87,11 @@ ngspice drops the temperature coefficient of the res_xhigh_po body (a unit reads
 
 | Corner | tc_box in ngspice (transistors) | Model, ngspice terms | Model with the resistor TC restored |
 |---|---|---|---|
-| tt | 36.3 ppm/C | 36.0 ppm/C | 34.7 ppm/C |
-| ss_cold | 41.1 ppm/C | 40.8 ppm/C | 31.4 ppm/C |
-| ff_hot | 30.3 ppm/C | 30.0 ppm/C | 38.9 ppm/C |
+| tt | 35.7 ppm/C | 35.8 ppm/C | 34.9 ppm/C |
+| ss_cold | 41.5 ppm/C | 41.6 ppm/C | 28.4 ppm/C |
+| ff_hot | 29.7 ppm/C | 29.7 ppm/C | 39.3 ppm/C |
 
-Yield before trim comes from 10,000 fixed-seed samples of the model, built from the kit's mismatch of the pair, mirror, sources, pnp units and resistor units as measured on 200 separate instances of each (same run). At tt the output sigma is 11.6 mV, against 10.4 mV in the 50-sample transistor run of row vref_spread. 84.6 % of the samples lie inside the typical window of 1.176 to 1.224 V, 93.8 % meet 60 ppm/C in ngspice terms and 91.4 % with the resistor coefficient restored.
+Yield comes from 10,000 fixed-seed samples of the model, built from the kit's mismatch of the pair, mirror, sources, pnp units and resistor units as measured on 200 separate instances of each (same run). At tt the output sigma is 11.6 mV. Before trim 84.3 % of the samples lie inside 1.176 to 1.224 V, 94.1 % meet 60 ppm/C in ngspice terms and 91.2 % with the resistor coefficient restored. The model then runs the production trim on every sample: 99.97 % end within 0.5 % of the target, and 92.7 % meet 60 ppm/C in ngspice terms and 86.3 % with the coefficient restored (81.6 % at ff_hot), because the trim scales only the PTAT term and turns the amplifier's nearly constant offset into a tilt.
 
 The output noise from 0.1 to 10 Hz is an estimate from ngspice's `.noise` of the whole macro, with the thermal noise of the resistor bodies (which ngspice treats as silent) added by the model: 42.4 uV rms at tt and 42.9 uV at worst, against the 30 uV stretch row. The branch sources now give most of it, and the row stays open with eight recorded attempts in the design notes.
 
