@@ -143,7 +143,8 @@ The system drives ``en`` and ``rst_n`` as follows:
   use with a running clock.
 * The sequencer's timing is signed off with both rising edges launched
   from a rising edge of ``clk`` and arriving within 500 ns of it (recovery
-  and removal at every flop, worst removal slack 0.45 ns at the fast
+  and removal at every flop, worst hold-side slack 0.069 ns, a removal
+  check from ``en`` to the synchroniser at the slow
   corner). A system that drives ``en`` from the same 1 MHz domain meets
   this directly.
 * A rising ``en`` from another clock domain is tolerated by design. At the
@@ -166,8 +167,10 @@ V, 85 C, low resistance and capacitance). Typical is tt. Min and max are
 over the three corners and both loads unless the condition says
 otherwise, and the wake and start-up rows also over 1.62 and 1.98 V and
 -40 and 85 C at each corner's process. Figures are from signoff run on
-``signoff/topal.toml`` in a fresh clone's CI at commit 2c952cd and from
-the model bench in that run, except the output resistance (signoff sim
+``signoff/topal.toml`` in a fresh clone's CI at commit 5e27e77 and from
+the model bench in that run, except the unity-gain frequency, the
+smallest and typical settled line shift and the power-down current at tt
+(CI at commit 2c952cd, before the trim) and the output resistance (signoff sim
 signoff/topal.toml zout at the three corners at commit e9962a3, before
 the start-up preset and the power-down clamps, which carry no current
 once the macro is on).
@@ -186,36 +189,36 @@ once the macro is on).
    * - Output voltage
      - tt, 27 C, settled
      -
-     - 1.2123
+     - 1.2125
      -
      - V
      - extracted
    * - Output voltage after a wake-up
      - each corner, 1 and 10 pF
-     - 1.2083
-     - 1.2123
-     - 1.2123
+     - 1.2085
+     - 1.2125
+     - 1.2125
      - V
      - extracted
    * - Output spread, one sigma
      - tt, 50 mismatch samples
      -
-     - 10.4
+     - 12.9
      -
      - mV
      - extracted
    * - Temperature coefficient, box, -40 to 85 C
      - ngspice (no resistor TC)
-     - 30.3
-     - 36.3
-     - 41.1
+     - 29.7
+     - 35.7
+     - 41.5
      - ppm/C
      - extracted
    * - Temperature coefficient, box, -40 to 85 C
      - resistor TC restored
-     - 31.4
-     - 34.7
-     - 38.9
+     - 28.4
+     - 34.9
+     - 39.3
      - ppm/C
      - model
    * - Supply current, enabled
@@ -229,7 +232,7 @@ once the macro is on).
      - sequencer excluded
      -
      - 0.066
-     - 0.142
+     - 0.170
      - nA
      - extracted
    * - Output resistance
@@ -241,9 +244,9 @@ once the macro is on).
      - extracted
    * - Loop phase margin
      - 1 and 10 pF
-     - 61.9
-     - 65.8
-     - 70.9
+     - 58.8
+     - 63.0
+     - 68.7
      - deg
      - extracted
    * - Loop crossover
@@ -255,30 +258,30 @@ once the macro is on).
      - extracted
    * - Supply rejection at DC
      - 10 pF
-     - 56.6
-     - 63.1
-     - 63.1
+     - 44.9
+     - 67.9
+     - 67.9
      - dB
      - extracted
    * - Settled output at 1.98 V minus at 1.62 V
      - -40 and 85 C
      - 0.26
      - 0.31
-     - 0.60
+     - 0.52
      - mV
      - extracted
    * - Overshoot after a wake-up
      - 1 and 10 pF
      - 0
      -
-     - 11.8
+     - 13.1
      - mV
      - extracted
    * - Fall below final after a wake-up
      - 1 and 10 pF, once within 5 %
      - 0
      -
-     - 1.4
+     - 2.4
      - mV
      - extracted
    * - Output noise, 0.1 to 10 Hz
@@ -290,15 +293,15 @@ once the macro is on).
      - model
    * - Output after a 1 ms supply ramp
      - enabled during the ramp
-     - 1.2083
-     - 1.2123
-     - 1.2123
+     - 1.2085
+     - 1.2125
+     - 1.2125
      - V
      - extracted
    * - Drawn core area
      - pnp array, resistors, pair
      -
-     - 3226.5
+     - 3355.4
      -
      - um2
      - layout
@@ -355,14 +358,15 @@ that at 1.62 V at every corner and at -40 and 85 C, most at ff and 85 C.
 
 With the macro enabled during a supply ramp from 0 V, the output settles
 at its reference at every corner, supply, temperature and ramp. It
-overshoots by 16.7 mV at most on the 10 and 100 us ramps (ff, 1.62 V, 85
-C, 1 pF, 100 us) and by 15.4 mV on the 1 ms ramp (tt, 1 pF; 13.4 mV with
-10 pF). On the 10 and 100 us ramps with 10 pF it stays within 0.01 mV of
+overshoots by 17.0 mV at most on the 10 and 100 us ramps (ff, 1.62 V, 85
+C, 1 pF, 100 us) and by 16.4 mV on the 1 ms ramp (tt, 1 pF). On the 10 and 100 us ramps with 10 pF it stays within 0.01 mV of
 its final value. Between the corners the 1 ms ramp overshoots most at the
-slow process, 1.98 V and 85 C, by up to 24.9 mV. A wake-up by ``pd_n`` at
-a flat supply overshoots by 11.8 mV at most (ff, 1.62 V, 85 C, 1 pF, 11.3
-to 12.3 mV over 20 mismatch samples) and falls back below its final
-value by 1.4 mV at most once it has come within 5 % of it.
+slow process, 1.98 V and 85 C, by 25.4 mV at code 0000 and 26.7 mV at
+code 0111, which is over the 2 % that the corners hold and is listed as
+open. A wake-up by ``pd_n`` at a flat supply overshoots by 13.1 mV at most
+(ff, 1.62 V, 85 C, 1 pF, 11.7 to 15.0 mV over 20 mismatch samples) and
+falls back below its final value by 2.4 mV at most once it has come
+within 5 % of it.
 
 While the output is below the start-up's threshold of about 0.8 V, the
 start-up presets the amplifier's first stage to its operating point, so
@@ -388,17 +392,196 @@ lies above the aim of 30 uV rms (design notes, "Output noise").
 
    Output noise density at tt (estimate from .noise).
 
+Output trim
+-----------
+
+A 4-bit code on ``trim[3:0]`` moves the output in steps of about 5.6 mV at
+27 C. The code is two's complement, so the unprogrammed code 0000 gives
+the untrimmed output and a part works before it is trimmed. The codes run
+from 1000 (-8 steps) to 0111 (+7 steps). The trim shorts units of R2 and
+the matching units of the drain resistors of M1 and M2, so a step is a
+share of the PTAT term and scales with absolute temperature (about 4.3 mV
+at -40 C and 6.7 mV at 85 C).
+
+The system writes the code on ``trim_in[3:0]`` of ``topal_seq``, from the
+chip's fuses or a register. The sequencer copies ``trim_in`` to ``trim`` at
+every clock edge that finds ``pd_n`` low and holds it while ``pd_n`` is high,
+so a new code takes effect at the next wake-up and ``vref`` never moves
+while ``ready`` is high. The code used is the one present at the clock
+edge that raises ``pd_n``, so ``trim_in`` must be stable from ``en`` rising
+until ``pd_n`` rises (two clock edges). Only ``rst_n`` clears the code, to
+0000. A code that changes while the macro is enabled is ignored until
+``en`` has been low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Steps
+     - Output at tt, 27 C, 1.8 V
+   * - 1000
+     - -8
+     - 1.1676 V
+   * - 1001
+     - -7
+     - 1.1731 V
+   * - 1010
+     - -6
+     - 1.1788 V
+   * - 1011
+     - -5
+     - 1.1843 V
+   * - 1100
+     - -4
+     - 1.1900 V
+   * - 1101
+     - -3
+     - 1.1956 V
+   * - 1110
+     - -2
+     - 1.2012 V
+   * - 1111
+     - -1
+     - 1.2068 V
+   * - 0000
+     - 0
+     - 1.2125 V
+   * - 0001
+     - +1
+     - 1.2181 V
+   * - 0010
+     - +2
+     - 1.2237 V
+   * - 0011
+     - +3
+     - 1.2292 V
+   * - 0100
+     - +4
+     - 1.2349 V
+   * - 0101
+     - +5
+     - 1.2405 V
+   * - 0110
+     - +6
+     - 1.2461 V
+   * - 0111
+     - +7
+     - 1.2517 V
+
+The step and range over the processes, at 27 C and 1.8 V with 1 pF
+(trim bench in the fresh-clone CI at commit 5e27e77):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Process
+     - Step, min to max
+     - Range below 0000
+     - Range above 0000
+   * - tt
+     - 5.57 to 5.71 mV
+     - -44.91 mV
+     - +39.20 mV
+   * - ss
+     - 5.57 to 5.71 mV
+     - -44.88 mV
+     - +39.16 mV
+   * - ff
+     - 5.58 to 5.72 mV
+     - -44.97 mV
+     - +39.24 mV
+
+The output at a code other than 0000 keeps the loop's phase margin (58.9
+deg at code 1000, ff_hot, 10 pF) and its wake-up (12.6 mV of overshoot at
+code 0111, ff, 1.62 V, 85 C, 1 pF). The settled shift from 1.62 to 1.98 V
+grows at code 0111 to 1.07 mV at ff, 85 C, and the 100 mV supply step to
+8.1 mV.
+
+.. figure:: plot_trim.png
+
+   Output and step against the code at 27 C and 1.8 V for the three
+   processes (trim bench, run recorded in ``doc/plots.txt``).
+
+Production trim
+~~~~~~~~~~~~~~~
+
+The target is the code-0000 output at tt, 27 C and 1.8 V: 1.2125 V.
+The procedure runs at 27 C and 1.8 V with the part's own regulator input
+on ``vref``:
+
+1. Hold ``trim_in`` at 0000, raise ``en`` with the 1 MHz clock running, and
+   wait for ``ready``.
+2. Wait for the meter to settle: eight time constants of the output's
+   0.52 MOhm with the load and the meter's capacitance (25 us with 1 pF
+   and a 5 pF meter, 62 us with 10 pF), then read ``vref``.
+3. Compute the code as (target reading - reading) / 5.6 mV, rounded to
+   the nearest whole code (halves away from zero), and clamp it to -8 to +7.
+4. Write the code to ``trim_in``, lower ``en`` for at least one clock
+   period (1 us) and raise it again. Wait for ``ready`` and the meter as
+   in steps 1 and 2 and read ``vref``.
+5. If the reading still misses the target reading by more than 6 mV, move
+   the code one step towards the target (within -8 to +7), cycle ``en``
+   again and read once more.
+
+The meter must have at least 1 GOhm of input resistance and at most 0.5
+nA of leakage. It reads the output low by its divider with the 0.52 MOhm
+source and by its leakage across that source, 0.63 and 0.26 mV for such a
+meter, so the procedure compares the reading with the target reading,
+1.21161 V, rather than with the target. A 10 MOhm meter would
+read about 60 mV low and push every part to +7.
+
+The trim bench runs this procedure on each mismatch sample, with the
+sequencer in Icarus, the stated meter (1 GOhm, 5 pF, 0.5 nA) and 1 pF of
+load. In the fresh-clone CI at commit 5e27e77 the trimmed error against
+the target reading was -4.68 to +2.24 mV over 20 samples at tt, and -2.92
+to +2.30 mV over 10 samples each at the slow and fast processes, against
+6 mV (0.5 %). The codes used ran from 1000 to 0100, and no part needed
+step 5. The largest error is a part that read 44 mV high and took the
+clamped code 1000.
+
+Trimmed accuracy and temperature coefficient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From 10,000 fixed-seed samples of the model, each trimmed by this
+procedure at 27 C (model bench in the same CI run):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Within 0.5 % of the target
+     - Within 60 ppm/C, ngspice terms
+     - Within 60 ppm/C, resistor coefficient restored
+   * - tt
+     - 99.97 %
+     - 92.7 %
+     - 86.3 %
+   * - ss_cold
+     - 99.89 %
+     - 88.3 %
+     - 92.5 %
+   * - ff_hot
+     - 99.99 %
+     - 95.9 %
+     - 81.6 %
+
+The trim scales the PTAT term, so a constant error corrected at 27 C
+leaves a tilt of about 2.75 ppm/C for each millivolt. The amplifier's
+offset is such an error, and a part with a large offset that meets 60
+ppm/C untrimmed can miss it trimmed. The trimmed TC is therefore not
+guaranteed, and the design notes give the alternatives studied.
+
 Yield before trim
 -----------------
 
-From 10,000 fixed-seed mismatch samples of the model at tt (signoff sim
-of the model bench at commit e9962a3), built from the kit's mismatch of
-the pair, mirror, sources, pnp units and resistor units: the output
-sigma is 11.8 mV (10.2 mV in the 50-sample transistor run), 84.2 % of
-parts lie inside 1.176 to 1.224 V, 93.2 % meet 60 ppm/C in ngspice terms
-and 90.6 % with the resistor coefficient restored. The nominal output
-sits 11.7 mV below the top of the window, so a trim of the output voltage
-is needed for production.
+From 10,000 fixed-seed mismatch samples of the model at tt (model bench
+in the fresh-clone CI at commit 5e27e77), built from the kit's mismatch
+of the pair, mirror, sources, pnp units and resistor units: the output
+sigma is 11.6 mV (12.9 mV in the 50-sample transistor run, where one
+sample sits 40 mV high), 84.3 % of parts lie inside 1.176 to 1.224 V,
+94.1 % meet 60 ppm/C in ngspice terms and 91.2 % with the resistor
+coefficient restored. The production trim above brings 99.97 % within
+0.5 % of the target.
 
 Drawn core
 ----------
@@ -442,7 +625,6 @@ the start-up and the power-down switches are not drawn yet.
 Not characterised
 -----------------
 
-* The output trim, which is not built.
 * Any DC load on ``vref``, and loads outside 1 to 10 pF.
 * Supplies outside 1.62 to 1.98 V and temperatures outside -40 to 85
   C. The sequencer is timed at the kit's Liberty corners (1.60 V and 100
