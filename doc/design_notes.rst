@@ -1301,6 +1301,21 @@ few nV in the body-resistance nodes of the clamps, and then finishes
 normally (17.61 and 13.76 mV over, 1.2134 and 1.2073 V). The other
 samples take about 16 s.
 
+With the trim, the fresh-clone CI at commit 5e27e77 took 3231 s (53 min
+51 s), against 22 min 10 s at commit 2c952cd and the 30 minutes that CI
+aims at. The spec stage took 2967 s and the faults 209 s (trim_bits_swapped
+reruns the trim bench at the three corners). Three of the eight cores ran
+another sweep of mismatch samples during the whole run, so the times are
+long by up to about a third, but even so the spec stage spent about 17,000
+core-seconds by its run folders' times: start-up 3260 s in 57 runs, the
+model bench 3217 s in three, line 1658 s, wake_pd 1489 s, re-enable 1421 s,
+wake 1401 s and the production trim about 2200 s in 40 samples. The two 1
+ms mismatch samples that took a quarter of an hour each before now finish
+in about a minute, and the 40 start-up mismatch samples ran last. CI is
+listed as over its time in ``signoff/pending``; the production trim's
+samples (about 60 s each after the sine clock) and the start-up samples
+are where time can still be taken.
+
 Design failures
 ---------------
 
