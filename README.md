@@ -77,7 +77,7 @@ Figures from `signoff run` on `signoff/topal.toml` in a fresh clone's `.ci/run` 
 | vref_drawn_pnp | 1.537 V | ss_cold (tt and ff_hot met) | 1.14 to 1.26 V | | one cell extracted | false ngspice state at ss_cold, pending |
 | area_pnp, area_res, area_pair | 526.6, 2112.6, 716.2 um2 | | | | layout | drawn |
 
-The rows from line_step down are the project's own, in `signoff/topal.toml`. The wake and start-up rows sweep the supply (1.62 and 1.98 V), the temperature (-40 and 85 C) and the load (1 and 10 pF) at each corner's process, the re-enable rows the supply and temperature with 1 pF, and line_dc the temperature, so they reach the crossings of the ranges that the three corners miss. The rows that end in _code run the trim's extreme codes where they move the figure most. The trim rows run at 27 C and 1.8 V, the production test's conditions, at each corner's process. trim_error runs the production procedure of the datasheet on each mismatch sample, with the sequencer in Icarus and the stated meter on `vref`. The seven planted faults (`signoff/topal.toml`, patches in `tests/faults/`) are caught in CI: cc_small by loop_pm, m3b_length and preset_on_bz by vref_typical, trim_bits_swapped by trim_step_min, seq_en_sync_clear and seq_trim_follows by logic_bench, and pnp_q1_off_centre by the layout test. `signoff/pending` also lists the finds that no row covers yet: the 1 ms ramp at the slow process, 1.98 V and 85 C (25.4 mV over at code 0000), the settled line shift at code 0111 over mismatch, the brief excursions below `vss`, and mismatch sample 18, which settles 40 mV high.
+The rows from line_step down are the project's own, in `signoff/topal.toml`. The wake and start-up rows sweep the supply (1.62 and 1.98 V), the temperature (-40 and 85 C) and the load (1 and 10 pF) at each corner's process, the re-enable rows the supply and temperature with 1 pF, and line_dc the temperature, so they reach the crossings of the ranges that the three corners miss. The rows that end in _code run the trim's extreme codes where they move the figure most. The trim rows run at 27 C and 1.8 V, the production test's conditions, at each corner's process. trim_error runs the production procedure of the datasheet on each mismatch sample, with the sequencer in Icarus and the stated meter on `vref`. The seven planted faults (`signoff/topal.toml`, patches in `tests/faults/`) are caught in CI: cc_small by loop_pm, m3b_length and preset_on_bz by vref_typical, trim_bits_swapped by trim_step_min, seq_en_sync_clear and seq_trim_follows by logic_bench, and pnp_q1_off_centre by the layout test. `signoff/pending` also lists the finds that no row covers yet: the 1 ms ramp at the slow process, 1.98 V and 85 C (25.4 mV of overshoot at code 0000), the settled line shift at code 0111 over mismatch, the short excursions below `vss`, and mismatch sample 18, which settles 40 mV high.
 
 ### The model
 
