@@ -426,7 +426,8 @@ trim.
        (65 to 116 kHz) and the mirror's pole (near 340 kHz at tt) stay
        apart, and loop_pm is 61.8 deg at worst.
      - rows loop_pm and loop_pm_code; the model's trimmed TC (row
-       trim_tc_yield) and the make target ``trim-tc``
+       trim_tc_yield); the transistor sweep of trimmed parts is not built
+       yet (``signoff/pending``)
    * - 32
      - A tap at the top of R2 or a cascode on M3 competes for the 0.41 V
        that M3a and M3b have at 1.62 V. M3 needs about 0.29 V at 85 C, a
@@ -728,4 +729,5 @@ built yet, and each finding names the rows that will cover it.
      - the CI time of the landing run; rows trim_step_min, trim_step_max,
        trim_range_low, trim_range_high (one transient a process), trim_error
        and trim_error_corners (one ngspice process a sample), the model's
-       trim_tc_yield, and the make target ``trim-tc``
+       trim_tc_yield; the transistor sweep of trimmed parts is not built
+       yet (``signoff/pending``)
