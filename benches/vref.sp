@@ -14,21 +14,22 @@ Vdd vdd 0 {vdd}
 Xdut vdd 0 pd_n 0 0 0 0 vref topal
 Cload vref 0 10p
 
-* enable through a kit inverter on its own supply
+* enabled through a kit inverter on its own supply
 Vdrv vdrv 0 {vdd}
-Vpd pd_in 0 pwl(0 {vdd} 2u {vdd} 2.1u 0)
+Vpd pd_in 0 0
 Xdrv pd_in 0 0 vdrv vdrv pd_n sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
+* The operating point comes from a transient from zero over 200 us, a start-up, as in the tc bench. A DC operating
+* point at ff_hot landed on a false solution of the drain chains (vref at -2.36 and 3.19 V with one drawn cell
+* extracted), and a Gear transient from zero with pd_n released at 2 us ran the drain chain of M1 away at ss_cold
+* with the pnp array extracted (a8 at 292 V, vref at 1.537 V) at every largest step from 500 down to 100 ns.
+optran 0 0 0 500n 200u 0
 save v(vref) v(pd_n)
-* Start from zero with pd_n low, as a wake-up does: with the drain resistor chains the DC operating point at ff_hot
-* landed on a false solution (vref at -2.36 and 3.19 V with one drawn cell extracted). Gear integrates the
-* start, where the trapezoidal rule stalled on the drain nodes at ss_cold.
-option method=gear
-tran 500n 150u uic
-meas tran m_vref avg v(vref) from=140u to=150u
-meas tran m_ripple pp v(vref) from=140u to=150u
+tran 500n 20u 10u
+meas tran m_vref avg v(vref) from=10u to=20u
+meas tran m_ripple pp v(vref) from=10u to=20u
 echo "vref_v = $&m_vref"
 echo "vref_ripple_v = $&m_ripple"
 .endc
