@@ -1583,6 +1583,17 @@ it was seen.
        as code 0000 shorts them and leaves the switches out (0.3 kOhm in
        972 kOhm): 9.2 min at ss_cold, model_agreement 0.098 mV
      - model at ss_cold, commits d37f21c and 26536fa
+   * - topal_pnp's vref row read 1.537 V at ss_cold in the fresh-clone CI
+     - From the vref deck's start at zero (``uic``, Gear, 500 ns) the drain
+       chain of M1 with its trim segments ran away in ngspice, the tap
+       ``a8`` reaching 292 V and ``a`` 4.8 V by 30 us. Largest steps of 200
+       and 100 ns and the trapezoidal rule gave the same state, 20 ns the
+       right one (1.21153 V) in 55 s a run
+     - The deck takes its operating point from a transient start-up with
+       the macro enabled (``optran`` over 200 us, as the tc bench does) and
+       averages the next 10 us: 1.21153 V at that corner, vref_typical and
+       vref_spread as before, every cell configuration SIGNOFF PASS
+     - fresh-clone CI at commit 5e27e77; the fix at commit 114229a
    * - The production trim deck took 204 s a sample
      - The sequencer's clock came from a PWL source whose corners restart
        the time step four times a microsecond, and the deck waited for a

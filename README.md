@@ -25,7 +25,7 @@ The amplifier holds the branch nodes `a` and `b` at the same voltage, so both co
 
 ## Results
 
-Figures from `signoff run` on `signoff/topal.toml` in a fresh clone's `.ci/run` at commit 5e27e77 on 2026-12-26. `topal` ends SIGNOFF PASS (every row met but the stretch rows psrr_dc, noise and trim_tc_yield), `topal_pair` and `topal_res` SIGNOFF PASS, and `topal_pnp` SIGNOFF OPEN: its vref row at ss_cold lands on a false solution of ngspice (listed in `signoff/pending`). The run took 53 min 51 s on 8 cores, three of them busy with another run, against the 30 minutes that CI aims at (also listed). Each figure is the worst over the corners, loads, supplies, temperatures, ramps, codes and samples that its row names. Every row of `signoff/topal.toml` simulates the drawn core (`topal_pnp`, `topal_res`, `topal_pair`) extracted with capacitance and every other block as schematic. signoff's own table still words these rows "met on the schematic", while its notes list the three drawn cells as extracted (a tool row in `signoff/pending`). Model figures come from the model bench (`model/bench.py`), which simulates its blocks in that same run.
+Figures from `signoff run` on `signoff/topal.toml` in a fresh clone's `.ci/run` at commit 5e27e77 on 2026-12-26. `topal` ends SIGNOFF PASS (every row met but the stretch rows psrr_dc, noise and trim_tc_yield), `topal_pair` and `topal_res` SIGNOFF PASS, and `topal_pnp` failed there: its vref row at ss_cold landed on a false solution of ngspice (the drain chain of M1 ran away from the vref deck's start at zero). The vref deck now takes its operating point from a transient start-up with the macro enabled, and at commit 114229a `signoff run` gives SIGNOFF PASS for `topal_pnp`, `topal_res` and `topal_pair` (vref_drawn 1.2085 to 1.2125 V each), vref_typical 1.2125 V and vref_spread sigma 12.9 mV as in CI, and the faults preset_on_bz and m3b_length still miss vref_typical (0.828 and 1.277 V); the whole of CI was not run again. The run took 53 min 51 s on 8 cores, three of them busy with another run, against the 30 minutes that CI aims at (also listed). Each figure is the worst over the corners, loads, supplies, temperatures, ramps, codes and samples that its row names. Every row of `signoff/topal.toml` simulates the drawn core (`topal_pnp`, `topal_res`, `topal_pair`) extracted with capacitance and every other block as schematic. signoff's own table still words these rows "met on the schematic", while its notes list the three drawn cells as extracted (a tool row in `signoff/pending`). Model figures come from the model bench (`model/bench.py`), which simulates its blocks in that same run.
 
 | Row | Figure | Corner | Limit | Margin | Source | State |
 |---|---|---|---|---|---|---|
@@ -73,8 +73,7 @@ Figures from `signoff run` on `signoff/topal.toml` in a fresh clone's `.ci/run` 
 | trim_error_corners | -2.92 to +2.30 mV, 10 samples each | ss and ff, 27 C, 1.8 V | -6 to 6 mV | 3.08 mV | extracted and sequencer | met, binding |
 | trim_tc_yield (stretch) | 81.6 % | ff_hot (tt 86.3, ss_cold 92.5) | 99 % | 17.4 % under | model | missed, pending |
 | trim_window (stretch) | 99.89 % | ss_cold (tt 99.97, ff_hot 99.99) | 99.73 % | 0.16 % | model | met |
-| vref_drawn_res, vref_drawn_pair | see the CI run | all | 1.14 to 1.26 V | | one cell extracted | met, DRC and LVS clean |
-| vref_drawn_pnp | 1.537 V | ss_cold (tt and ff_hot met) | 1.14 to 1.26 V | | one cell extracted | false ngspice state at ss_cold, pending |
+| vref_drawn_pnp, vref_drawn_res, vref_drawn_pair | 1.2085 to 1.2125 V each | all | 1.14 to 1.26 V | 48.5 mV | one cell extracted | met at commit 114229a, DRC and LVS clean |
 | area_pnp, area_res, area_pair | 526.6, 2112.6, 716.2 um2 | | | | layout | drawn |
 
 The rows from line_step down are the project's own, in `signoff/topal.toml`. The wake and start-up rows sweep the supply (1.62 and 1.98 V), the temperature (-40 and 85 C) and the load (1 and 10 pF) at each corner's process, the re-enable rows the supply and temperature with 1 pF, and line_dc the temperature, so they reach the crossings of the ranges that the three corners miss. The rows that end in _code run the trim's extreme codes where they move the figure most. The trim rows run at 27 C and 1.8 V, the production test's conditions, at each corner's process. trim_error runs the production procedure of the datasheet on each mismatch sample, with the sequencer in Icarus and the stated meter on `vref`. The seven planted faults (`signoff/topal.toml`, patches in `tests/faults/`) are caught in CI: cc_small by loop_pm, m3b_length and preset_on_bz by vref_typical, trim_bits_swapped by trim_step_min, seq_en_sync_clear and seq_trim_follows by logic_bench, and pnp_q1_off_centre by the layout test. `signoff/pending` also lists the finds that no row covers yet: the 1 ms ramp at the slow process, 1.98 V and 85 C (25.4 mV of overshoot at code 0000), the settled line shift at code 0111 over mismatch, the short excursions below `vss`, and mismatch sample 18, which settles 40 mV high.
