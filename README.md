@@ -25,7 +25,7 @@ The amplifier holds the branch nodes `a` and `b` at the same voltage, so both co
 
 ## Results
 
-Figures from `signoff run` on `signoff/topal.toml` in a fresh clone's `.ci/run` at commit 5e27e77 on 2026-12-26. `topal` ends SIGNOFF PASS (every row met but the stretch rows psrr_dc, noise and trim_tc_yield), `topal_pair` and `topal_res` SIGNOFF PASS, and `topal_pnp` failed there: its vref row at ss_cold landed on a false solution of ngspice (the drain chain of M1 ran away from the vref deck's start at zero). The vref deck now takes its operating point from a transient start-up with the macro enabled, and at commit 114229a `signoff run` gives SIGNOFF PASS for `topal_pnp`, `topal_res` and `topal_pair` (vref_drawn 1.2085 to 1.2125 V each), vref_typical 1.2125 V and vref_spread sigma 12.9 mV as in CI, and the faults preset_on_bz and m3b_length still miss vref_typical (0.828 and 1.277 V); the whole of CI was not run again. The run took 53 min 51 s on 8 cores, three of them busy with another run, against the 30 minutes that CI aims at (also listed). Each figure is the worst over the corners, loads, supplies, temperatures, ramps, codes and samples that its row names. Every row of `signoff/topal.toml` simulates the drawn core (`topal_pnp`, `topal_res`, `topal_pair`) extracted with capacitance and every other block as schematic. signoff's own table still words these rows "met on the schematic", while its notes list the three drawn cells as extracted (a tool row in `signoff/pending`). Model figures come from the model bench (`model/bench.py`), which simulates its blocks in that same run.
+Figures from `signoff run` on `signoff/topal.toml` in a fresh clone's `.ci/run` at commit 5e27e77 on 2026-12-26. `topal` ends SIGNOFF PASS (every row met but the stretch rows psrr_dc, noise and trim_tc_yield), `topal_pair` and `topal_res` SIGNOFF PASS, and `topal_pnp` failed there: its vref row at ss_cold landed on a false solution of ngspice (the drain chain of M1 ran away from the vref deck's start at zero). The vref deck now takes its operating point from a transient start-up with the macro enabled, and at commit 114229a `signoff run` gives SIGNOFF PASS for `topal_pnp`, `topal_res` and `topal_pair` (vref_drawn 1.2085 to 1.2125 V each), vref_typical 1.2125 V and vref_spread sigma 12.9 mV as in CI, and the faults preset_on_bz and m3b_length still miss vref_typical (0.828 and 1.277 V). A second fresh-clone `.ci/run` at commit f5f04dd ended rc 0 in 35 min 38 s on idle cores (spec 1820 s, faults 266 s) with all four configurations SIGNOFF PASS, still over the 30 minutes (listed in `signoff/pending`). The run took 53 min 51 s on 8 cores, three of them busy with another run, against the 30 minutes that CI aims at (also listed). Each figure is the worst over the corners, loads, supplies, temperatures, ramps, codes and samples that its row names. Every row of `signoff/topal.toml` simulates the drawn core (`topal_pnp`, `topal_res`, `topal_pair`) extracted with capacitance and every other block as schematic. signoff's own table still words these rows "met on the schematic", while its notes list the three drawn cells as extracted (a tool row in `signoff/pending`). Model figures come from the model bench (`model/bench.py`), which simulates its blocks in that same run.
 
 | Row | Figure | Corner | Limit | Margin | Source | State |
 |---|---|---|---|---|---|---|
