@@ -29,7 +29,7 @@ SIM = $(SIGNOFF) sim --samples 0 -j $(SIGNOFF_JOBS)
 LOGIC_BENCHES = build/tb/topal_seq_tb.vvp build/tb/topal_seq_reset_tb.vvp
 
 .DEFAULT_GOAL := all
-.PHONY: all sim crossings plots test signoff layout layout-png venv
+.PHONY: all sim crossings plots test signoff layout layout-png venv trim-tc
 
 $(PYTHON): requirements.txt
 	rm -rf $(VENV)
@@ -67,6 +67,24 @@ crossings: all $(PYTHON)
 	$(SIM) --corner $(CROSSING_TC_CORNERS) --out build/crossings/tc crossings/topal.toml tc || status=1; \
 	for crossing in $(CROSSINGS); do cat build/crossings/$${crossing%%:*}/spec/values.csv; done; \
 	cat build/crossings/line/spec/values.csv build/crossings/tc/spec/values.csv; \
+	exit $$status
+
+# mismatch samples trimmed at 27 C and swept over temperature, for the design notes (not part of CI); one supply
+# at a time with TRIM_TC_SUPPLIES=1.8
+TRIM_TC_CORNERS = tt:50 ss_cold:20 ff_hot:20
+TRIM_TC_SUPPLIES = 1.8 1.62
+
+trim-tc: all $(PYTHON)
+	status=0; \
+	for supply in $(TRIM_TC_SUPPLIES); do \
+	    for corner in $(TRIM_TC_CORNERS); do \
+	        name=$${corner%%:*}; \
+	        $(SIGNOFF) sim --corner $$name --samples $${corner#*:} --at vdd=$$supply -j $(SIGNOFF_JOBS) \
+	            --out build/trim_tc/$${name}_$$supply signoff/topal.toml trim_tc || status=1; \
+	    done; \
+	done; \
+	$(PYTHON) benches/trim_tc_table.py build/trim_tc $(addprefix --corner ,$(TRIM_TC_CORNERS)) \
+	    $(addprefix --supply ,$(TRIM_TC_SUPPLIES)) || status=1; \
 	exit $$status
 
 # datasheet plots in doc/, each from its own run under build/plots (not part of CI)
