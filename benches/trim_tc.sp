@@ -12,16 +12,18 @@ Etrim2 trim2 0 vdd 0 0
 Etrim1 trim1 0 vdd 0 0
 Etrim0 trim0 0 vdd 0 0
 
+* enabled at 2 us through a kit inverter on its own supply
 Vdrv vdrv 0 {vdd}
-Vpd pd_in 0 0
+Vpd pd_in 0 pwl(0 {vdd} 2u {vdd} 2.1u 0)
 Xdrv pd_in 0 0 vdrv vdrv pd_n sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-* Each point wakes from zero and then runs 20 us, as in tc.sp, because from a neighbouring point Newton can land
-* on a false solution of the resistor chains. The wake steps at 1 us, not 500 ns: at 500 ns one tt sample failed
-* the wake's first time point (47.5 C, code 0001), and elsewhere the settled outputs of the two agree within 20 uV.
-optran 0 0 0 1u 200u 0
+* Each point is its own wake from zero, 200 us and then the 20 us whose last 10 us show how far the output still
+* moves, as in tc.sp. It is a uic transient here and not tc.sp's optran: under mismatch the optran's closing
+* Newton step put 8 of 38 tt samples on a false state somewhere in the sweep (vref from -1.37 to 2.82 V).
+* Gear integrates the start, as in vref.sp.
+option method=gear
 save v(vref)
 set curplot = new
 set results = $curplot
@@ -31,15 +33,28 @@ set results = $curplot
 let target = 1.2125
 let step = 5.6e-3
 let limit = 6e-3
+let move_limit = 0.05e-3
 let moved = 0
 let lowest = 10
 let highest = 0
+let rewakes = 0
+let failed = 0
 
-* 27 C: code 0000, then the code from it, then at most one correction step
-option temp=27
+* k = -1 at 27 C while trimming (code 0000, the code from it, at most one correction step), then eleven points
+* every 12.5 C at the trimmed code. On tt samples 9 and 14 (codes 1101 and 1011) the eleven points give the box
+* TC of tc.sp's 26 to within 0.05 ppm/C.
+let settled = vector(11)
 let code = 0
+let code_first = 0
 let stage = 0
-while stage < 3
+let k = -1
+while k < 11
+  let celsius = 27
+  if k >= 0
+    let celsius = -40 + 12.5 * k
+  end
+  option temp=$&celsius
+
   let word = code
   if word < 0
     let word = code + 16
@@ -53,14 +68,31 @@ while stage < 3
   alter etrim1 gain = $&bit1
   alter etrim0 gain = $&bit0
 
-  tran 500n 20u 10u
-  set point = $curplot
-  let last = v(vref)[length(v(vref)) - 1]
-  let move = vecmax(v(vref)) - vecmin(v(vref))
-  setplot $results
-  let reading = {$point}.last
-  let point_move = {$point}.move
-  destroy $point
+  * A wake that ends off the started state is run again at other steps. At 500 ns a tt sample sat at 0.70 V
+  * for over 1 ms at -40 C, where it started at 1 us.
+  let good = 0
+  foreach wake_step 1u 500n 2u
+    tran $wake_step 220u uic
+    set point = $curplot
+    let last = v(vref)[length(v(vref)) - 1]
+    * spread over the last 10 us, with the earlier points shifted 10 V out of the way
+    let late = time ge 210u
+    let move = vecmax(v(vref) - (1 - late) * 10) - vecmin(v(vref) + (1 - late) * 10)
+    setplot $results
+    let reading = {$point}.last
+    let point_move = {$point}.move
+    destroy $point
+    let move_mv = point_move * 1e3
+    if point_move <= move_limit & reading > 1.1 & reading < 1.3
+      let good = 1
+      break
+    end
+    let rewakes = rewakes + 1
+    echo "wake at $&celsius C, code $&code, $wake_step steps: vref $&reading V, moved $&move_mv mV, so woken again"
+  end
+  if good = 0
+    let failed = 1
+  end
   if point_move > moved
     let moved = point_move
   end
@@ -70,118 +102,68 @@ while stage < 3
   if reading > highest
     let highest = reading
   end
-  echo "trim at 27 C, code $&code: vref $&reading V"
 
-  if stage = 0
-    let vref_0000 = reading
-    let code = floor((target - reading) / step + 0.5)
-    if code > 7
-      let code = 7
-    end
-    if code < -8
-      let code = -8
-    end
-    let code_first = code
-    let stage = 1
+  if k >= 0
+    let settled[k] = reading
+    echo "tc point at $&celsius C, code $&code: vref $&reading V, moved $&move_mv mV over the last 10 us"
+    let k = k + 1
   else
-    let error = reading - target
-    let stage = 3
-    if code = code_first
-      let error_first = error
-      let next = code
-      if error > limit
-        let next = code - 1
+    echo "trim at 27 C, code $&code: vref $&reading V, moved $&move_mv mV over the last 10 us"
+    if stage = 0
+      let vref_0000 = reading
+      let code = floor((target - reading) / step + 0.5)
+      if code > 7
+        let code = 7
       end
-      if error < -limit
-        let next = code + 1
+      if code < -8
+        let code = -8
       end
-      if next > 7
-        let next = 7
-      end
-      if next < -8
-        let next = -8
-      end
-      if next <> code
-        let code = next
-        let stage = 2
+      let code_first = code
+      let stage = 1
+    else
+      let error = reading - target
+      let k = 0
+      if stage = 1
+        let error_first = error
+        let next = code
+        if error > limit
+          let next = code - 1
+        end
+        if error < -limit
+          let next = code + 1
+        end
+        if next > 7
+          let next = 7
+        end
+        if next < -8
+          let next = -8
+        end
+        if next <> code
+          let code = next
+          let stage = 2
+          let k = -1
+        end
       end
     end
   end
 end
+
 let trimmed_error_mv = error * 1e3
 let error_first_mv = error_first * 1e3
-
-* Eleven points every 12.5 C, trimmed and then at code 0000. On tt sample 1 (code 0001) they read 26.26 ppm/C
-* against 26.25 ppm/C from tc.sp's 26 points.
-let codes = vector(2)
-let codes[0] = code
-let codes[1] = 0
-let curves = vector(22)
-let k = 0
-let pass = 0
-while pass < 2
-  let sweep_code = codes[pass]
-  let word = sweep_code
-  if word < 0
-    let word = sweep_code + 16
-  end
-  let bit3 = floor(word / 8)
-  let bit2 = floor(word / 4) - 2 * floor(word / 8)
-  let bit1 = floor(word / 2) - 2 * floor(word / 4)
-  let bit0 = word - 2 * floor(word / 2)
-  alter etrim3 gain = $&bit3
-  alter etrim2 gain = $&bit2
-  alter etrim1 gain = $&bit1
-  alter etrim0 gain = $&bit0
-
-  foreach celsius -40 -27.5 -15 -2.5 10 22.5 35 47.5 60 72.5 85
-    option temp=$celsius
-    tran 500n 20u 10u
-    set point = $curplot
-    let last = v(vref)[length(v(vref)) - 1]
-    let move = vecmax(v(vref)) - vecmin(v(vref))
-    setplot $results
-    let curves[k] = {$point}.last
-    let point_move = {$point}.move
-    destroy $point
-    if point_move > moved
-      let moved = point_move
-    end
-    let reading = curves[k]
-    let move_mv = point_move * 1e3
-    echo "tc point at $celsius C, code $&sweep_code: vref $&reading V, moved $&move_mv mV over the last 10 us"
-    let k = k + 1
-  end
-  let pass = pass + 1
-end
-
-let trimmed = curves[0,10]
-let untrimmed = curves[11,21]
-let tc_trimmed_ppm = (vecmax(trimmed) - vecmin(trimmed)) / (mean(trimmed) * 125) * 1e6
-let tc_untrimmed_ppm = (vecmax(untrimmed) - vecmin(untrimmed)) / (mean(untrimmed) * 125) * 1e6
-if vecmin(curves) < lowest
-  let lowest = vecmin(curves)
-end
-if vecmax(curves) > highest
-  let highest = vecmax(curves)
-end
+let tc_trimmed_ppm = (vecmax(settled) - vecmin(settled)) / (mean(settled) * 125) * 1e6
 let moved_mv = moved * 1e3
 echo "moved_mv = $&moved_mv"
+echo "rewakes = $&rewakes"
 * an unsettled point, or one off the started state (core off, or amplifier railed), gives no figures
-if moved_mv > 0.05
-  echo "trim_tc: a point moved more than 0.05 mV over its last 10 us, so no figures are printed"
+if failed
+  echo "trim_tc: a point stayed off the started state at every wake step, so no figures are printed"
 else
-  if lowest > 1.1 & highest < 1.3
-    echo "vref_0000_v = $&vref_0000"
-    echo "code_first = $&code_first"
-    echo "error_first_mv = $&error_first_mv"
-    echo "code = $&code"
-    echo "trimmed_error_mv = $&trimmed_error_mv"
-    echo "tc_trimmed_ppm = $&tc_trimmed_ppm"
-    echo "tc_untrimmed_ppm = $&tc_untrimmed_ppm"
-  else
-    echo "trim_tc: a point left the started state, so no figures are printed"
-  end
+  echo "vref_0000_v = $&vref_0000"
+  echo "code_first = $&code_first"
+  echo "error_first_mv = $&error_first_mv"
+  echo "code = $&code"
+  echo "trimmed_error_mv = $&trimmed_error_mv"
+  echo "tc_trimmed_ppm = $&tc_trimmed_ppm"
 end
 .endc
 .end

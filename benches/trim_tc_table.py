@@ -13,7 +13,7 @@ import trim  # noqa: E402
 
 TC_LIMIT_PPM = 60.0
 MOVED_LIMIT_MV = 0.05
-FIGURES = ("vref_0000_v", "code_first", "error_first_mv", "code", "trimmed_error_mv", "tc_trimmed_ppm", "tc_untrimmed_ppm", "moved_mv")
+FIGURES = ("vref_0000_v", "code_first", "error_first_mv", "code", "trimmed_error_mv", "tc_trimmed_ppm", "moved_mv", "rewakes")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 ERROR_LINE = re.compile(r"^\s*Error\b")
 
@@ -51,7 +51,7 @@ def read_run(folder):
     if missing := [name for name in FIGURES if name not in values]:
         raise RunError(f"{log} prints no {', '.join(missing)}")
 
-    for name in ("code_first", "code"):
+    for name in ("code_first", "code", "rewakes"):
         if values[name] != int(values[name]):
             raise RunError(f"{log}: {name} is not a whole number ({values[name]:g})")
         values[name] = int(values[name])
@@ -82,11 +82,11 @@ def summary(runs, count):
     codes = [run["code"] for run in runs]
     errors = [run["trimmed_error_mv"] for run in runs]
     trimmed = [run["tc_trimmed_ppm"] for run in runs]
-    untrimmed = [run["tc_untrimmed_ppm"] for run in runs]
     row |= {
         "code_min": min(codes),
         "code_max": max(codes),
         "corrected": sum(run["code"] != run["code_first"] for run in runs),
+        "rewakes": sum(run["rewakes"] for run in runs),
         "error_min_mv": min(errors),
         "error_max_mv": max(errors),
         "tc_min_ppm": min(trimmed),
@@ -94,19 +94,19 @@ def summary(runs, count):
         "tc_max_ppm": max(trimmed),
         # a failed run counts against the share
         "within_share": sum(tc <= TC_LIMIT_PPM for tc in trimmed) / count,
-        "untrimmed_within_share": sum(tc <= TC_LIMIT_PPM for tc in untrimmed) / count,
     }
     return row
 
 
 def table(rows):
-    header = ("Corner", "Supply (V)", "Samples", "Failed", "Codes", "Corrected", "Trimmed error (mV)",
-              "TC min (ppm/C)", "TC median (ppm/C)", "TC max (ppm/C)", "Within 60 ppm/C", "Untrimmed within 60 ppm/C")
+    header = ("Corner", "Supply (V)", "Samples", "Failed", "Rewakes", "Codes", "Corrected", "Trimmed error (mV)",
+              "TC min (ppm/C)", "TC median (ppm/C)", "TC max (ppm/C)", "Within 60 ppm/C")
     lines = [header]
     for (corner, supply), row in rows:
         cells = [corner, supply, str(row["samples"]), str(row["failed"])]
         if "code_min" in row:
             cells += [
+                str(row["rewakes"]),
                 f"{row['code_min']:+d} to {row['code_max']:+d}",
                 str(row["corrected"]),
                 f"{row['error_min_mv']:+.2f} to {row['error_max_mv']:+.2f}",
@@ -114,7 +114,6 @@ def table(rows):
                 f"{row['tc_median_ppm']:.1f}",
                 f"{row['tc_max_ppm']:.1f}",
                 f"{row['within_share'] * 100:.0f} %",
-                f"{row['untrimmed_within_share'] * 100:.0f} %",
             ]
         else:
             cells += ["-"] * (len(header) - len(cells))

@@ -13,8 +13,8 @@ GOOD = {
     "code": "1",
     "trimmed_error_mv": "2.42",
     "tc_trimmed_ppm": "43.2",
-    "tc_untrimmed_ppm": "33.5",
     "moved_mv": "0.0004",
+    "rewakes": "0",
 }
 
 
@@ -31,7 +31,7 @@ def changed(**values):
 
 
 def run_values(tc, error_mv, code=1):
-    return {"code": code, "code_first": code, "trimmed_error_mv": error_mv, "tc_trimmed_ppm": tc, "tc_untrimmed_ppm": tc / 2}
+    return {"code": code, "code_first": code, "trimmed_error_mv": error_mv, "tc_trimmed_ppm": tc, "rewakes": 1}
 
 
 # known answers
@@ -59,12 +59,12 @@ def test_summary():
     runs = [run_values(20, -1.5, -2), run_values(40, 2.5), run_values(70, 0.5, 3), run_values(30, -0.2), run_values(50, 1.0)]
     row = summary(runs, 6)
     assert row["failed"] == 1
+    assert row["rewakes"] == 5
     assert (row["code_min"], row["code_max"]) == (-2, 3)
     assert (row["error_min_mv"], row["error_max_mv"]) == (-1.5, 2.5)
     assert (row["tc_min_ppm"], row["tc_median_ppm"], row["tc_max_ppm"]) == (20, 40, 70)
     # the failed run counts against the share
     assert row["within_share"] == pytest.approx(4 / 6)
-    assert row["untrimmed_within_share"] == pytest.approx(5 / 6)
 
 
 def test_summary_of_no_runs():
