@@ -2,7 +2,8 @@
 .include $ROOT/circuits/topal_open.spice
 .include $ROOT/circuits/topal.spice
 
-Vdd vdd 0 {vdd}
+* every point starts from zero, with the supply up in 1 us
+Vdd vdd 0 pwl(0 0 1u {vdd})
 Xdut vdd 0 pd_n trim3 trim2 trim1 trim0 vref topal
 Cload vref 0 10p
 
@@ -12,17 +13,19 @@ Etrim2 trim2 0 vdd 0 0
 Etrim1 trim1 0 vdd 0 0
 Etrim0 trim0 0 vdd 0 0
 
-* enabled at 2 us through a kit inverter on its own supply
+* enabled at 2 us through a kit inverter on its own supply, which holds pd_n low through the ramp
 Vdrv vdrv 0 {vdd}
 Vpd pd_in 0 pwl(0 {vdd} 2u {vdd} 2.1u 0)
 Xdrv pd_in 0 0 vdrv vdrv pd_n sky130_fd_sc_hd__inv_1
 
 .control
 set num_threads=1
-* Each point is its own wake from zero, 200 us and then the 20 us whose last 10 us show how far the output still
-* moves, as in tc.sp. It is a uic transient here and not tc.sp's optran: under mismatch the optran's closing
-* Newton step put 8 of 38 tt samples on a false state somewhere in the sweep (vref from -1.37 to 2.82 V).
-* Gear integrates the start, as in vref.sp.
+* Each point is its own uic transient of 220 us, whose last 10 us show how far the output still moves, as tc.sp's
+* 200 us wake and 20 us run do. tc.sp's optran is not used: under mismatch its closing Newton step put 8 of 38 tt
+* samples on a false state somewhere in the sweep (vref from -1.37 to 2.82 V). The supply ramps because with it
+* switched on at once 9 of 186 runs failed: 6 in their first nanoseconds (timestep too small in the trim
+* switches), 2 stalled at -40 C for over 30 minutes, and one woke to a steady 1.68 V at 72.5 C. With the ramp all
+* nine ran. Gear integrates the start, as in vref.sp.
 option method=gear
 save v(vref)
 set curplot = new
@@ -68,8 +71,8 @@ while k < 11
   alter etrim1 gain = $&bit1
   alter etrim0 gain = $&bit0
 
-  * A wake that ends off the started state is run again at other steps. At 500 ns a tt sample sat at 0.70 V
-  * for over 1 ms at -40 C, where it started at 1 us.
+  * A wake that ends off the started state is run again at other steps, and counted in rewakes. With the supply
+  * on at once, one tt sample sat at 0.70 V for over 1 ms at -40 C with 500 ns steps and started with 1 us.
   let good = 0
   foreach wake_step 1u 500n 2u
     tran $wake_step 220u uic

@@ -15,7 +15,8 @@ TC_LIMIT_PPM = 60.0
 MOVED_LIMIT_MV = 0.05
 FIGURES = ("vref_0000_v", "code_first", "error_first_mv", "code", "trimmed_error_mv", "tc_trimmed_ppm", "moved_mv", "rewakes")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
-ERROR_LINE = re.compile(r"^\s*Error\b")
+# ngspice's own failures, after which signoff voids the run even where a later wake printed figures
+ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|Timestep too small|simulation\(s\) aborted|interrupted due to error")
 
 
 class RunError(Exception):
@@ -30,7 +31,7 @@ def read_run(folder):
     except OSError as error:
         raise RunError(f"can't read {log}: {error.strerror}") from None
 
-    if errors := [line.strip() for line in text.splitlines() if ERROR_LINE.match(line)]:
+    if errors := [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]:
         raise RunError(f"{log}: {errors[0]}")
 
     values = {}

@@ -99,6 +99,8 @@ def test_missing_log_fails(tmp_path):
     "values, extra, message",
     [
         (GOOD, "Error: Transient op failed, timestep too small\n", "Transient op failed"),
+        (GOOD, 'doAnalyses: TRAN:  Timestep too small; time = 1.3e-09: trouble with node "etrim3#branch"\n', "Timestep too small"),
+        (GOOD, "tran simulation(s) aborted\n", "aborted"),
         ({name: value for name, value in GOOD.items() if name != "tc_trimmed_ppm"}, "", "prints no tc_trimmed_ppm"),
         (changed(tc_trimmed_ppm="4x.2"), "", "not a number"),
         (changed(tc_trimmed_ppm="nan"), "", "is nan"),
