@@ -13,8 +13,16 @@ import trim  # noqa: E402
 
 TC_LIMIT_PPM = 60.0
 MOVED_LIMIT_MV = 0.05
+SWEEP_C = (-40, -27.5, -15, -2.5, 10, 22.5, 35, 47.5, 60, 72.5, 85)
+# Settled curves bend by 0.34 mV at most between neighbouring points 12.5 C apart. A wake can settle on a false
+# state of the kit's resistor model inside the deck's 1.1 to 1.3 V window (1.183 V at -40 C on a curve through
+# 1.207 V at -27.5 C), which only the bend shows.
+BEND_LIMIT_MV = 1.0
+# the deck's box TC against the one from its printed points, which carry six digits
+TC_AGREEMENT_PPM = 0.5
 FIGURES = ("vref_0000_v", "code_first", "error_first_mv", "code", "trimmed_error_mv", "tc_trimmed_ppm", "moved_mv", "rewakes")
 FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+POINT_LINE = re.compile(r"^tc point at (\S+) C, code (\S+): vref (\S+) V")
 # ngspice's own failures, after which signoff voids the run even where a later wake printed figures
 ERROR_LINE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b|Timestep too small|simulation\(s\) aborted|interrupted due to error")
 
@@ -62,7 +70,32 @@ def read_run(folder):
     expected = trim.correction(values["code_first"], trim.TARGET_V + values["error_first_mv"] * 1e-3)
     if values["code"] != expected:
         raise RunError(f"{log}: code {values['code']} after the check, where the trim arithmetic gives {expected}")
+    check_sweep(log, text, values)
     return values
+
+
+def check_sweep(log, text, values):
+    """The sweep's printed points: all of them, at the trimmed code, on a smooth curve, and giving the deck's TC."""
+    points = []
+    for line in text.splitlines():
+        if match := POINT_LINE.match(line):
+            try:
+                points.append(tuple(float(word) for word in match.groups()))
+            except ValueError:
+                raise RunError(f"{log}: a sweep point that is not a number: {line.strip()}") from None
+    if [celsius for celsius, _, _ in points] != list(SWEEP_C):
+        raise RunError(f"{log} prints sweep points at {', '.join(f'{celsius:g}' for celsius, _, _ in points) or 'no temperature'} C")
+    if any(code != values["code"] for _, code, _ in points):
+        raise RunError(f"{log}: a sweep point is not at code {values['code']}")
+
+    vref = [level for _, _, level in points]
+    for index in range(1, len(vref) - 1):
+        bend_mv = (vref[index - 1] - 2 * vref[index] + vref[index + 1]) * 1e3
+        if abs(bend_mv) > BEND_LIMIT_MV:
+            raise RunError(f"{log}: the curve bends by {bend_mv:+.2f} mV at {SWEEP_C[index]:g} C, so a point is off it")
+    tc_ppm = (max(vref) - min(vref)) / (statistics.mean(vref) * (SWEEP_C[-1] - SWEEP_C[0])) * 1e6
+    if abs(tc_ppm - values["tc_trimmed_ppm"]) > TC_AGREEMENT_PPM:
+        raise RunError(f"{log}: tc_trimmed_ppm is {values['tc_trimmed_ppm']:g}, where its points give {tc_ppm:.2f}")
 
 
 def sample_folder(out, sample):

@@ -18,9 +18,23 @@ GOOD = {
 }
 
 
-def write_run(folder, values=GOOD, extra=""):
+def straight(tc_ppm, mean=1.2125):
+    """A straight sweep falling with temperature whose box TC is tc_ppm."""
+    span = tc_ppm * 1e-6 * mean * 125
+    return [mean + span * (0.5 - index / 10) for index in range(11)]
+
+
+def write_run(folder, values=GOOD, extra="", points=None):
     folder.mkdir(parents=True, exist_ok=True)
+    if points is None:
+        try:
+            points = straight(float(values["tc_trimmed_ppm"]))
+        except (KeyError, ValueError):
+            points = straight(float(GOOD["tc_trimmed_ppm"]))
+    code = values.get("code", "0")
     lines = ["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000", "trim at 27 C, code 0: vref 1.20916 V"]
+    lines += [f"tc point at {celsius:g} C, code {code}: vref {level:.6g} V, moved 1E-07 mV over the last 10 us"
+              for celsius, level in zip(trim_tc_table.SWEEP_C, points)]
     lines += [f"{name} = {value}" for name, value in values.items()]
     (folder / "run.log").write_text("\n".join(lines) + "\n" + extra)
     return folder
@@ -114,6 +128,40 @@ def test_missing_log_fails(tmp_path):
 def test_bad_run_fails(tmp_path, values, extra, message):
     with pytest.raises(RunError, match=message):
         read_run(write_run(tmp_path, values, extra))
+
+
+def test_point_off_the_curve_fails(tmp_path):
+    points = straight(43.2)
+    points[0] -= 0.003
+    with pytest.raises(RunError, match=r"bends by -3\.0\d mV at -27\.5 C"):
+        read_run(write_run(tmp_path, points=points))
+
+
+def test_bent_but_smooth_curve_passes(tmp_path):
+    # a parabola through 1.2125 V at 10 C that falls 4 mV by -40 C bends by 0.25 mV a step
+    points = [1.2125 - 4e-3 * ((celsius - 10) / 50) ** 2 for celsius in trim_tc_table.SWEEP_C]
+    tc_ppm = (max(points) - min(points)) / (sum(points) / 11 * 125) * 1e6
+    read_run(write_run(tmp_path, changed(tc_trimmed_ppm=round(tc_ppm, 3)), points=points))
+
+
+def test_missing_point_fails(tmp_path):
+    folder = write_run(tmp_path)
+    log = folder / "run.log"
+    log.write_text("\n".join(line for line in log.read_text().split("\n") if not line.startswith("tc point at 85 C")))
+    with pytest.raises(RunError, match="prints sweep points at -40, .*, 72.5 C"):
+        read_run(folder)
+
+
+def test_tc_against_points_fails(tmp_path):
+    with pytest.raises(RunError, match=r"where its points give 50\.0"):
+        read_run(write_run(tmp_path, points=straight(50)))
+
+
+def test_point_at_another_code_fails(tmp_path):
+    log = write_run(tmp_path) / "run.log"
+    log.write_text(log.read_text().replace("tc point at 85 C, code 1", "tc point at 85 C, code 0"))
+    with pytest.raises(RunError, match="not at code 1"):
+        read_run(tmp_path)
 
 
 def test_no_reading_fails(tmp_path):
