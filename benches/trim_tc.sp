@@ -21,11 +21,11 @@ Xdrv pd_in 0 0 vdrv vdrv pd_n sky130_fd_sc_hd__inv_1
 .control
 set num_threads=1
 * Each point is its own uic transient of 220 us, whose last 10 us show how far the output still moves, as tc.sp's
-* 200 us wake and 20 us run do. tc.sp's optran is not used: under mismatch its closing Newton step put 8 of 38 tt
-* samples on a false state somewhere in the sweep (vref from -1.37 to 2.82 V). The supply ramps because with it
-* switched on at once 9 of 186 runs failed: 6 in their first nanoseconds (timestep too small in the trim
-* switches), 2 stalled at -40 C for over 30 minutes, and one woke to a steady 1.68 V at 72.5 C. With the ramp all
-* nine ran. Gear integrates the start, as in vref.sp.
+* 200 us wake and 20 us run do. tc.sp's optran is not used: under mismatch it gave a failed or false point (vref
+* from -1.37 to 2.82 V) in 8 of the first 41 tt samples. The supply ramps because with it switched on at once 9
+* of 186 runs failed: 6 in their first nanoseconds (timestep too small in the trim switches), 2 stalled at -40 C
+* for over 30 minutes, and one woke to a steady 1.68 V at 72.5 C. With the ramp all nine ran. Gear integrates
+* the start, as in vref.sp.
 option method=gear
 save v(vref)
 set curplot = new

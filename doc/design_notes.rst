@@ -865,6 +865,71 @@ Q2 and through the ratio of the output current to the core current, and
 a pnp mismatch adds a PTAT term (about 13 ppm/C for one sigma), which sets
 the worst sample's TC (105 ppm/C in ngspice terms).
 
+Trimmed temperature coefficient (transistors)
+---------------------------------------------
+
+A part is trimmed once, at 27 C, and then lives with that code at every
+temperature. ``benches/trim_tc.sp`` does this to one mismatch sample of
+the whole macro. At 27 C and the run's supply it reads ``vref`` at code
+0000, takes the code with the arithmetic of ``model/trim.py`` (target
+1.2125 V, step 5.6 mV, rounded half up, clamped to -8..+7), applies it
+and reads again, and steps one code further where the part still misses
+the target by more than 6 mV. It then reads the output at eleven points
+from -40 to 85 C at that code and prints the box TC (``tc_trimmed_ppm``).
+The bench reads the transistor output directly, without the meter of the
+production procedure, and the TC is in ngspice terms, as in tc.sp.
+
+Each point is its own wake from zero: the supply rises in 1 us with
+``pd_n`` low, the macro is enabled at 2 us, and the output must move by
+under 0.05 mV over the last 10 us of 220 us and lie between 1.1 and 1.3 V.
+We left tc.sp's ``optran`` because under mismatch it gave a failed or
+false point (``vref`` from -1.37 to 2.82 V) in 8 of the first 41 tt
+samples, and a supply switched on at once made 9 of 186 runs fail. Even
+so, a wake at 1 us steps now and then stalls near 0.7 V or settles at a
+false 1.51, 2.82 or -1.44 V, so such a point is woken again at 500 ns and
+then 2 us, which the run counts in ``rewakes``. A false state can also
+land inside the window (1.183 V at -40 C on a curve through 1.207 V at
+-27.5 C, with the supply switched on at once), so
+``benches/trim_tc_table.py`` refuses a sweep that bends by more than 1 mV
+between neighbouring points. Settled curves bend by 0.34 mV at most.
+Eleven points give the box TC of tc.sp's 26 to within 0.05 ppm/C on tt
+samples 9 and 14 (codes -3 and -5).
+
+``make trim-tc SIGNOFF_JOBS=3`` runs 50 samples at tt and 20 each at
+ss_cold and ff_hot, at 1.8 and 1.62 V, and prints the table below. A run
+that ngspice aborted or that printed no figure is counted as failed and
+outside 60 ppm/C. A sample takes about 60 s on one thread, and the whole
+set about an hour on three cores.
+
+.. csv-table:: Trimmed TC under mismatch (make trim-tc with the deck of commit 13ce2f8: tt and ss_cold at 1.8 V in one run, ff_hot at 1.8 V and all of 1.62 V run again with TRIM_TC_CORNERS and TRIM_TC_SUPPLIES after the first run was stopped during ff_hot; table by benches/trim_tc_table.py at commit 0f28ff3 over those run folders)
+   :header: "Corner", "Supply (V)", "Samples", "Failed", "Rewakes", "Codes", "Corrected", "Trimmed error (mV)", "TC min (ppm/C)", "TC median (ppm/C)", "TC max (ppm/C)", "Within 60 ppm/C"
+
+   "tt", "1.8", "50", "0", "2", "-6 to +5", "0", "-4.75 to +2.57", "23.1", "37.9", "114.2", "82 %"
+   "ss_cold", "1.8", "20", "0", "0", "-5 to +3", "0", "-3.27 to +2.22", "24.0", "39.3", "70.3", "85 %"
+   "ff_hot", "1.8", "20", "1", "0", "-5 to +3", "0", "-2.94 to +2.73", "21.3", "33.1", "58.4", "95 %"
+   "tt", "1.62", "50", "1", "0", "-5 to +5", "0", "-3.97 to +3.04", "23.6", "38.6", "117.5", "82 %"
+   "ss_cold", "1.62", "20", "0", "1", "-6 to +3", "0", "-4.82 to +2.18", "25.1", "41.0", "86.1", "80 %"
+   "ff_hot", "1.62", "20", "0", "2", "-5 to +3", "0", "-2.87 to +2.50", "21.2", "35.5", "61.9", "95 %"
+
+Every part that misses 60 ppm/C was trimmed down, by 2 to 6 codes, and at
+tt and ss_cold every part trimmed down by 3 codes or more misses. Most of the
+untrimmed spread is the amplifier's offset (Yield before trim), which
+moves the curve by a nearly constant amount, but the trim scales the PTAT
+term, so a code moves the output by 5.6 mV at 27 C and 2.3 mV more at 85
+C than at -40 C. A part trimmed back from an offset therefore gains a
+tilt of about 15 ppm/C a code. At tt and 1.8 V the cold end sits 1.3 mV
+above the hot end at code 0, 7.0 mV at -2 and 12.2 mV at -5 (means over
+the parts at each code), and the peak moves from 10 C to -15 C. The code-0
+curves already lean towards the cold end at tt and ss_cold, so positive
+codes first straighten them (26.5 ppm/C median at +2) while negative
+codes add to the lean. At ff_hot the code-0 curves lean the other way and
+only one part misses (61.9 ppm/C at -4 and 1.62 V).
+
+The two failed runs aborted in a wake with "timestep too small" in the
+trim switches (ff_hot at 1.8 V, sample 9, at -15 C, and tt at 1.62 V,
+sample 46, at -40 C). signoff voids such a run, and so does the table,
+even though the deck's next wake settled.
+
 Planted faults
 --------------
 
