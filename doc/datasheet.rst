@@ -571,6 +571,13 @@ offset is such an error, and a part with a large offset that meets 60
 ppm/C untrimmed can miss it trimmed. The trimmed TC is therefore not
 guaranteed, and the design notes give the alternatives studied.
 
+At transistor level (``make trim-tc``: each mismatch sample trimmed at
+27 C and swept from -40 to 85 C at its code, ngspice terms, run at
+commit 13ce2f8 and recorded in the design notes), 82 % of 50 samples
+at tt, 85 % of 20 at ss_cold and 95 % of 20 at ff_hot meet 60 ppm/C at
+1.8 V (82 %, 80 % and 95 % at 1.62 V), with the trimmed error within
+-4.82 to +3.04 mV.
+
 Yield before trim
 -----------------
 
