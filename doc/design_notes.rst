@@ -1033,6 +1033,98 @@ Q2 and through the ratio of the output current to the core current, and
 a pnp mismatch adds a PTAT term (about 13 ppm/C for one sigma), which sets
 the worst sample's TC (105 ppm/C in ngspice terms).
 
+Mismatch sample 18
+^^^^^^^^^^^^^^^^^^
+
+Sample 18 of the vref_spread run settles at 1.25249 V, 40.0 mV above the
+nominal 1.21248 V, and takes the row's sigma to 12.9 mV (11.8 mV over the
+other 49 samples). Both figures come from ``signoff sim signoff/topal.toml
+vref --corner tt --samples 50`` at commit 705efff. The sample is a tail
+draw of the kit's mismatch in two devices that push the output the same
+way. The circuit is in its normal state.
+
+We ran the sample again by hand from its run folder (``run.sp``,
+``cells.spice`` and signoff's ``.spiceinit``, one thread), printed the
+operating point and threshold draw of every device, and then put chosen
+draws back to nominal. A MOS device's draw is its ``delvto``, which
+``alter`` can set before the start-up. The pnp and resistor draws were
+removed by zeroing the kit's matching constant of that device type in a
+copy of its global parameters, so every other draw stays as it was. The
+parts below add up to the whole within 0.1 mV. The model column solves
+the model at 25 C with this sample's own deviations, read from the same
+hand run, on the block runs of ``signoff sim signoff/topal.toml model
+--corner tt`` at 705efff.
+
+.. list-table:: Output shift of sample 18 at tt, 27 C, by device (hand runs of the signoff run folder at commit 705efff; model bench at 705efff)
+   :header-rows: 1
+
+   * - Devices
+     - Draw in the sample
+     - Transistors, mV
+     - Model, mV
+   * - Input pair and the rest of the amplifier
+     - b-side fingers 2.12 and 2.18 mV lower in threshold, a-side 0.98
+       and 0.54 mV higher, so an input offset of -2.71 mV (2.8 sigma of
+       959 uV)
+     - +25.0 (pair +24.4, mirror +0.8)
+     - +24.9
+   * - M2
+     - threshold 2.92 mV higher (3.3 sigma of a 3 by 15 um pfet), so 2.0 %
+       less current (3.2 sigma of 0.63 %)
+     - +16.2
+     - +15.8
+   * - M1, M3a and M3b
+     - within 0.7 sigma
+     - -1.9
+     - -1.8
+   * - pnp units
+     - VBE of Q1 +0.27 mV, of Q2 and Q3 -0.03 and -0.10 mV
+     - +2.8
+     - +2.6
+   * - resistor units
+     - R1 +0.73 %, R2 +0.35 % (both 1.7 sigma of their mean)
+     - -2.0
+     - -2.0
+   * - start-up, drive limit, clamps, trim switches
+     - as drawn
+     - 0.00
+     - not modelled
+   * - all
+     -
+     - +40.0
+     - +39.8
+
+The pair's offset moves the input difference V(a) - V(b) to -2.67 mV,
+against +0.03 mV nominal, and R1 then carries 59.8 mV instead of 56.2 mV,
+so the core current rises 6 % (M1 535 nA, M2 524 nA, nominal 497 nA).
+M2's low current raises both dVBE and the ratio of the output current to
+the core current, which is why it weighs nearly as much as the pair.
+Every MOS device sits in the region that it has in the nominal run and in
+samples 17 and 19, and M1, M2 and M3 keep about 0.3 V above their
+saturation voltage. The start-up is idle (``x`` at 21 mV, the preset
+units carry nothing). The drive limit is idle too. ``limit`` sits 0.16 V
+below ``vdd`` (0.14 V nominal), far short of the threshold of Xexcess,
+and Xexcess and Xinject pass under 0.1 fA. Every clamp is off and leaks
+0.2 pA at most.
+
+Each way of reaching the state gives the same output. A DC operating
+point in place of the start-up gives 1.25248 V, a 1 ms start-up averaged
+over a further 100 us gives 1.25249 V, and KLU in place of Sparse gives
+1.25249 V. The meter of the trim search (1.2556 V) and the 1 ms ramp at
+ss_cold (1.2513 V) read the sample high as well (fresh-clone CI at commit
+5e27e77, not rerun here). Note that a hand run needs signoff's
+``.spiceinit``, because without ``ngbehavior=hsa`` the same seed draws
+another sample (1.20225 V).
+
+For samples 17 and 19 the model gives -1.4 and +5.6 mV against -1.5 and
++5.8 mV in the transistors. The model's output sigma is 11.56 mV, so
+sample 18 lies 3.5 sigma out. Nine of the model's 10,000 first-order
+samples lie 40 mV or more from nominal (3 above, the largest +44.9 and
+-46.1 mV), and a 50-sample run holds one such sample about once in 20.
+The seeds and the circuit stay as they are. A narrower tail would take
+more area in the pair and in M2, since those two draws make up the
+sample.
+
 Yield after trim
 ~~~~~~~~~~~~~~~~
 
