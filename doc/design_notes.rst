@@ -1022,8 +1022,9 @@ plus its deviations times the model's slopes, taken as secants over two
 sigma. Full solutions of the first 100 samples differ from the
 first-order curves by 0.78 mV at most (sigma 10.42 against 10.46 mV).
 
-At tt the output sigma is 11.8 mV, against 10.2 mV in the 50-sample
-transistor run of vref_spread. The amplifier's offset gives most of it
+At tt the output sigma is 11.56 mV (model bench, signoff sim at commit
+705efff), against 12.9 mV in the 50-sample transistor run of vref_spread
+at the same commit (11.8 mV without sample 18, below). The amplifier's offset gives most of it
 (965 uV at the input, times 9.22), and the pair's lvt fingers give most of
 that, which is why four times the mirror area moved the spread so little.
 In the model bench at commit e9962a3, 84.2 % of the samples lie inside
