@@ -724,10 +724,25 @@ codes hardly move it, since the preset now ends the hand-over before the
 output branch's drop matters. The settled line shift grows at +7, because
 M3 and the sources lose 40 mV of headroom at 1.62 V and 85 C, and it is
 the figure where a code bites: four mismatch samples at ff, 85 C and +7
-read 0.22 to 1.33 mV, one of them over the 1.2 mV row, against 0.19 to
-0.63 mV at code 0000 (signoff sim line --samples 4 at commit 2b559c7). A part gets +7 only when it sits about
-39 mV low, so this is a case of three-sigma parts at the hot, fast, low
-supply corner. It stays on the open list with its figures.
+read 0.21 to 1.31 mV, one of them over the 1.2 mV row, against 0.19 to
+0.63 mV at code 0000 (signoff sim line --samples 4 at commits 2b559c7 and
+705efff).
+
+Those samples are parts that the trim never sets to +7. At +7 they sit at
+1.2487 to 1.2665 V, 36 to 54 mV above the target, while a part gets +7
+only when it reads at least 6.5 steps (36 mV) low, so its output at +7 is
+at most about 2.8 mV above the target. The 1.31 mV sample (sample 3,
+1.2604 V at +7) reads 0.61 mV at code 0000, where it sits at 1.2137 V.
+The lowest of the 50 vref_spread samples at ff_hot (sample 22, 1.1836 V
+at 0000, 25 mV under the corner's nominal) is the nearest to a real +7
+part we have. At +5, its own code against the target, it sits at 1.2152
+V and shifts by 0.62 mV, and at +7 it sits at 1.2279 V and shifts by
+0.73 mV. The shift follows the output's level and the sources' own
+mismatch, not the code, so a trimmed part keeps the margin of code 0000.
+These four hand runs are copies of the line deck's sample run folders
+at commit 705efff with only the code and seed changed, measured by
+benches/line.py. The row line_dc_code keeps the nominal part at +7 and
+1000, a part 39 mV above any trimmed +7 part, as the conservative check.
 
 Power-down and start-up hold at the extreme codes. At ff_hot the
 power-down current is 0.185 nA at codes 0111, 0000 and 1000 (0.142 nA
@@ -2047,7 +2062,7 @@ on the working tree of the attempt.
      - Overshoots back to 37 to 82 mV
      - no
 
-.. list-table:: 1 ms supply ramp at the slow process, 1.98 V, 85 C (startup bench, signoff sim at ss_cold with vdd 1.98 and temp 85, 1 pF, code 0000; attempts on scratch copies of the run at commit 2b559c7)
+.. list-table:: 1 ms supply ramp at the slow process, 1.98 V, 85 C (startup bench, signoff sim at ss_cold with vdd 1.98 and temp 85, 1 pF, code 0000; attempts 1 to 3 on scratch copies of the run at commit 2b559c7, attempts 4 and 5 on copies of the run at commit 705efff)
    :header-rows: 1
    :widths: 6 40 40 14
 
@@ -2083,3 +2098,37 @@ on the working tree of the attempt.
        between replica and copy; a part that crosses it injects into
        ``da`` and moves the output by tens of millivolts
      - no
+   * - 4
+     - ``Xsense`` at l = 8 um, the transconductor's length doubled (1.4,
+       1.5, 1.64 and 1.76 um wide)
+     - 22.03, 17.11, 10.20 and 3.85 mV. The longer device carries more
+       current a square than ``Xcs`` at l = 4 um, and settled the limit
+       starts to inject at 1.76 to 1.90 um at ff, 1.98 V, 85 C, below 1.76
+       um at ff, 1.98 V, -40 C and near 1.8 um at tt and at ff, 1.62 V,
+       85 C (hand runs of the vref deck, width stepped). The onset then
+       moves with process and temperature, where the l = 4 um device's
+       stays at 1.06 to 1.15 um at ff hot and cold and at 1.62 V, so the
+       widths that help leave no more margin than attempt 3
+     - no
+   * - 5
+     - A second sense device (0.42/4 um) switched in by a detector of the
+       gate line near ``vss`` (a 0.42/20 pfet from ``g`` against a 0.42/1
+       nfet), so the limit is tight only while the sources lack headroom
+     - 1.79 mV, the output rising to 1.2088 V without a peak, but settled
+       the gate line sits at 0.29 V at ss, 1.62 V, -40 C, 0.38 V at ff,
+       1.62 V, 85 C and 0.52 V at tt, so the detector also fires in the
+       settled state and the output falls to 1.1391 V at ff, 1.62 V, 85 C
+       and 1.1903 V at tt. The gate line's settled level overlaps its
+       level in the ramp, and no fixed threshold tells them apart
+     - no
+
+The same point under mismatch (signoff sim startup at ss_cold with vdd
+1.98, temp 85, 1 pF and the 1 ms ramp, which runs startup_spread's 20
+samples, at commit 705efff) overshoots by 14.28 to 34.10 mV (sigma 5.86
+mV) and settles at 1.1818 to 1.2487 V. The overshoot comes from how far
+``db`` winds up while the supply can't carry the core current, and the
+drive limit's ratio sets that. A ratio tight enough for the worst sample
+would need the replica and its copy matched to well under the 3 % that
+``Xcs`` alone brings, so a repair needs a way to tell the hang from the
+settled state other than the gate line's level (attempt 5). The point
+stays on the open list.
