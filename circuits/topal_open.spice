@@ -16,6 +16,6 @@ Xamp vdd vss tail da db amp_out pbias nbias on off x topal_amp
 
 * start-up and power-down
 Xstartup vdd vss on off vref g pbias nbias bz da db x topal_startup
-Xpd vdd vss pd_n on off g pbias nbias db vref bz a b tail da topal_pd
+Xpd vdd vss pd_n on off g pbias nbias db vref bz a b tail da e2 e3 topal_pd
 
 .ends topal_open

@@ -1,6 +1,6 @@
 * topal_pd: pd_n buffer and power-down clamps
 
-.subckt topal_pd vdd vss pd_n on off g pbias nbias db vref bz a b tail da
+.subckt topal_pd vdd vss pd_n on off g pbias nbias db vref bz a b tail da e2 e3
 
 * buffer: l=0.5, about three times minimum, to keep leakage low; pfet twice the nfet width for a trip near mid-supply
 Xi1p off pd_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -23,11 +23,28 @@ Xcz bz off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps
 * against their clamps, to -77 mV with 0.42/1 and the tail clamp at l=1, to -31 mV with this pair and l=2 there
 Xca a off vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 Xcb b off vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* The emitters of Q2 and Q3 discharge only through R1, R2 and their pnp. Unclamped, e3 still sat at 0.27 V
+* 300 ns after pd_n fell, and its fall after a wake coupled through the resistor row into R1, which held
+* b and e2 6 mV below vss for 3 us; e2, between R1 and Q2 only, took a 24 mV dip at each power-down.
+* minimum width, l=1, as the clamps above; each carries only leakage, pA against the branches' 0.5 and 1 uA
+Xce2 e2 off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xce3 e3 off vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * Cc (12.8 pF) on db, the mirror gates (3.4 pF) on da and up to 10 pF of load on vref must reach vss within
 * 300 ns at ss, 85 C: 1.5/0.5 gives a time constant near 40 ns on db and vref, 0.42/0.5 on da
 Xcd db off vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xcv vref off vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58
 Xcda da off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* charge dummies on the resistor nodes
+* A clamp's channel charge lands on its node as pd_n rises, and a, b and vref then sat 4 to 9 mV below vss
+* until the core current started, about 3 us later. Each dummy has drain and source on the node and its gate
+* on on, so it takes up the charge as the clamp lets it go. Half the clamp's W times L, as it takes the whole
+* channel where the clamp gives half.
+Xda a on a vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdb b on b vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xde2 e2 on e2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xde3 e3 on e3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+Xdv vref on vref vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.5 ad=0.2175 as=0.2175 pd=2.08 ps=2.08
 
 * hold, high until the bias runs: an inverter on bz
 * minimum width, l=1; bz is clamped low in power-down, so hold sits at vdd there and draws only leakage
@@ -57,6 +74,8 @@ Cw_a a vss 4f
 Cw_b b vss 4f
 Cw_tail tail vss 4f
 Cw_da da vss 4f
+Cw_e2 e2 vss 2f
+Cw_e3 e3 vss 2f
 Cw_hold hold vss 2f
 
 .ends topal_pd

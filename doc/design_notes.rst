@@ -335,7 +335,8 @@ or 1 ms of power-down, and the supply carries only leakage.
    * - ``limit``, ``inject``; ``pr1``, ``pr2``
      - ``vdd``
      - pfets on ``on`` in topal_amp; in topal_startup
-   * - ``nbias``, ``bz``, ``db``, ``da``, ``vref``, ``a``, ``b``
+   * - ``nbias``, ``bz``, ``db``, ``da``, ``vref``, ``a``, ``b``, ``e2``,
+       ``e3``
      - ``vss``
      - nfets on ``off`` in topal_pd
    * - ``tail``
@@ -353,10 +354,10 @@ or 1 ms of power-down, and the supply carries only leakage.
    * - ``x``; ``hold``
      - ``vdd``
      - Xpv, with ``vref`` low; the inverter on ``bz``
-   * - drain chains with ``m1_drain`` and ``m2_drain``, ``e2``, ``e3``,
+   * - drain chains with ``m1_drain`` and ``m2_drain``, R2's taps,
        ``bias_src``
      - ``vss``
-     - their resistors, from ``a``, ``b``, ``vref`` and ``vss``
+     - their resistors, from ``a``, ``b``, ``e3`` and ``vss``
 
 Most clamps are minimum width at 1 um length, since each holds its node
 against leakage only. Three nodes carry charge: ``db`` has Cc (12.8 pF),
@@ -388,12 +389,40 @@ tail, ``da`` and ``db`` fall within about 30 ns and the pair's gates pull
 ``b`` and 1 um of length on the tail's clamp, ``a`` reached -77 mV. With
 0.84 um clamps and 2 um on the tail it reaches -31 mV and ``e2`` -46 mV,
 for about 30 ns, against -7 and -28 mV before the repair, when the tail
-and ``da`` were left to fall slowly. When the macro wakes, the clamps'
-channel charge leaves ``a`` and ``b`` at -22 mV for a few nanoseconds and
-then near -6 mV until M1 and M2 feed them, ``da_low`` and ``db_low`` at -23
-mV, ``ns`` at -81 mV and ``pr1`` and ``pr2`` at 1.78 V, 0.16 V above
-``vdd``. These kicks are the same after any sleep, and each node returns
-to its working level as its devices turn on, within 4 us of ``pd_n``.
+and ``da`` were left to fall slowly. When the macro wakes, ``da_low`` and
+``db_low`` reach -23 mV, ``ns`` -81 mV and ``pr1`` and ``pr2`` 1.78 V,
+0.16 V above ``vdd``, for a few nanoseconds. These kicks are the same
+after any sleep, and each node returns to its working level as its
+devices turn on, within 4 us of ``pd_n``.
+
+The resistor nodes need more care, since the kit's res_xhigh_po is poorly
+modelled with a terminal below its substrate. Two effects held them there
+for microseconds. When the macro wakes, each clamp lets its channel
+charge go into its node, and ``a``, ``b`` and ``vref`` then sat 3 to 9 mV
+below ``vss`` until the core current started, about 3 us later. And
+``e3`` had no clamp, so 300 ns after ``pd_n`` fell it still sat at 0.27
+V. Its fall after a wake coupled through the resistor row into R1, which
+pulled ``b`` and ``e2`` down to -6.5 mV for about 3 us. ``e2`` itself,
+between R1 and Q2 only, took a 24 mV dip at each power-down as R2 fell
+beside R1. Clamps on ``e2`` and ``e3`` and a charge dummy beside each
+clamp of a resistor node (drain and source on the node, gate on ``on``,
+half the clamp's area) removed the slow part. In the reenable deck at ss,
+1.62 V, 85 C with 1 pF (three wakes and two power-downs, nodes written
+out by hand from signoff's run folder), the time that any of ``a``,
+``b``, ``e2``, ``e3``, ``vref``, the drain chains' ends and R2's taps spends
+below -1 mV fell from 7.0 to 10.4 us to at most 0.33 us over the five
+edges, and the deepest points are now the edges themselves: ``b`` -17.1
+mV and ``a`` -11.7 mV for about 100 ns as the macro powers down, and
+``e2`` -26.6 mV for a few nanoseconds as it wakes, before ``on`` rises
+and its dummy takes the charge (base at commit 0e45d08, repair at the
+commit that adds the dummies). With ``e3`` now at ``vss`` 300 ns after
+``pd_n`` falls, the wake after 300 ns of power-down takes as long as the
+one after 5 us: 17.601 and 17.604 us at that point, against 17.345 and
+17.595 us before, with overshoots of 9.63 mV for both. The wake overshoot
+at ff, 1.62 V, 85 C with 1 pF reads 13.13 mV (11.86 to 14.96 mV over its
+20 samples), vref at tt 1.21249 V and idd_pd at ff_hot 0.1695 nA, as before
+the change (signoff sim of reenable at ss_cold and ff_hot, wake_pd at
+ff_hot, vref at tt and power at ff_hot).
 
 Before the repair
 ~~~~~~~~~~~~~~~~~
@@ -1540,6 +1569,13 @@ it was seen.
      - 0.42 by 1 um clamps against Cc and the load
      - 1.5 by 0.5 um clamps on ``db`` and ``vref``
      - reenable at ss_cold, 1.62 V, 85 C, 1 and 10 pF
+   * - ``a``, ``b`` and ``vref`` 3 to 9 mV and ``b`` and ``e2`` down to
+       -6.5 mV below ``vss`` for about 3 us after a wake
+     - Each clamp's channel charge, let go as ``pd_n`` rises, and the fall
+       of the unclamped ``e3`` coupling through the resistor row into R1
+     - Clamps on ``e2`` and ``e3``, charge dummies on the clamped resistor
+       nodes; at most 0.33 us below -1 mV over five edges
+     - reenable at ss_cold, 1.62 V, 85 C, 1 pF, circuits of 0e45d08
    * - ``a`` at -77 mV for 30 ns as the macro powers down
      - The clamped tail, ``da`` and ``db`` fall within 30 ns and the pair's
        gates pull ``a`` and ``b`` against their clamps
