@@ -650,23 +650,33 @@ bench at commit 3b3ec26).
 The segments sit 0.5 to 0.85 V above ``vss``. A standard nfet there is near
 threshold cold and a standard pfet never turns on, so each switch is a
 transmission gate of lvt devices with the pfet's well on its upper
-terminal. A deck of one gate carrying 1 uA gave:
+terminal. A deck of one gate carrying 1 uA, its source swept from 0.5 to
+0.9 V, against one R2 unit at the same corner gave:
 
-============================  ==============  =============
-Condition                     Source at       30 + 30 um
-============================  ==============  =============
-ss, -40 C, 1.62 V             0.80 V          247 Ohm
-ss, -40 C, 1.62 V             0.85 V          401 Ohm
-ss, 85 C, 1.62 V              0.55 V          72 Ohm
-tt, 27 C, 1.8 V               0.65 V          39 Ohm
-============================  ==============  =============
+============================  ==========  ===========  ==========================
+Condition                     Source at   30 + 30 um   30 + 90 um (of a unit)
+============================  ==========  ===========  ==========================
+ss, -40 C, 1.62 V             0.80 V      249 Ohm      156 Ohm (0.024)
+ss, -40 C, 1.62 V             0.85 V      403 Ohm      178 Ohm (0.027)
+ss, -40 C, 1.98 V             0.85 V      41 Ohm       37 Ohm (0.006)
+ss, 85 C, 1.62 V              0.60 V      78 Ohm       69 Ohm (0.011)
+ff, 85 C, 1.62 V              0.60 V      55 Ohm       47 Ohm (0.010)
+tt, 27 C, 1.8 V               0.70 V      47 Ohm       41 Ohm (0.007)
+============================  ==========  ===========  ==========================
 
-The nfet carries the hot end and the pfet the cold end. R2's switches are
-30 um each (0.007 of a unit at tt, 0.044 at ss, -40 C, 1.62 V), and the
-chains' are 15 um, so a chain's step with its switch's resistance stays
-twice R2's. Code 0000 must give the untrimmed output, so bits 0 to 2
-short their segment when low and the sign bit shorts the 8-unit segment
-when high. One static CMOS inverter a bit (l = 0.5 um, for leakage) drives
+(The deck uses the corner header that signoff sim writes for the psrr
+bench at commit 705efff, with the temperature and supply set as listed. It
+was run on its own and is not part of CI.) At code 0000 ``e3`` sits at
+0.834 V at ss, -40 C, 0.72 V at tt and 0.62 V at 85 C, and an on switch's
+source is at most seven units (30 mV) above it. The nfet carries the hot
+end and the pfet the cold end. R2's switches have a 30 um nfet and a 90 um
+pfet, and the chains' switches are half as wide, so a chain's step with
+its switch's resistance stays twice R2's. The pfet is the wider half
+because its gate sits at ``vss`` when it is on, while the nfet's comes
+from the bit's inverter at ``vdd``, and the section on supply rejection
+below gives the reason. Code 0000 must give the untrimmed output, so bits
+0 to 2 short their segment when low and the sign bit shorts the 8-unit
+segment when high. One static CMOS inverter a bit (l = 0.5 um, for leakage) drives
 one gate of each pair, and the input drives the other straight, so no gate
 falls while the supply comes up (the failure table has the case). In power-down every segment and switch node hangs on
 the string, which the ``vref`` clamp and Q3 hold at ``vss``, and the drivers'
@@ -689,11 +699,20 @@ ff          5.578 mV     5.720 mV     -44.97 mV     +39.24 mV
 
 (signoff sim trim, schematic, at commit b24ddda.) The largest step is the
 major carry, where three switches leave the string and one enters it.
-Against the hand budget the step is within 0.1 mV. At ss, -40 C and 1.62 V
-the steps read 4.07 to 4.79 mV and the range -34.5 and +29.6 mV, the PTAT
-scaling of the 27 C figures plus about 250 Ohm of switch resistance, so
-every switch still conducts there (signoff sim trim at ss_cold with vdd
-1.62 and temp -40, at commit 2b559c7).
+Against the hand budget the step is within 0.1 mV. With the wider pfets of
+commit 8e7aa9a the bench reads steps of 5.515 to 5.758 mV and a range of
+-44.93 and +39.12 mV at ss, and 5.585 to 5.704 mV, -44.98 and +39.27 mV at
+ff (signoff sim trim at ss_cold and ff_hot). The wider spread at ss comes
+from the transient reading, which leaves a code reached through a carry up
+to 0.06 mV high (0000 after the major carry, 0100 after 0011): DC
+operating points of every code at ss, 27 C, 1.8 V (scratch copy of the
+psrr run) give steps of 5.57 to 5.70 mV with the 90 um pfets and 5.56 to
+5.71 mV with 30 um. At ss, -40 C and 1.62 V the steps read 4.20 to 4.58 mV
+and the range -34.6 and +30.0 mV, the PTAT scaling of the 27 C figures
+plus under 180 Ohm of switch resistance, so every switch still conducts
+there (signoff sim trim at ss_cold with vdd 1.62 and temp -40, at commit
+8e7aa9a). The first cut with 30 um pfets read 4.11 to 4.74 mV, -34.5 and
++29.6 mV there (the same run at commit 705efff).
 
 Extreme codes
 ~~~~~~~~~~~~~
@@ -760,6 +779,109 @@ error from -4.68 to +2.24 mV (signoff sim trim_search --samples 20 at
 commit 8677824, 63 s a sample). The largest error is a part that read
 44.0 mV high and got the clamped code 1000, which corrects 44.9 mV. No
 sample needed the correction step.
+
+Supply rejection at code 0000
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At code 0000 the switches of bits 0 to 2 are on. Their pfets have the bit
+itself (``vss``) on the gate, but their nfets take the bit's inverter
+output, which is ``vdd``. At ss, -40 C and 1.62 V that nfet has about
+0.79 V of gate drive over ``e3`` (0.834 V), close to the lvt threshold
+there, so its resistance falls steeply as the supply rises. The drop
+across R2's three on switches carries R2's current (0.67 uA there) and
+adds straight to the output. With the first cut of 30 um pfets it fell
+from 0.689 mV at 1.62 V to 0.356 mV at 1.68 V and 0.144 mV at 1.80 V,
+which took psrr_dc at ss_cold from 56.6 dB before the trim to 44.9 dB
+(the drops from a DC sweep of the supply in a scratch copy of the psrr
+run at commit 705efff, psrr_dc from signoff sim psrr at that commit).
+At tt (``e3`` at 0.72 V, 1.8 V) the same drop moves from 0.250 to
+0.145 mV between 1.62 and 1.80 V, and at ff_hot from 0.242 to 0.179 mV,
+so those corners kept 67.9 and 63.2 dB.
+
+We split the slope in scratch copies of the psrr run at ss_cold (commit
+705efff) by moving the on-state nfets' drivers onto a separate, fixed
+1.62 V source, first those of R2's switches, then those of the drain
+chains. The slope is the real part of the output at 1 Hz for 1 V on the
+supply:
+
+======================================  ===============  ==========
+Nfet drivers on the fixed source        Output slope     psrr_dc
+======================================  ===============  ==========
+none, as built                          -5.71 mV/V       44.87 dB
+R2's switches                           +1.44 mV/V       56.81 dB
+drain chains' switches                  -5.67 mV/V       44.94 dB
+both                                    +1.49 mV/V       56.55 dB
+======================================  ===============  ==========
+
+R2's switches make all of it: the drop across them falls by 7.20 mV/V,
+against +1.44 mV/V from the rest of the macro. The chains' switches drop
+the same and move just as much (7.25 mV/V), but that only moves the
+drains of M1 and M2 against M3, and through their output conductance it
+makes 0.05 mV/V at the output.
+
+The pfet's resistance does not follow the supply, so the pfet is now
+three times the nfet's width (90 um in R2, 45 um in the chains) and
+carries most of the current where the nfet is weak. The drop goes as one
+over the sum of both conductances, so its slope is the nfet's change over
+the square of that sum. The three switches now drop 0.345 mV at ss_cold,
+their slope falls to -1.80 mV/V, and psrr_dc reads 66.4, 70.0 and
+62.8 dB at tt, ss_cold and ff_hot (signoff sim psrr at commit 8e7aa9a).
+The 70 dB at ss_cold is partly the switches' -1.80 mV/V cancelling the
+macro's +1.44 mV/V, but the switches alone would still give about 55 dB.
+The attempts are in the table at the end.
+
+The wider pfets add gate capacitance on ``e3``, ``a`` and ``b`` and on
+the off switch of bit 3, whose gate is at ``vdd``, so they cost some
+rejection at high frequency (psrr at 100 kHz 34.2 dB at tt against 36.1
+before) and about 2 deg of loop margin at each corner. At code 0111 every
+pfet's gate is at ``vdd`` (bits 0 to 2 are high, and bit 3's pfet takes
+its inverter), so a supply step couples through three times the
+capacitance into the taps and the chains. There the 1 us step of 1.62 to
+1.98 V at ff, 85 C, 1 pF moves the output by 34.3 mV, against 21.3 mV
+before, which no row runs at that code. The figures of the other benches
+before and after the change (signoff sim at commits 705efff and 8e7aa9a,
+drawn core extracted):
+
+=======================================================  =======================  =======================  ================
+Figure, point                                            30 um pfets              90 um pfets              Row limit
+=======================================================  =======================  =======================  ================
+psrr_dc, tt, ss_cold, ff_hot                             67.9, 44.9, 63.2 dB      66.4, 70.0, 62.8 dB      50 dB
+psrr at 100 kHz, tt, ss_cold, ff_hot                     36.1, 31.6, 37.3 dB      34.2, 31.7, 34.6 dB
+trim steps, ss, 27 C, 1.8 V                              5.565 to 5.710 mV        5.515 to 5.758 mV        0 to 7 mV
+trim steps, ff, 27 C, 1.8 V                              5.578 to 5.720 mV        5.585 to 5.704 mV        0 to 7 mV
+trim range, ss                                           -44.88, +39.16 mV        -44.93, +39.12 mV        -38, +38 mV
+trim range, ff                                           -44.97, +39.24 mV        -44.98, +39.27 mV        -38, +38 mV
+vref_typical                                             1.21248 V                1.21246 V                1.176 to 1.224 V
+loop_pm, tt, ss_cold, ff_hot (worst of 1 and 10 pF)      63.03, 68.06, 58.82 deg  60.88, 66.38, 56.37 deg  45 deg
+loop_pm_code (1000), tt, ss_cold, ff_hot                 63.12, 68.17, 58.90 deg  61.01, 66.58, 56.51 deg  45 deg
+idd_pd, ff_hot, codes 0000, 1000, 0111                   0.170, 0.166, 0.160 nA   0.170, 0.166, 0.160 nA   100 nA
+wake_overshoot, ff, 1.62 V, 85 C, 1 pF                   13.13 mV                 14.38 mV                 25 mV
+wake_overshoot_code (0111), same point                   12.60 mV                 13.48 mV                 25 mV
+wake overshoot, 20 samples, largest                      14.97 mV                 16.71 mV                 25 mV
+line_dc, ff, 85 C, 1 pF, codes 0000, 0111, 1000          0.518, 1.065, 0.276 mV   0.541, 1.065, 0.307 mV   1.2 mV
+100 mV step, same point and codes                        5.88, 8.13, 4.60 mV      6.01, 8.11, 4.75 mV      12 mV
+10 us and 1 us steps, same point, code 0000              2.86, 17.09 mV           3.23, 18.13 mV           60 mV
+start-up, 10 us ramp, ff, 1.62 V, 85 C, 1 pF, -8, 0, +7  12.41, 12.90, 12.74 mV   14.04, 14.28, 13.35 mV   25 mV
+start-up, 100 us ramp, same point and codes              15.60, 16.98, 18.53 mV   17.06, 17.73, 17.75 mV   25 mV
+start-up, 1 ms ramp, ss, 1.98 V, 85 C, 1 pF, 0, +7       25.44, 26.73 mV          25.12, 26.45 mV          25 mV (open)
+=======================================================  =======================  =======================  ================
+
+The wider pfets add up to 1.7 mV to the wake and fast-ramp start-up
+overshoots at ff, 85 C, 1.62 V, and every figure stays within its row.
+The 1 ms ramp point, open since the trim, moved down by 0.3 mV and is
+still over. In power-down
+nothing new hangs free: the switch nodes sit on the string as before, and
+the power-down current did not move.
+
+The row runs at the three corners only. Between them, at 1.62 V and 85 C,
+psrr_dc reads 51.7 dB at ss and 44.9 dB at ff (52.4 and 45.1 dB with the
+30 um pfets, 50.3 and 44.6 dB before the trim at commit d1a11f7; signoff
+sim psrr at ss_cold and ff_hot with vdd 1.62 and temp 85). The switches
+are not the cause there: with R2's drivers on the fixed source ff, 85 C,
+1.62 V reads 44.4 dB. The macro's own slope is +5.5 mV/V at 1.62 V there,
+against 1.44 mV/V averaged up to 1.98 V in the line bench, which points
+at the output branch's headroom. No row covers that point, and it was not
+investigated further.
 
 Output noise
 ------------
@@ -1681,6 +1803,18 @@ it was seen.
        reading), a 1 pF load with the wait set to eight time constants of
        it
      - trim_search at tt, commits b24ddda to e70fbfc
+   * - psrr_dc fell from 56.6 to 44.9 dB at ss_cold with the output trim,
+       under the 50 dB stretch row
+     - The nfets of R2's on switches take their gate from ``vdd`` and sit
+       near threshold at ss, -40 C, 1.62 V, so the drop across the three
+       that are on at code 0000 fell by 7.2 mV for each volt of supply.
+       The drain chains' switches gave 0.05 mV/V of the slope
+     - The pfets of every switch three times the nfets' width (90 um in
+       R2, 45 um in the chains), so the pfet, whose gate is at ``vss``,
+       carries most of the current: 66.4, 70.0 and 62.8 dB at tt, ss_cold
+       and ff_hot
+     - psrr in the fresh-clone CI at commit 5e27e77 and signoff sim at
+       705efff; the fix at commit 8e7aa9a
 
 Attempts at the missed figures
 ------------------------------
@@ -1989,4 +2123,45 @@ on the working tree of the attempt.
        margin is 12 % of current against about 6 % of mismatch sigma
        between replica and copy; a part that crosses it injects into
        ``da`` and moves the output by tens of millivolts
+     - no
+
+.. list-table:: Supply rejection at DC since the trim (psrr_dc at tt, ss_cold and ff_hot; attempts 1 and 3 and the variants of 2 in scratch copies of the psrr run at commit 705efff with topal_trim replaced, attempts 0 and 2 from signoff sim psrr at commits 705efff and 8e7aa9a; "of a unit" is the worst switch in the one-gate deck of the section on the trim's circuit)
+   :header-rows: 1
+   :widths: 6 40 40 14
+
+   * - No.
+     - Change
+     - Result
+     - Kept
+   * - 0
+     - The first cut: 30 um nfet and 30 um pfet in R2's switches, 15 and
+       15 um in the chains'
+     - 67.9, 44.9, 63.2 dB. At ss, -40 C, 1.62 V a switch is 0.062 of a
+       unit with its source at 0.85 V
+     -
+   * - 1
+     - Both halves twice as wide (60 and 60 um, 30 and 30 um in the
+       chains)
+     - 65.2, 53.1, 62.4 dB. The nfet's share of the slope only halves, so
+       ss_cold keeps 3 dB, a switch is still 0.031 of a unit at ss, -40 C,
+       1.62 V, and both halves take twice the area
+     - no
+   * - 2
+     - The pfet three times the nfet (30 and 90 um, 15 and 45 um in the
+       chains)
+     - 66.4, 70.0, 62.8 dB, and 0.027 of a unit at worst. A 60 um pfet
+       gave 67.0, 55.3, 63.0 dB. With the chains' pfets left at 15 um
+       (probe at commit 8e7aa9a) psrr_dc was the same (66.4, 68.7,
+       62.8 dB) and the wake overshoot at ff, 1.62 V, 85 C, 1 pF 13.17 mV,
+       but the 100 mV step at code 0111 (ff, 85 C, 1 pF) read 9.45 mV
+       against 8.11 mV with 45 um, and the chains' steps no longer track
+       R2's
+     - yes
+   * - 3
+     - The nfet drivers of R2's switches supplied from ``vref`` instead of
+       ``vdd`` (an inverter a bit, with ``vref`` as a new port of
+       topal_trim)
+     - 62.7, 56.6, 61.5 dB, but the nfet has only 0.37 V of gate drive at
+       ss_cold: the three switches drop 1.31 mV there (0.10 of a unit
+       each) and 1.57 mV at ff_hot
      - no
