@@ -54,14 +54,16 @@ Cw_db_low db_low vss 2f
 Cw_amp_out amp_out vss 2f
 
 * drive limit on the second stage
-* A replica of the transconductor is compared with a copy of the diode, and its excess is mirrored into da. While the
-* branch sources have headroom both carry the same current and the limit is idle; when the supply can't carry the
-* drive that db asks for (a ramp below about 1.4 V), Xcs falls into triode and the limit holds db near the level
-* that the diode current needs, so db can't wind up before the loop takes over.
-* about 1/4 of Xcs against 1/2.9 of the diode, so the limit acts once Xcs would carry about 1.5 times the diode
-* current; a tighter ratio is left to mismatch, which would let it inject into da when settled
+* A replica of the transconductor is compared with a copy of the bias current, and its excess is mirrored into da.
+* Settled, the replica carries less than the copy and the limit is idle. When the supply can't carry the drive that
+* db asks for (a ramp below about 1.4 V), Xcs falls into triode and the limit holds db near its settled level, so db
+* can't wind up before the loop takes over. A copy of the diode current let db wind up to 1.5 times that current,
+* which in a slow ramp is twice its settled value, and the 1 ms ramp at ss, 1.98 V, 85 C overshot by 25 mV.
+* about 1/4 of Xcs against 2.8 bias units: the limit acts once Xcs would carry about 1.3 times its settled current
+* at ff, 1.62 V (the least bias against the core current) and more elsewhere; a tighter ratio is left to mismatch,
+* which would let it inject into da when settled
 Xsense limit db vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=4 ad=0.238 as=0.238 pd=2.22 ps=2.22
-Xlimit limit amp_out vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xlimit limit pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=8 ad=1.624 as=1.624 pd=11.78 ps=11.78
 * excess mirrored four times into da
 Xexcess limit limit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xinject da limit inject vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -73,7 +75,7 @@ Cw_limit limit vss 3f
 * power-down clamps on the mirror's stack nodes and the limit
 * When da is clamped, the channel charge of the mirror's lower devices drives da_low and db_low to -0.33 V, and
 * they leak back over milliseconds; a wake 300 ns later then took 1.5 us longer and overshot 1.5 mV less than
-* one after a long power-down (ss, 1.62 V, 85 C). limit is coupled above vdd by g and held only by its diode.
+* one after a long power-down (ss, 1.62 V, 85 C). limit is coupled above vdd by pbias and held only by its diode.
 * minimum width, l=1: each carries only the leakage of the off devices beside it
 Xcal da_low off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xcbl db_low off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
