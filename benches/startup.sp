@@ -23,10 +23,13 @@ Vpd pd_in 0 0
 Xdrv pd_in 0 0 vdd vdd pd_n sky130_fd_sc_hd__inv_1
 
 * The hand-over needs 100 ns steps in a 10 or 100 us ramp (with the earlier gate-line kick, 200 ns moved the
-* overshoot by 2 mV at ff, 85 C) and 200 ns in a 1 ms ramp (500 ns moved it by 0.23 mV at ss_cold with 1 pF). The output is within
-* 0.05 mV of its final value 120 us after a 10 us ramp at ss_cold with 10 pF, so 250 us after the ramp leave
-* the last 50 us flat.
-.tran {max(100n, ramp/5000)} {ramp + 250u}
+* overshoot by 2 mV at ff, 85 C) and 200 ns in a 1 ms ramp with 1 pF (500 ns moved it by 0.23 mV at ss_cold).
+* With 10 pF the 1 ms ramp takes 500 ns, which moved the overshoot by 0.1 mV at most and the output not at all.
+* The run ends 200 us after a fast ramp and 100 us after a 1 ms ramp, where the 50 us average is within 0.01 mV
+* of its value 250 us after the ramp at every corner and mismatch sample.
+.param tran_step={ramp > 500u && cload > 5p ? 500n : max(100n, ramp/5000)}
+.param tran_tail={ramp > 500u ? 100u : 200u}
+.tran {tran_step} {ramp + tran_tail}
 
 .control
 set num_threads=1
