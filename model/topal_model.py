@@ -142,7 +142,7 @@ def solve_point(corner, index, mismatch=None, resistor_scale=1.0, corner_temp=27
     candidates = gate_grid[usable]
     if candidates.size < 2:
         raise ValueError(f"no gate voltage puts the core current inside the pnp table at {temp} C")
-    values = np.array([residual(g) for g in candidates])
+    values = residual(candidates)
     crossings = np.nonzero(np.sign(values[:-1]) != np.sign(values[1:]))[0]
     if crossings.size != 1:
         raise ValueError(f"{crossings.size} loop solutions at {temp} C, expected one")
