@@ -1395,6 +1395,168 @@ listed as over its time in ``signoff/pending``; the production trim's
 samples (about 60 s each after the sine clock) and the start-up samples
 are where time can still be taken.
 
+The fresh-clone run of the final tree at commit f5f04dd took 2138 s (35
+min 38 s), with 1820 s in the spec stage and 266 s in the faults stage.
+By its run folders' file times (the first to the last file of each run)
+the spec stage spent about 14,570 core-seconds on 8 busy cores: start-up
+5211 s in 97 runs (3409 s of them
+in the 40 mismatch samples of ``startup_spread``), the production trim
+2284 s, the model bench 1706 s, wake_pd 1649 s, line 958 s, re-enable 846
+s and wake 840 s.
+
+Almost all of it is Newton iterations on the whole macro. Each iteration
+loads 193 res_xhigh_po units, whose bodies are behavioural resistors, and
+costs about 7 ms on one thread here, so a deck's time follows its
+iteration count. Most decks step at their maximum step throughout. The 1
+ms ramp at ff_hot took 6261 time points in 1.25 ms, none rejected, with
+2.1 iterations each (13,058 in all), which is exactly the 200 ns step.
+Shorter runs and longer steps are therefore what pays, and we took them
+only where the figures had settled or the step did not matter:
+
+* The 1 ms ramp with 10 pF steps at 500 ns. With 1 pF it keeps 200 ns,
+  since 500 ns moved the overshoot at ss_cold with 1 pF by 0.23 mV in the
+  earlier round above. All
+  40 samples of ``startup_spread`` run at 10 pF.
+* The start-up runs end 200 us after a 10 or 100 us ramp and 100 us after
+  a 1 ms ramp, where they ended 250 us after. Over the 97 waveforms of the
+  fresh-clone run, cut short at those times, the 50 us average moved by
+  0.0074 mV at most (ss_cold sample 6, still rising slowly after the 1 ms
+  ramp), against 0.42 mV if the 1 ms ramp ended 75 us after.
+* wake_pd ends at 100 us with 1 pF and keeps 160 us with 10 pF. Over its
+  45 waveforms cut at 100 us, every 1 pF run moved by 0.0043 mV and 0.001
+  us at most, while 9 of the 12 runs with 10 pF failed the flat check.
+* The wake bench's clock is a sine squared by the kit inverter, as in the
+  production trim, where it was a PWL source whose four corners a period
+  each forced a breakpoint. The old run took 10,127 time points in 200 us
+  at ff_hot with 1 pF and the new one 3150 in 150 us. The run ends at 150
+  us, since READY rises at 117.5 us, and the six waveforms of the
+  fresh-clone run cut at 150 us moved no figure by more than 0.001 (mV, us
+  or %).
+* The line bench holds each supply level for 60 us after its edge, where
+  it held 120 us. After every edge the output was back within 10 uV of its
+  settled value in 36 us at most (ss_cold with 10 pF), and the first level
+  keeps 120 us for the wake, which needs 99 us.
+* The re-enable bench gives each wake 100 us, where it gave 120 us. Every
+  corner is within 10 uV of its final value 45 us after ``pd_n`` rises,
+  and the script needs the 1 % band (43 us at ss_cold, 1.62 V, -40 C) and
+  then 50 us of flat output. Its wakes run at reltol = 1e-5 and take most
+  of its iterations, so it gains only 8 %.
+* The model solves the loop's residual at every gate voltage of the grid
+  in one array operation before the root search, where it called the
+  residual once a gate voltage. The points are the same to the last bit
+  (4680 solutions at three corners with mismatch, compared one by one),
+  and the Python part of the bench dropped from 34.5 to 3.5 s at tt under
+  the profiler. The gaps of about 70 s before ``amp.sp`` and before
+  ``corner.npz`` in the tt folder are the first two branch runs, whose
+  files the third overwrites.
+
+The figures before come from the fresh-clone run at commit f5f04dd. The
+figures after come from signoff sim at -j 2 on the working tree that
+became commit 56e6454 (``signoff sim signoff/topal.toml startup --corner
+ff_hot --samples 20``, the same at ss_cold, ``wake`` at the three corners,
+``wake_pd --corner ff_hot --at vdd=1.62 --at temp=85 --at cload=1p``,
+which also runs its 20 samples and code 0111, and ``line`` and
+``reenable`` at the three corners). The run times are the wall clock of
+ngspice on the run.sp of each, old and new side by side at one thread
+with the fresh-clone run's .spiceinit.
+
+.. csv-table:: Decks before and after at their worst points (figures from the fresh-clone run at f5f04dd and from signoff sim on the tree of 56e6454, but tt with 10 pF from the fresh-clone run.sp with the new tran line, run by hand; run times side by side at one thread)
+   :header: "Deck", "Change", "Point", "Figures before", "Figures after", "Run (s) before", "Run (s) after"
+
+   "startup", "1 ms ramp with 10 pF at 500 ns (was 200 ns), end 100 us after the ramp (was 250 us)", "ff_hot, sample 7", "vref 1.20294 V, overshoot 10.297 mV", "1.20294 V, 10.304 mV", "58.9", "20.0"
+   "", "", "ss_cold, sample 6", "vref 1.19869 V, overshoot 0", "1.19868 V, 0.007 mV", "44.2", "18.6"
+   "", "", "tt, 10 pF", "vref 1.21248 V, overshoot 14.659 mV", "1.21248 V, 14.557 mV", "", ""
+   "", "", "ff_hot, 10 pF", "vref 1.20847 V, overshoot 8.449 mV", "1.20847 V, 8.455 mV", "", ""
+   "", "1 ms ramp with 1 pF: end 100 us after the ramp", "ss_cold, 1 pF", "vref 1.21153 V, overshoot 5.8 mV", "1.21153 V, 5.8 mV", "", ""
+   "", "10 and 100 us ramps: end 200 us after the ramp (was 250 us)", "ff_hot, 1.98 V, 85 C, 100 us, 1 pF", "vref 1.20847 V, overshoot 15.798 mV", "1.20847 V, 15.797 mV", "39.4", "30.2"
+   "", "", "ss_cold, 1.62 V, -40 C, 10 us, 10 pF", "vref 1.21153 V, overshoot 0", "1.21153 V, 0", "", ""
+   "wake_pd", "``tran 50n 160u`` with 1 pF ends at 100 us", "ff_hot, 1.62 V, 85 C, 1 pF, sample 5", "overshoot 12.9944 mV, dip 0.0003 mV, wake 13.6732 us", "12.9936 mV, 0.0004 mV, 13.6729 us", "40.6", "26.4"
+   "", "", "ff_hot, 1.62 V, 85 C, 1 pF", "overshoot 13.1284 mV, wake 14.1185 us", "13.1276 mV, 14.1182 us", "", ""
+   "wake", "sine clock in place of the PWL clock, ``tran 50n 150u`` (was 200 us)", "ff_hot, 1 pF", "vref 1.20847 V, wake 11.384 us, ready 97.502 us, error 0.0001 %", "1.20848 V, 11.423 us, 97.561 us, 0.00004 %", "145.4", "50.4"
+   "", "", "ss_cold, 10 pF", "vref 1.21153 V, wake 55.401 us, ready 97.502 us, error 0.0011 %", "1.21153 V, 55.418 us, 97.563 us, 0.0011 %", "140.9", "38.5"
+   "", "", "tt, 10 pF", "wake 39.323 us, ready 97.501 us", "39.394 us, 97.531 us", "", ""
+   "line", "60 us after each edge (was 120 us), ``tran 100n 504u`` (was 860 us)", "ss_cold, 10 pF", "deviation 2.0366, 4.4093 and 1.6970 mV, dc_shift -0.3223 mV", "2.0369, 4.4099 and 1.6970 mV, -0.3228 mV", "71.5", "48.1"
+   "", "", "ff_hot, 85 C, 1 pF, code 0111", "deviation 4.2756, 21.3049 and 8.1336 mV, dc_shift 1.0652 mV", "4.2751, 21.3051 and 8.1337 mV, 1.0653 mV", "", ""
+   "reenable", "100 us a wake (was 120 us), ``tran 100n 310.3u`` (was 370.3 us)", "ss_cold, 1.62 V, -40 C", "wake 23.977 and 24.424 us, overshoot 5.495 and 5.457 mV", "23.976 and 24.424 us, 5.495 and 5.457 mV", "56.9", "54.1"
+   "", "", "ff_hot, 1.62 V, 85 C", "overshoot 13.100 and 13.144 mV, dip 0.012 and 0.0001 mV", "13.101 and 13.148 mV, 0.012 and 0.0001 mV", "", ""
+   "model", "loop residual over the gate grid as one array", "tt", "48 figures (agreement_mv 0.12725, noise_uv 42.4352, trim_tc_yield_pct 86.33)", "the same 48 figures", "633.4", "597.9"
+
+The mismatch samples were all rerun: the 40 of
+``startup_spread`` kept every output to its printed 1e-5 V but for six
+samples at ss_cold that moved by 0.01 mV in the last digit, and the 20 of
+``wake_overshoot_spread`` moved by 0.0012 mV at most. The wake bench's
+READY moved by up to 0.067 us, since the sine crosses the inverter's
+threshold a few tens of nanoseconds from the PWL edge. Its dip at ff_hot
+with 1 pF, which no row judges, read 2.534 mV with the PWL clock, 2.389
+mV with the sine and 2.363 mV in wake_pd at the same point without a
+clock, so the old figure came from the finer steps that the clock's
+breakpoints forced. Line and re-enable at tt were rerun as well and moved
+by 0.0002 mV and 0.0021 mV at most. The start-up runs at tt were not
+rerun through signoff (their fast ramps were checked on the fresh-clone
+waveforms and the 1 ms ramp with 10 pF by hand), and neither was the
+model at ss_cold and ff_hot, where the same Python runs on other block
+tables.
+
+What we left alone, with the reasons:
+
+* The production trim (about 57 s a sample under load, 40 samples) takes
+  5.3 Newton iterations a time point (16,512 in 3109 points for sample 1
+  at tt), against 2.1 in the start-up runs. The step is not what costs:
+  the clock's 514 edges add only about one time point each, so the extra
+  iterations come with the edges themselves, where the kit inverter swings
+  rail to rail within a step and the bridges and the co-simulated
+  sequencer take their events (the wake bench shows the same, about 20
+  iterations an edge). ngspice also lowers trtol to 1 for the whole
+  circuit when it holds XSPICE devices, but keeping 7 (``set xtrtol=7``)
+  saved only 6 % of the iterations here and 1.4 % in the wake bench, and
+  500 ns steps gave 999 rejected points and a run 27 % longer. The deck is
+  unchanged, and its readings (2 us averages at 128 and 255 us) stay where
+  the procedure puts them.
+* The model's branch runs take about 95 s each at tt (three a corner).
+  The sweep needs 15.4 Newton iterations a point (128,868 for 8346
+  points), and a lone operating point takes as many from zero as from its
+  neighbour's solution, so the drain chains of 38 behavioural resistor
+  units converge slowly wherever the sweep starts. A narrower gate range
+  or looser tolerances would move the printed figures in their sixth
+  digit, so the runs are unchanged.
+* The tc bench and the model's own temperature sweep wake the macro for
+  200 us at each of 26 temperatures, since 100 us left the -40 C point at
+  ss_cold moving by 0.117 mV (see above).
+* Releasing the step once a start-up had settled does not work. We let a
+  start-up run at its step until 80 us after the ramp and then lifted the
+  limit (``stop when``, ``set nostepsizelimit`` and ``resume``, which makes
+  ngspice take a fiftieth of the run as its largest step). With a 100 us
+  ramp at ff_hot, 1.98 V, 85 C and 1 pF the run took 4204 iterations
+  against 6600 and read within 0.001 mV, but with a 10 us ramp at ss_cold,
+  1.62 V, -40 C and 10 pF, where the output is still creeping up at that
+  time, the long steps threw the macro into a false state at 0.527 V (660
+  mV over). No deck uses it.
+
+.. csv-table:: Spec stage of signoff/topal.toml in core-seconds (before: the fresh-clone run at f5f04dd by its run folders' file times on 8 busy cores; after: the same times scaled by the ratio of Newton iterations, new against old, at the bench's timed point above, by the ratio of time points for the 10 us ramps and the 1 ms ramp with 1 pF, and by the side-by-side wall clock for the model; logic and flow not counted)
+   :header: "Bench", "Runs", "Before", "Scale", "After"
+
+   "startup, mismatch samples at ff_hot", "20", "2137", "0.380", "812"
+   "startup, mismatch samples at ss_cold", "20", "1272", "0.376", "478"
+   "startup, 1 ms ramp, 10 pF", "6", "294", "0.37", "109"
+   "startup, 1 ms ramp, 1 pF", "3", "175", "0.88", "154"
+   "startup, 100 us ramps", "24", "768", "0.87", "667"
+   "startup, 10 us ramps", "24", "565", "0.81", "458"
+   "trim_search", "40", "2284", "1", "2284"
+   "model", "3", "1706", "0.944", "1610"
+   "wake_pd, 1 pF", "33", "1289", "0.68", "875"
+   "wake_pd, 10 pF", "12", "360", "1", "360"
+   "line", "14", "958", "0.61", "581"
+   "reenable", "12", "846", "0.92", "778"
+   "wake", "6", "840", "0.38", "323"
+   "tc, vref, trim, loop, power, psrr", "74", "1073", "1", "1073"
+   "all", "291", "14567", "", "10562"
+
+By count the spec stage drops from 14,567 to about 10,560 core-seconds,
+by 27 %. Since the stage keeps the 8 cores busy, we expect it to take
+about 1320 s in place of 1820 s, and the fresh-clone CI about 1640 s (27
+min 20 s) with the faults stage and the build unchanged. The whole CI was
+not run for this estimate.
+
 Design failures
 ---------------
 
