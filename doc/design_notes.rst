@@ -1519,6 +1519,10 @@ What we left alone, with the reasons:
   units converge slowly wherever the sweep starts. A narrower gate range
   or looser tolerances would move the printed figures in their sixth
   digit, so the runs are unchanged.
+* The 10 and 100 us ramps keep their 100 ns step. On copies of the
+  fresh-clone run.sp with 200 ns, the overshoot moved by up to 0.37 mV
+  (15.798 to 15.423 mV with a 100 us ramp at ff_hot, 1.98 V, 85 C and 1
+  pF, and 12.902 to 13.211 mV with a 10 us ramp at ff_hot, 1.62 V, 85 C).
 * The tc bench and the model's own temperature sweep wake the macro for
   200 us at each of 26 temperatures, since 100 us left the -40 C point at
   ss_cold moving by 0.117 mV (see above).
