@@ -22,8 +22,8 @@ Vpd pd_b 0 pwl(0 0 5u 0 5.001u {vdd})
 Xpd1 pd_b 0 0 vdd vdd pd_n_b sky130_fd_sc_hd__inv_1
 Xpd2 pd_n_b 0 0 vdd vdd pd_n sky130_fd_sc_hd__inv_1
 
-* 100 ns moved the wake time at ss_cold with 10 pF by 0.5 us against 20 ns, and 50 ns by 0.13 us. With 1 pF the
-* output is settled 30 us after pd_n at every corner, so those runs end at 100 us and keep the last 50 us flat.
+* 100 ns moved the wake time at ss_cold with 10 pF by 0.5 us against 20 ns, and 50 ns by 0.13 us. With 1 pF every
+* corner is within 1 % 25 us after pd_n, so those runs end at 100 us, which moved no figure by 0.005 mV.
 .tran 50n {cload > 5p ? 160u : 100u}
 
 .control
