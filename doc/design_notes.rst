@@ -79,16 +79,20 @@ above the crossover.
 
 A drive limit keeps ``db`` from winding up while the supply ramps. A
 replica of the transconductor (0.82 by 4 um on ``db``, about a quarter) is
-compared with a copy of the diode current (pfet 1 by 20 um on ``g``,
-about 1/2.9 of the diode), and the excess goes into a pfet diode and is
-mirrored four times into ``da``. Settled, both carry the same share and
-the limit idles (a few pA into ``da``). When the branch sources lack the
-headroom for the current that ``db`` asks for, the transconductor falls
-into triode, and once it would carry 1.3 to 1.5 times the diode current
-the limit raises ``da`` and so pulls ``db`` back. In the 1 ms ramp ``db``
-now peaks at 0.58 V at tt instead of 0.99 V. The limit became necessary
-with the drain resistors above, because M1 and M2 now lose saturation at
-the same supply as M3.
+compared with a copy of the bias current (pfet 5.6 by 8 um on ``pbias``,
+2.8 units of the beta multiplier), and the excess goes into a pfet diode
+and is mirrored four times into ``da``. Settled, the replica carries less
+than the copy and the limit idles (a few pA into ``da``). When the branch
+sources lack the headroom for the current that ``db`` asks for, the
+transconductor falls into triode, and once it would carry about 1.3 times
+its settled current (at ff, 1.62 V, where the bias is smallest against the
+core current, and more at every other crossing) the limit raises ``da``
+and so pulls ``db`` back. The limit became necessary with the drain
+resistors above, because M1 and M2 now lose saturation at the same supply
+as M3. It was first referred to a copy of the diode current, but in a
+slow ramp the diode carries twice its settled current while the sources
+hang, so ``db`` wound up that much further, and a 1 ms ramp at ss, 1.98 V,
+85 C overshot by 25.4 mV (attempt 6 of the slow ramp at the end).
 
 Supply steps and line
 ---------------------
@@ -2398,7 +2402,7 @@ on the working tree of the attempt.
      - Overshoots back to 37 to 82 mV
      - no
 
-.. list-table:: 1 ms supply ramp at the slow process, 1.98 V, 85 C (startup bench, signoff sim at ss_cold with vdd 1.98 and temp 85, 1 pF, code 0000; attempts 1 to 3 on scratch copies of the run at commit 2b559c7, attempts 4 and 5 on copies of the run at commit 705efff)
+.. list-table:: 1 ms supply ramp at the slow process, 1.98 V, 85 C (startup bench, signoff sim at ss_cold with vdd 1.98 and temp 85, 1 pF, code 0000; attempts 1 to 3 on scratch copies of the run at commit 2b559c7, attempts 4 and 5 on copies of the run at commit 705efff, attempt 6 from signoff sim on the tree with the trim's wider pfets, settled margins from hand runs of the vref deck at 705efff)
    :header-rows: 1
    :widths: 6 40 40 14
 
@@ -2457,17 +2461,34 @@ on the working tree of the attempt.
        and 1.1903 V at tt. The gate line's settled level overlaps its
        level in the ramp, and no fixed threshold tells them apart
      - no
+   * - 6
+     - The copy on ``pbias`` instead of ``g`` (``Xlimit`` 5.6 by 8 um, 2.8
+       bias units), so the limit holds ``db`` near its settled level, not
+       near 1.5 times the diode current of the hang, which is twice the
+       settled one
+     - 13.36 mV (10.68 mV at code 0111), and 0 to 22.65 mV over the 20
+       mismatch samples at the point. Settled, the replica can grow by 30
+       % before the limit injects at ff, 1.62 V, 85 C and -40 C, and by
+       more at the other ten crossings (vref deck, ``Xsense`` stepped),
+       against about 32 % with the diode's copy. At ff, 1.62 V, 85 C
+       the 50 vref_spread samples read the same with either copy to 0.01
+       mV, so no sample injects. The wake overshoot at ff, 1.62 V, 85 C
+       fell from 14.38 to 11.18 mV (9.89 to 13.41 mV over its 20
+       samples), the 100 and 10 us ramps there from 17.73 and 14.28 to
+       14.51 and 10.23 mV, and wake_time at ss_cold reads 56.02 us
+     - yes
 
-The same point under mismatch (signoff sim startup at ss_cold with vdd
-1.98, temp 85, 1 pF and the 1 ms ramp, which runs startup_spread's 20
-samples, at commit 705efff) overshoots by 14.28 to 34.10 mV (sigma 5.86
-mV) and settles at 1.1818 to 1.2487 V. The overshoot comes from how far
-``db`` winds up while the supply can't carry the core current, and the
-drive limit's ratio sets that. A ratio tight enough for the worst sample
-would need the replica and its copy matched to well under the 3 % that
-``Xcs`` alone brings, so a repair needs a way to tell the hang from the
-settled state other than the gate line's level (attempt 5). The point
-stays on the open list.
+Before attempt 6 the same point under mismatch (signoff sim startup at
+ss_cold with vdd 1.98, temp 85, 1 pF and the 1 ms ramp, which runs
+startup_spread's 20 samples, at commit 705efff) overshot by 14.28 to
+34.10 mV (sigma 5.86 mV). The overshoot comes from how far ``db`` winds
+up while the supply can't carry the core current. Attempts 1 to 5 worked
+on the limit's ratio or on telling the hang from the settled state, and
+attempt 6 changed what the limit compares against instead. With it the
+point reads 13.36 mV and 0 to 22.65 mV over the same samples (signoff sim
+at the commit that refers the limit to the bias, runs of attempt 6). The
+row startup_overshoot_slow still runs the 1 ms ramp at the three corners
+only, and the crossing is checked here.
 
 .. list-table:: Supply rejection at DC since the trim (psrr_dc at tt, ss_cold and ff_hot; attempts 1 and 3 and the variants of 2 in scratch copies of the psrr run at commit 705efff with topal_trim replaced, attempts 0 and 2 from signoff sim psrr at commits 705efff and 8e7aa9a; "of a unit" is the worst switch in the one-gate deck of the section on the trim's circuit)
    :header-rows: 1

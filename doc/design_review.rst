@@ -517,7 +517,10 @@ with what the simulation of the macro then showed.
      - minor
      - The design notes give the ratio as found. The limit idles when
        settled at every corner (its node within 0.1 to 0.2 V of ``vdd``)
-       and keeps the 1 ms ramp under the 25 mV row.
+       and keeps the 1 ms ramp under the 25 mV row. The limit is now referred to
+       the bias current (design notes, slow-ramp attempt 6), which trips
+       at about 1.3 times the settled current at its worst crossing and
+       brings the 1 ms ramp at ss, 1.98 V, 85 C from 25.4 to 13.4 mV.
      - startup_overshoot_slow
    * - 43
      - The 12.5 um wide mirror devices lie outside the width bins of the
