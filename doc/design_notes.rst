@@ -2470,9 +2470,9 @@ on the working tree of the attempt.
        mismatch samples at the point. Settled, the replica can grow by 30
        % before the limit injects at ff, 1.62 V, 85 C and -40 C, and by
        more at the other ten crossings (vref deck, ``Xsense`` stepped),
-       against about 32 % with the diode's copy. At ff, 1.62 V, 85 C
-       the 50 vref_spread samples read the same with either copy to 0.01
-       mV, so no sample injects. The wake overshoot at ff, 1.62 V, 85 C
+       against about 32 % with the diode's copy. At ff, 1.62 V, 85 C and
+       at ff, 1.62 V, -40 C the 50 vref_spread samples read the same with
+       either copy to 0.01 mV, so no sample injects. The wake overshoot at ff, 1.62 V, 85 C
        fell from 14.38 to 11.18 mV (9.89 to 13.41 mV over its 20
        samples), the 100 and 10 us ramps there from 17.73 and 14.28 to
        14.51 and 10.23 mV, and wake_time at ss_cold reads 56.02 us
