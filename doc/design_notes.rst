@@ -2109,6 +2109,17 @@ it was seen.
        averages the next 10 us: 1.21153 V at that corner, vref_typical and
        vref_spread as before, every cell configuration SIGNOFF PASS
      - fresh-clone CI at commit 5e27e77; the fix at commit 114229a
+   * - tc_box at ff_hot gave no value in a fresh-clone CI
+     - The wake at -30 C ended in a false state of the resistor chains,
+       ``vref`` at 3.23 V, above the supply, and the deck rightly printed
+       no TC. The other 25 points and the same point in earlier runs
+       settled
+     - A point whose wake ends outside 1.1 to 1.3 V is woken again with
+       200 ns and then 1 us steps, and the deck prints the count as
+       ``rewakes``; -30 C then read 1.21136 V (neighbours 1.21094 and
+       1.21173 V) and tc_box 29.71 ppm/C, as before the false state
+     - fresh-clone CI at commit ddf2deb; signoff sim tc at ff_hot after
+       the fix
    * - The production trim deck took 204 s a sample
      - The sequencer's clock came from a PWL source whose corners restart
        the time step four times a microsecond, and the deck waited for a
