@@ -59,11 +59,13 @@ Cw_amp_out amp_out vss 2f
 * db asks for (a ramp below about 1.4 V), Xcs falls into triode and the limit holds db near its settled level, so db
 * can't wind up before the loop takes over. A copy of the diode current let db wind up to 1.5 times that current,
 * which in a slow ramp is twice its settled value, and the 1 ms ramp at ss, 1.98 V, 85 C overshot by 25 mV.
-* about 1/4 of Xcs against 2.8 bias units: the limit acts once Xcs would carry about 1.3 times its settled current
+* about 1/4 of Xcs against a copy of the bias: the limit acts once Xcs would carry about 1.3 times its settled current
 * at ff, 1.62 V (the least bias against the core current) and more elsewhere; a tighter ratio is left to mismatch,
 * which would let it inject into da when settled
 Xsense limit db vss vss sky130_fd_pr__nfet_01v8 w=0.82 l=4 ad=0.238 as=0.238 pd=2.22 ps=2.22
-Xlimit limit pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5.6 l=8 ad=1.624 as=1.624 pd=11.78 ps=11.78
+* 1.4/4 keeps the gate on pbias small: 5.6/8 set the same ratio, but slowed pbias in a wake enough to deepen the
+* dip at ff, 1.98 V, 85 C from 11 to 19 mV
+Xlimit limit pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1.4 l=4 ad=0.406 as=0.406 pd=3.38 ps=3.38
 * excess mirrored four times into da
 Xexcess limit limit vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xinject da limit inject vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -79,8 +79,8 @@ above the crossover.
 
 A drive limit keeps ``db`` from winding up while the supply ramps. A
 replica of the transconductor (0.82 by 4 um on ``db``, about a quarter) is
-compared with a copy of the bias current (pfet 5.6 by 8 um on ``pbias``,
-2.8 units of the beta multiplier), and the excess goes into a pfet diode
+compared with a copy of the bias current (pfet 1.4 by 4 um on ``pbias``),
+and the excess goes into a pfet diode
 and is mirrored four times into ``da``. Settled, the replica carries less
 than the copy and the limit idles (a few pA into ``da``). When the branch
 sources lack the headroom for the current that ``db`` asks for, the
@@ -92,7 +92,7 @@ resistors above, because M1 and M2 now lose saturation at the same supply
 as M3. It was first referred to a copy of the diode current, but in a
 slow ramp the diode carries twice its settled current while the sources
 hang, so ``db`` wound up that much further, and a 1 ms ramp at ss, 1.98 V,
-85 C overshot by 25.4 mV (attempt 6 of the slow ramp at the end).
+85 C overshot by 25.4 mV (attempts 6 and 7 of the slow ramp at the end).
 
 Supply steps and line
 ---------------------
@@ -2120,6 +2120,28 @@ it was seen.
        1.21173 V) and tc_box 29.71 ppm/C, as before the false state
      - fresh-clone CI at commit ddf2deb; signoff sim tc at ff_hot after
        the fix
+   * - The wake at ff, 1.98 V, 85 C with 1 pF dips by 18.9 mV (2.4 mV at
+       commit f5f04dd)
+     - The output reaches 1.196 V, falls to 1.179 V and then settles from
+       above while the loop takes over. With the diode's copy in the limit
+       the same run folder dips by 3.1 mV (2.7 mV with the trim's 30 um
+       pfets), so the 5.6 by 8 um copy on ``pbias`` made it, with the
+       limit node near ``vdd`` throughout
+     - The copy shrunk to 1.4 by 4 um at the same ratio: 7.63 mV (6.05 mV
+       with 1.4 by 2 um, 6.93 mV with the old copy's gate load put back on
+       ``g``). Why the bias-referred copy still deepens the dip from 3.1 mV
+       is not found; the row wake_dip (25 mV) held throughout
+     - fresh-clone CI at commit ddf2deb; hand runs of its wake_pd run
+       folder, dip capped at the final value as wake_pd.py measures it
+   * - vref read -1.226 V in one mismatch sample at ff, 1.62 V, -40 C
+     - The start-up ended in a false state of M2's drain chain (16 V at
+       ``b8``); the same sample read 1.19445 V with the previous limit
+       copy, so the false state follows small changes in the netlist
+     - The vref deck wakes a result outside 1.1 to 1.3 V again with 200
+       ns and then 1 us steps and prints ``rewakes``; the sample then
+       reads 1.19445 V. A circuit that settles outside the window reads
+       the same at every step
+     - signoff sim vref at ff_hot with vdd 1.62 and temp -40, 50 samples
    * - The production trim deck took 204 s a sample
      - The sequencer's clock came from a PWL source whose corners restart
        the time step four times a microsecond, and the deck waited for a
@@ -2413,7 +2435,7 @@ on the working tree of the attempt.
      - Overshoots back to 37 to 82 mV
      - no
 
-.. list-table:: 1 ms supply ramp at the slow process, 1.98 V, 85 C (startup bench, signoff sim at ss_cold with vdd 1.98 and temp 85, 1 pF, code 0000; attempts 1 to 3 on scratch copies of the run at commit 2b559c7, attempts 4 and 5 on copies of the run at commit 705efff, attempt 6 from signoff sim on the tree with the trim's wider pfets, settled margins from hand runs of the vref deck at 705efff)
+.. list-table:: 1 ms supply ramp at the slow process, 1.98 V, 85 C (startup bench, signoff sim at ss_cold with vdd 1.98 and temp 85, 1 pF, code 0000; attempts 1 to 3 on scratch copies of the run at commit 2b559c7, attempts 4 and 5 on copies of the run at commit 705efff, attempts 6 and 7 from signoff sim on the tree with the trim's wider pfets, settled margins from hand runs of the vref deck at 705efff and with attempt 7's copy)
    :header-rows: 1
    :widths: 6 40 40 14
 
@@ -2481,12 +2503,25 @@ on the working tree of the attempt.
        mismatch samples at the point. Settled, the replica can grow by 30
        % before the limit injects at ff, 1.62 V, 85 C and -40 C, and by
        more at the other ten crossings (vref deck, ``Xsense`` stepped),
-       against about 32 % with the diode's copy. At ff, 1.62 V, 85 C and
-       at ff, 1.62 V, -40 C the 50 vref_spread samples read the same with
-       either copy to 0.01 mV, so no sample injects. The wake overshoot at ff, 1.62 V, 85 C
-       fell from 14.38 to 11.18 mV (9.89 to 13.41 mV over its 20
-       samples), the 100 and 10 us ramps there from 17.73 and 14.28 to
-       14.51 and 10.23 mV, and wake_time at ss_cold reads 56.02 us
+       against about 32 % with the diode's copy. The wake overshoot at
+       ff, 1.62 V, 85 C fell from 14.38 to 11.18 mV, but the copy's 45
+       um2 of gate slowed ``pbias`` in a wake, and the dip at ff, 1.98 V,
+       85 C with 1 pF grew from 11.8 to 18.9 mV (fresh-clone CI at commit
+       ddf2deb), with the limit node near ``vdd`` throughout
+     - no
+   * - 7
+     - The same copy with a small gate (``Xlimit`` 1.4 by 4 um)
+     - 14.33 mV, and 0 to 23.77 mV over the 20 mismatch samples at the
+       point. Settled, the limit starts to inject between 1.3 and 1.34
+       times the replica's width at ff, 1.62 V, 85 C and stays idle at
+       1.3 times at the other eleven crossings. At ff, 1.62 V, 85 C and
+       -40 C the 50 vref_spread samples read the same with this copy and
+       with the diode's to 0.01 mV (one sample's first wake at -40 C ended
+       in a false state of M2's drain chain and was woken again, Design
+       failures). 11.54 mV at code 0111. The wake dip at ff, 1.98 V,
+       85 C reads 7.63 mV (3.1 mV with the diode's copy), the wake
+       overshoot at ff, 1.62 V, 85 C 13.48 mV (12.11 to 15.64 mV over
+       its 20 samples)
      - yes
 
 Before attempt 6 the same point under mismatch (signoff sim startup at
@@ -2495,9 +2530,9 @@ startup_spread's 20 samples, at commit 705efff) overshot by 14.28 to
 34.10 mV (sigma 5.86 mV). The overshoot comes from how far ``db`` winds
 up while the supply can't carry the core current. Attempts 1 to 5 worked
 on the limit's ratio or on telling the hang from the settled state, and
-attempt 6 changed what the limit compares against instead. With it the
-point reads 13.36 mV and 0 to 22.65 mV over the same samples (signoff sim
-at the commit that refers the limit to the bias, runs of attempt 6). The
+attempts 6 and 7 changed what the limit compares against instead. With
+attempt 7 the point reads 14.33 mV and 0 to 23.77 mV over the same
+samples (signoff sim at the commit that sizes the copy 1.4 by 4 um). The
 row startup_overshoot_slow still runs the 1 ms ramp at the three corners
 only, and the crossing is checked here.
 

@@ -520,7 +520,7 @@ with what the simulation of the macro then showed.
        and keeps the 1 ms ramp under the 25 mV row. The limit is now referred to
        the bias current (design notes, slow-ramp attempt 6), which trips
        at about 1.3 times the settled current at its worst crossing and
-       brings the 1 ms ramp at ss, 1.98 V, 85 C from 25.4 to 13.4 mV.
+       brings the 1 ms ramp at ss, 1.98 V, 85 C from 25.4 to 14.3 mV.
      - startup_overshoot_slow
    * - 43
      - The 12.5 um wide mirror devices lie outside the width bins of the
