@@ -1824,6 +1824,18 @@ about 1320 s in place of 1820 s, and the fresh-clone CI about 1640 s (27
 min 20 s) with the faults stage and the build unchanged. The whole CI was
 not run for this estimate.
 
+Two fresh-clone runs of ``.ci/run`` followed (empty HOME, plain system
+PATH, 8 otherwise idle cores). At commit ddf2deb it took 1630 s (27 min
+10 s, spec 1364 s, faults 211 s), close to the estimate, and at commit
+98701c2, with the drive limit's new copy and the vref and tc decks'
+second wakes, 1755 s (29 min 15 s, spec 1484 s, faults 214 s). Every
+bench took 10 to 15 % longer in the second run by its run folders' file
+times (start-up 2398 against 2770 core-seconds, model 1651 against 1916),
+no deck needed a second wake there, and no other job ran, so we read the
+difference as the machine's own spread. That leaves CI under its 30
+minutes by 45 s in the slower run, which is thin: the production trim's
+40 samples (about 2300 core-seconds) are now the largest single cost.
+
 Design failures
 ---------------
 

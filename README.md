@@ -25,58 +25,58 @@ The amplifier holds the branch nodes `a` and `b` at the same voltage, so both co
 
 ## Results
 
-Figures from `signoff run` on `signoff/topal.toml` in a fresh clone's `.ci/run` at commit 5e27e77 on 2026-12-26. `topal` ends SIGNOFF PASS (every row met but the stretch rows psrr_dc, noise and trim_tc_yield), `topal_pair` and `topal_res` SIGNOFF PASS, and `topal_pnp` failed there: its vref row at ss_cold landed on a false solution of ngspice (the drain chain of M1 ran away from the vref deck's start at zero). The vref deck now takes its operating point from a transient start-up with the macro enabled, and at commit 114229a `signoff run` gives SIGNOFF PASS for `topal_pnp`, `topal_res` and `topal_pair` (vref_drawn 1.2085 to 1.2125 V each), vref_typical 1.2125 V and vref_spread sigma 12.9 mV as in CI, and the faults preset_on_bz and m3b_length still miss vref_typical (0.828 and 1.277 V). A second fresh-clone `.ci/run` at commit f5f04dd ended rc 0 in 35 min 38 s on idle cores (spec 1820 s, faults 266 s) with all four configurations SIGNOFF PASS, still over the 30 minutes (listed in `signoff/pending`). The run took 53 min 51 s on 8 cores, three of them busy with another run, against the 30 minutes that CI aims at (also listed). Each figure is the worst over the corners, loads, supplies, temperatures, ramps, codes and samples that its row names. Every row of `signoff/topal.toml` simulates the drawn core (`topal_pnp`, `topal_res`, `topal_pair`) extracted with capacitance and every other block as schematic. signoff's own table still words these rows "met on the schematic", while its notes list the three drawn cells as extracted (a tool row in `signoff/pending`). Model figures come from the model bench (`model/bench.py`), which simulates its blocks in that same run.
+Figures from `signoff run` on `signoff/topal.toml` in a fresh clone's `.ci/run` at commit 98701c2 on 2026-12-26 (empty HOME, plain system PATH, 8 cores). It ended rc 0 in 29 min 15 s (spec 1484 s, faults 214 s), with `topal`, `topal_pnp`, `topal_res` and `topal_pair` each SIGNOFF PASS, every row met but the stretch rows noise and trim_tc_yield, and all seven planted faults caught. The previous fresh clone, at commit ddf2deb, took 27 min 10 s (spec 1364 s) and failed tc_box at ff_hot, where one temperature point of the tc deck woke into a false state of ngspice at 3.23 V; the tc and vref decks now wake such a point again at other steps and print the count (`rewakes`, 0 in every run of this CI). Each figure is the worst over the corners, loads, supplies, temperatures, ramps, codes and samples that its row names. Every row of `signoff/topal.toml` simulates the drawn core (`topal_pnp`, `topal_res`, `topal_pair`) extracted with capacitance and every other block as schematic. signoff's own table still words these rows "met on the schematic", while its notes list the three drawn cells as extracted (a tool row in `signoff/pending`). Model figures come from the model bench (`model/bench.py`), which simulates its blocks in that same run.
 
 | Row | Figure | Corner | Limit | Margin | Source | State |
 |---|---|---|---|---|---|---|
 | vref_typical | 1.2125 V | tt | 1.176 to 1.224 V | 11.5 mV | extracted | met |
 | vref_corners | 1.2085 to 1.2125 V | all, 1 and 10 pF | 1.14 to 1.26 V | 47.5 mV | extracted | met |
 | vref_spread | sigma 12.9 mV, 50 samples | tt | 20 mV | 7.1 mV | extracted | met |
-| tc_box | 41.5 ppm/C | ss_cold (tt 35.7, ff_hot 29.7) | 60 ppm/C | 18.5 ppm/C | extracted | met |
+| tc_box | 41.0 ppm/C | ss_cold (tt 35.6, ff_hot 29.7) | 60 ppm/C | 19.0 ppm/C | extracted | met |
 | idd_on | 3.655 uA | tt | 6 uA | 2.34 uA | extracted | met |
 | idd_pd | 0.170 nA | ff_hot | 100 nA | 99.8 nA | extracted | met |
-| loop_pm | 58.8 deg | ff_hot, 10 pF | 45 deg | 13.8 deg | extracted | met |
+| loop_pm | 57.0 deg | ff_hot, 10 pF | 45 deg | 12.0 deg | extracted | met |
 | startup_vref | 1.2085 to 1.2125 V | all | 1.14 to 1.26 V | 47.5 mV | extracted | met |
-| wake_time | 55.4 us | ss_cold, 10 pF | 80 us | 24.6 us | extracted | met |
-| ready_time | 97.5 us | all | 128 us | 30.5 us | extracted | met |
+| wake_time | 55.6 us | ss_cold, 10 pF | 80 us | 24.4 us | extracted | met |
+| ready_time | 97.6 us | all | 128 us | 30.4 us | extracted | met |
 | ready_settled | 0.001 % | ss_cold, 10 pF | 1 % | 0.999 % | extracted | met |
-| model_agreement | 0.127 mV | tt | 2 mV | 1.87 mV | model | met |
+| model_agreement | 0.129 mV | tt | 2 mV | 1.87 mV | model | met |
 | logic_bench | 0 failures | RTL | 0 | 0 | logic bench | met |
 | flow_setup | 497.71 ns | slow | 0 ns | 497.71 ns | routed, sky130hd | met |
 | flow_hold | 0.069 ns | slow (removal, en to sync[1]) | 0 ns | 0.069 ns | routed, sky130hd | met |
 | flow_violations | 0 | | 0 | 0 | routed, sky130hd | met |
-| psrr_dc (stretch) | 44.9 dB | ss_cold (tt 67.9, ff_hot 63.2) | 50 dB | 5.1 dB under | extracted | missed since the trim, pending |
+| psrr_dc (stretch) | 62.8 dB | ff_hot (tt 66.4, ss_cold 70.0) | 50 dB | 12.8 dB | extracted | met; 44.9 dB at ff, 1.62 V, 85 C between the corners, pending |
 | noise (stretch) | 42.9 uV rms | ff_hot (tt 42.4, ss_cold 41.1) | 30 uV rms | 12.9 uV over | model, estimate from .noise | missed, pending |
-| line_step | 4.0 mV | ss_cold, 1 pF | 60 mV | 56.0 mV | extracted | met, binding |
-| line_step_fast | 17.1 mV | ff_hot, 1 pF | 60 mV | 42.9 mV | extracted | met, binding |
-| line_step_small | 5.9 mV | ff_hot, 1 pF | 12 mV | 6.1 mV | extracted | met, binding |
-| line_dc | 0.52 mV | ff_hot, 85 C | -1.2 to 1.2 mV | 0.68 mV | extracted | met, binding |
-| startup_overshoot | 17.0 mV | ff_hot, 1.62 V, 85 C, 1 pF, 100 us ramp | 25 mV | 8.0 mV | extracted | met, binding |
-| startup_overshoot_slow | 16.4 mV | tt, 1 pF, 1 ms ramp | 25 mV | 8.6 mV | extracted | met, binding |
-| wake_overshoot | 13.1 mV | ff_hot, 1.62 V, 85 C, 1 pF | 25 mV | 11.9 mV | extracted | met, binding |
-| wake_dip | 2.36 mV | ff_hot, 1.98 V, 85 C, 1 pF | 25 mV | 22.6 mV | extracted | met, binding |
-| wake_overshoot_spread | 11.7 to 15.0 mV, 20 samples | ff_hot, 1.62 V, 85 C, 1 pF | 25 mV | 10.0 mV | extracted | met, binding |
-| reenable_vref_300n, reenable_vref_5u | 1.2067 to 1.2115 V | all | 1.14 to 1.26 V | 48.5 mV | extracted | met, binding |
-| reenable_time_300n, reenable_time_5u | 24.4 us | ss_cold, 1.62 V, -40 C | 80 us | 55.6 us | extracted | met, binding |
-| reenable_overshoot_300n, reenable_overshoot_5u | 13.1 mV | ff_hot, 1.62 V, 85 C | 25 mV | 11.9 mV | extracted | met, binding |
-| reenable_dip_300n, reenable_dip_5u | 2.66 mV | ff_hot, 1.98 V, 85 C | 25 mV | 22.3 mV | extracted | met, binding |
-| startup_spread | 1.1840 to 1.2513 V, 20 samples | ss_cold and ff_hot | 1.14 to 1.26 V | 8.7 mV | extracted | met |
-| wake_overshoot_code | 12.6 mV at 0111 | ff_hot, 1.62 V, 85 C, 1 pF | 25 mV | 12.4 mV | extracted | met, binding |
-| line_step_small_code | 8.1 mV at 0111 | ff_hot, 85 C, 1 pF | 12 mV | 3.9 mV | extracted | met, binding |
+| line_step | 4.8 mV | ss_cold, 1 pF | 60 mV | 55.2 mV | extracted | met, binding |
+| line_step_fast | 18.5 mV | ss_cold, 1 pF | 60 mV | 41.5 mV | extracted | met, binding |
+| line_step_small | 6.1 mV | ff_hot, 1 pF | 12 mV | 5.9 mV | extracted | met, binding |
+| line_dc | 0.54 mV | ff_hot, 85 C | -1.2 to 1.2 mV | 0.66 mV | extracted | met, binding |
+| startup_overshoot | 16.7 mV | ff_hot, 1.62 V, 85 C, 1 pF, 100 us ramp | 25 mV | 8.3 mV | extracted | met, binding |
+| startup_overshoot_slow | 12.1 mV | tt, 1 pF, 1 ms ramp | 25 mV | 12.9 mV | extracted | met, binding |
+| wake_overshoot | 13.5 mV | ff_hot, 1.62 V, 85 C, 1 pF | 25 mV | 11.5 mV | extracted | met, binding |
+| wake_dip | 7.63 mV | ff_hot, 1.98 V, 85 C, 1 pF | 25 mV | 17.4 mV | extracted | met, binding |
+| wake_overshoot_spread | 12.1 to 15.6 mV, 20 samples | ff_hot, 1.62 V, 85 C, 1 pF | 25 mV | 9.4 mV | extracted | met, binding |
+| reenable_vref_300n, reenable_vref_5u | 1.2067 to 1.2112 V | all | 1.14 to 1.26 V | 48.8 mV | extracted | met, binding |
+| reenable_time_300n, reenable_time_5u | 24.6 us | ss_cold, 1.62 V, -40 C | 80 us | 55.4 us | extracted | met, binding |
+| reenable_overshoot_300n, reenable_overshoot_5u | 13.6 mV | ff_hot, 1.62 V, 85 C | 25 mV | 11.4 mV | extracted | met, binding |
+| reenable_dip_300n, reenable_dip_5u | 7.50 mV | ff_hot, 1.98 V, 85 C | 25 mV | 17.5 mV | extracted | met, binding |
+| startup_spread | 1.181 to 1.2514 V, 20 samples each | ss_cold and ff_hot | 1.14 to 1.26 V | 8.6 mV | extracted | met |
+| wake_overshoot_code | 12.7 mV at 0111 | ff_hot, 1.62 V, 85 C, 1 pF | 25 mV | 12.3 mV | extracted | met, binding |
+| line_step_small_code | 8.2 mV at 0111 | ff_hot, 85 C, 1 pF | 12 mV | 3.8 mV | extracted | met, binding |
 | line_dc_code | 1.07 mV at 0111 | ff_hot, 85 C, 1 pF | -1.2 to 1.2 mV | 0.13 mV | extracted | met, binding |
-| loop_pm_code | 58.9 deg at 1000 | ff_hot, 10 pF | 45 deg | 13.9 deg | extracted | met, binding |
-| trim_step_min | 5.565 mV | ss, 27 C, 1.8 V | above 0 mV | 5.565 mV | extracted | met, binding |
-| trim_step_max | 5.72 mV | ff, 27 C, 1.8 V | 7 mV | 1.28 mV | extracted | met, binding |
-| trim_range_low | -44.88 mV | ss, 27 C, 1.8 V | -38 mV | 6.88 mV | extracted | met, binding |
-| trim_range_high | +39.16 mV | ss, 27 C, 1.8 V | 38 mV | 1.16 mV | extracted | met, binding |
-| trim_error | -4.68 to +2.24 mV, 20 samples | tt, 27 C, 1.8 V | -6 to 6 mV | 1.32 mV | extracted and sequencer | met, binding |
-| trim_error_corners | -2.92 to +2.30 mV, 10 samples each | ss and ff, 27 C, 1.8 V | -6 to 6 mV | 3.08 mV | extracted and sequencer | met, binding |
-| trim_tc_yield (stretch) | 81.6 % | ff_hot (tt 86.3, ss_cold 92.5) | 99 % | 17.4 % under | model | missed, pending |
+| loop_pm_code | 57.2 deg at 1000 | ff_hot, 10 pF | 45 deg | 12.2 deg | extracted | met, binding |
+| trim_step_min | 5.518 mV | ss, 27 C, 1.8 V | above 0 mV | 5.518 mV | extracted | met, binding |
+| trim_step_max | 5.755 mV | ss, 27 C, 1.8 V | 7 mV | 1.245 mV | extracted | met, binding |
+| trim_range_low | -44.92 mV | tt, 27 C, 1.8 V | -38 mV | 6.92 mV | extracted | met, binding |
+| trim_range_high | +39.12 mV | ss, 27 C, 1.8 V | 38 mV | 1.12 mV | extracted | met, binding |
+| trim_error | -2.50 to +2.54 mV, 20 samples | tt, 27 C, 1.8 V | -6 to 6 mV | 3.46 mV | extracted and sequencer | met, binding |
+| trim_error_corners | -2.80 to +2.19 mV, 10 samples each | ss and ff, 27 C, 1.8 V | -6 to 6 mV | 3.20 mV | extracted and sequencer | met, binding |
+| trim_tc_yield (stretch) | 81.6 % | ff_hot (tt 86.3, ss_cold 91.5) | 99 % | 17.4 % under | model | missed, pending |
 | trim_window (stretch) | 99.89 % | ss_cold (tt 99.97, ff_hot 99.99) | 99.73 % | 0.16 % | model | met |
-| vref_drawn_pnp, vref_drawn_res, vref_drawn_pair | 1.2085 to 1.2125 V each | all | 1.14 to 1.26 V | 48.5 mV | one cell extracted | met at commit 114229a, DRC and LVS clean |
+| vref_drawn_pnp, vref_drawn_res, vref_drawn_pair | 1.2085 to 1.2125 V each | all | 1.14 to 1.26 V | 48.5 mV | one cell extracted | met, DRC and LVS clean |
 | area_pnp, area_res, area_pair | 526.6, 2112.6, 716.2 um2 | | | | layout | drawn |
 
-The rows from line_step down are the project's own, in `signoff/topal.toml`. The wake and start-up rows sweep the supply (1.62 and 1.98 V), the temperature (-40 and 85 C) and the load (1 and 10 pF) at each corner's process, the re-enable rows the supply and temperature with 1 pF, and line_dc the temperature, so they reach the crossings of the ranges that the three corners miss. The rows that end in _code run the trim's extreme codes where they move the figure most. The trim rows run at 27 C and 1.8 V, the production test's conditions, at each corner's process. trim_error runs the production procedure of the datasheet on each mismatch sample, with the sequencer in Icarus and the stated meter on `vref`. The seven planted faults (`signoff/topal.toml`, patches in `tests/faults/`) are caught in CI: cc_small by loop_pm, m3b_length and preset_on_bz by vref_typical, trim_bits_swapped by trim_step_min, seq_en_sync_clear and seq_trim_follows by logic_bench, and pnp_q1_off_centre by the layout test. `signoff/pending` also lists the finds that no row covers yet: the 1 ms ramp at the slow process, 1.98 V and 85 C (25.4 mV of overshoot at code 0000), the settled line shift at code 0111 over mismatch, the short excursions below `vss`, and mismatch sample 18, which settles 40 mV high.
+The rows from line_step down are the project's own, in `signoff/topal.toml`. The wake and start-up rows sweep the supply (1.62 and 1.98 V), the temperature (-40 and 85 C) and the load (1 and 10 pF) at each corner's process, the re-enable rows the supply and temperature with 1 pF, and line_dc the temperature, so they reach the crossings of the ranges that the three corners miss. The rows that end in _code run the trim's extreme codes where they move the figure most. The trim rows run at 27 C and 1.8 V, the production test's conditions, at each corner's process. trim_error runs the production procedure of the datasheet on each mismatch sample, with the sequencer in Icarus and the stated meter on `vref`. The seven planted faults (`signoff/topal.toml`, patches in `tests/faults/`) are caught in CI: cc_small by loop_pm, m3b_length and preset_on_bz by vref_typical, trim_bits_swapped by trim_step_min, seq_en_sync_clear and seq_trim_follows by logic_bench, and pnp_q1_off_centre by the layout test. `signoff/pending` also lists the finds that no row covers yet: the supply rejection at DC at ff, 1.62 V, 85 C between the corners (44.9 dB, against the stretch row's 50 dB), and the short dips of the resistor nodes below `vss` at the edges of `pd_n` (17 mV at most for about 100 ns). The 1 ms ramp at the slow process, 1.98 V and 85 C now overshoots by 14.3 mV (0 to 23.8 mV over 20 mismatch samples) since the drive limit is referred to the bias current, and the settled line shift at code 0111 and mismatch sample 18 are explained in the design notes.
 
 ### The model
 
