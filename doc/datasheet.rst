@@ -167,9 +167,8 @@ V, 85 C, low resistance and capacitance). Typical is tt. Min and max are
 over the three corners and both loads unless the condition says
 otherwise, and the wake and start-up rows also over 1.62 and 1.98 V and
 -40 and 85 C at each corner's process. Figures are from signoff run on
-``signoff/topal.toml`` in a fresh clone's CI at commit 5e27e77 and from
-the model bench in that run, except the unity-gain frequency, the
-smallest and typical settled line shift and the power-down current at tt
+``signoff/topal.toml`` in a fresh clone's CI at commit 98701c2 and from
+the model bench in that run, except the power-down current at tt
 (CI at commit 2c952cd, before the trim) and the output resistance (signoff sim
 signoff/topal.toml zout at the three corners at commit e9962a3, before
 the start-up preset and the power-down clamps, which carry no current
@@ -210,21 +209,21 @@ once the macro is on).
    * - Temperature coefficient, box, -40 to 85 C
      - ngspice (no resistor TC)
      - 29.7
-     - 35.7
-     - 41.5
+     - 35.6
+     - 41.0
      - ppm/C
      - extracted
    * - Temperature coefficient, box, -40 to 85 C
      - resistor TC restored
-     - 28.4
-     - 34.9
+     - 30.6
+     - 35.0
      - 39.3
      - ppm/C
      - model
    * - Supply current, enabled
      - sequencer excluded
      -
-     - 3.655
+     - 3.656
      - 5.12
      - uA
      - extracted
@@ -244,44 +243,44 @@ once the macro is on).
      - extracted
    * - Loop phase margin
      - 1 and 10 pF
-     - 58.8
-     - 63.0
-     - 68.7
+     - 57.0
+     - 61.6
+     - 67.8
      - deg
      - extracted
    * - Loop crossover
      - 1 and 10 pF
-     - 64.9
-     - 88.5
+     - 65.1
+     - 88.7
      - 116
      - kHz
      - extracted
    * - Supply rejection at DC
      - 10 pF
-     - 44.9
-     - 67.9
-     - 67.9
+     - 62.8
+     - 66.4
+     - 70.0
      - dB
      - extracted
    * - Settled output at 1.98 V minus at 1.62 V
      - -40 and 85 C
-     - 0.26
-     - 0.31
-     - 0.52
+     - 0.01
+     - 0.37
+     - 0.54
      - mV
      - extracted
    * - Overshoot after a wake-up
      - 1 and 10 pF
      - 0
      -
-     - 13.1
+     - 13.5
      - mV
      - extracted
    * - Fall below final after a wake-up
      - 1 and 10 pF, once within 5 %
      - 0
      -
-     - 2.4
+     - 7.6
      - mV
      - extracted
    * - Output noise, 0.1 to 10 Hz
@@ -333,19 +332,20 @@ supply steps reach the output only through the amplifier's finite speed.
      - Worst output deviation
      - Corner
    * - 1.62 to 1.98 V and back, 10 us edges
-     - 6.0 mV
+     - 4.8 mV
      - ss_cold, 1 pF
    * - 1.62 to 1.98 V and back, 1 us edges
-     - 18.9 mV
-     - ff_hot, 1 pF
+     - 18.5 mV
+     - ss_cold, 1 pF
    * - 100 mV in 1 us
-     - 6.5 mV
+     - 6.1 mV
      - ff_hot, 1 pF
 
-With 10 pF the deviations are smaller (6.7 mV at most for the 1 us
+With 10 pF the deviations are smaller (4.0 mV at most for the 1 us
 edges). The 10 us and 100 mV steps never take the output out of its 1 %
-band. Once settled, the output at 1.98 V lies 0.26 to 0.60 mV above
-that at 1.62 V at every corner and at -40 and 85 C, most at ff and 85 C.
+band. Once settled, the output at 1.98 V lies 0.01 to 0.54 mV above
+that at 1.62 V at every corner and at -40 and 85 C, most at ff and 85 C
+(fresh-clone CI at commit 98701c2).
 
 .. figure:: plot_line.png
 
@@ -358,15 +358,15 @@ that at 1.62 V at every corner and at -40 and 85 C, most at ff and 85 C.
 
 With the macro enabled during a supply ramp from 0 V, the output settles
 at its reference at every corner, supply, temperature and ramp. It
-overshoots by 17.0 mV at most on the 10 and 100 us ramps (ff, 1.62 V, 85
-C, 1 pF, 100 us) and by 16.4 mV on the 1 ms ramp (tt, 1 pF). On the 10 and 100 us ramps with 10 pF it stays within 0.01 mV of
+overshoots by 16.7 mV at most on the 10 and 100 us ramps (ff, 1.62 V, 85
+C, 1 pF, 100 us) and by 12.1 mV on the 1 ms ramp (tt, 1 pF). On the 10 and 100 us ramps with 10 pF it stays within 0.01 mV of
 its final value. Between the corners the 1 ms ramp overshoots most at the
-slow process, 1.98 V and 85 C, by 25.4 mV at code 0000 and 26.7 mV at
-code 0111, which is over the 2 % that the corners hold and is listed as
-open. A wake-up by ``pd_n`` at a flat supply overshoots by 13.1 mV at most
-(ff, 1.62 V, 85 C, 1 pF, 11.7 to 15.0 mV over 20 mismatch samples) and
-falls back below its final value by 2.4 mV at most once it has come
-within 5 % of it.
+slow process, 1.98 V and 85 C, by 14.3 mV at code 0000 (0 to 23.8 mV
+over 20 mismatch samples) and 11.5 mV at code 0111. A wake-up by
+``pd_n`` at a flat supply overshoots by 13.5 mV at most (ff, 1.62 V, 85
+C, 1 pF, 12.1 to 15.6 mV over 20 mismatch samples) and falls back below
+its final value by 7.6 mV at most once it has come within 5 % of it (ff,
+1.98 V, 85 C, 1 pF).
 
 While the output is below the start-up's threshold of about 0.8 V, the
 start-up presets the amplifier's first stage to its operating point, so
@@ -491,11 +491,11 @@ The step and range over the processes, at 27 C and 1.8 V with 1 pF
      - -44.97 mV
      - +39.24 mV
 
-The output at a code other than 0000 keeps the loop's phase margin (58.9
-deg at code 1000, ff_hot, 10 pF) and its wake-up (12.6 mV of overshoot at
+The output at a code other than 0000 keeps the loop's phase margin (57.2
+deg at code 1000, ff_hot, 10 pF) and its wake-up (12.7 mV of overshoot at
 code 0111, ff, 1.62 V, 85 C, 1 pF). The settled shift from 1.62 to 1.98 V
 grows at code 0111 to 1.07 mV at ff, 85 C, and the 100 mV supply step to
-8.1 mV.
+8.2 mV.
 
 .. figure:: plot_trim.png
 
@@ -532,12 +532,12 @@ read about 60 mV low and push every part to +7.
 
 The trim bench runs this procedure on each mismatch sample, with the
 sequencer in Icarus, the stated meter (1 GOhm, 5 pF, 0.5 nA) and 1 pF of
-load. In the fresh-clone CI at commit 5e27e77 the trimmed error against
-the target reading was -4.68 to +2.24 mV over 20 samples at tt, and -2.92
-to +2.30 mV over 10 samples each at the slow and fast processes, against
-6 mV (0.5 %). The codes used ran from 1000 to 0100, and no part needed
-step 5. The largest error is a part that read 44 mV high and took the
-clamped code 1000.
+load. In the fresh-clone CI at commit 98701c2 the trimmed error against
+the target reading was -2.50 to +2.54 mV over 20 samples at tt, and -2.80
+to +2.19 mV over 10 samples each at the slow and fast processes, against
+6 mV (0.5 %). The codes written ran from 1000 to 0100. One part needed
+step 5: it read 1.25456 V at 0000, 43 mV high, missed the target reading
+by 6.13 mV at the clamped code 1000, and ended 0.02 mV from it at 1001.
 
 Trimmed accuracy and temperature coefficient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
