@@ -647,4 +647,5 @@ Not characterised
 * Skewed process corners (sf, fs) and passives against transistors,
   which are run by ``make crossings`` outside the sign-off (design
   notes, "Corners at the crossings") but are not part of it. The supply
-  rejection at DC falls to 47.8 dB at 1.62 V and 85 C there.
+  rejection at DC falls to 48.2 dB at ff, 1.62 V and 85 C there (44.9 dB
+  with the low passives of ff_hot).

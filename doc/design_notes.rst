@@ -1013,6 +1013,35 @@ preset. The crossings do not include the ss process at 1.98 V and 85 C,
 where the 1 ms ramp overshoots by 24.9 mV with 1 pF (Start-up and
 wake-up, and ``signoff/pending``).
 
+With the trim's 90 um pfets, the clamps and dummies on the resistor
+nodes and the drive limit on the bias, the transient benches and psrr
+ran again at every crossing (signoff sim of startup, wake_pd, reenable
+and psrr on crossings/topal.toml at commit 98701c2, one crossing at a
+time with its supply and temperature, ss_cold_1v98 from make crossings
+on the same tree; vref, power, loop, wake, line and tc were not rerun):
+
+.. csv-table:: Crossings at commit 98701c2 (the most over the loads, ramps and sleeps; vref_v is the output after the start-up)
+   :header: "Corner", "vref_v", "ramp overshoot", "1 ms overshoot", "wake overshoot", "wake dip", "re-enable overshoot", "re-enable wake_us", "psrr_dc_db"
+
+   "ss_cold_1v98", "1.2112", "8.5", "8.1", "8.5", "0.0", "8.6", "17.2", "66.9"
+   "ss_hot_1v62", "1.2075", "12.8", "9.9", "12.7", "0.0", "12.7", "17.8", "48.9"
+   "ff_hot_1v62", "1.2068", "13.3", "2.6", "11.0", "0.0", "11.0", "13.8", "48.2"
+   "ff_cold_1v98", "1.2104", "7.8", "7.8", "8.0", "0.0", "8.0", "15.6", "65.6"
+   "sf_cold_1v62", "1.2080", "7.2", "7.3", "7.1", "0.0", "7.2", "20.8", "54.7"
+   "sf_hot_1v98", "1.2057", "11.6", "4.0", "10.3", "0.0", "10.3", "12.4", "66.8"
+   "fs_cold_1v62", "1.2118", "8.2", "3.9", "8.2", "0.0", "8.3", "19.5", "68.1"
+   "fs_hot_1v98", "1.2083", "10.9", "4.3", "9.6", "0.7", "9.6", "12.5", "55.1"
+   "ff_hot_rc_high", "1.2064", "9.3", "5.3", "7.7", "0.0", "7.7", "13.5", "63.0"
+   "ss_cold_rc_low", "1.2114", "10.8", "9.4", "10.8", "0.0", "10.9", "17.4", "68.5"
+
+Every start-up, wake and re-enable row holds there. The worst wake
+overshoot is 12.7 mV (ss, 1.62 V, 85 C), the worst ramp overshoot 13.3
+mV (ff, 1.62 V, 85 C, 100 us) and the worst 1 ms ramp 9.9 mV (ss, 1.62
+V, 85 C). Only fs at 1.98 V and 85 C dips after a wake, by 0.7 mV.
+psrr_dc still misses 50 dB at ss and ff at 1.62 V and 85 C (48.9 and
+48.2 dB), with the passives of these corners; with the ff_hot passives
+the point reads 44.9 dB (``signoff/pending``).
+
 Drawn core
 ----------
 
