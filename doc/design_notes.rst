@@ -1447,6 +1447,12 @@ trim switches (ff_hot at 1.8 V, sample 9, at -15 C, and tt at 1.62 V,
 sample 46, at -40 C). signoff voids such a run, and so does the table,
 even though the deck's next wake settled.
 
+The table was made on the circuits of commit 13ce2f8. The trim switches'
+wider pfets, the clamps on ``e2`` and ``e3`` and the drive limit's new
+copy came after it and move the trim steps by under 0.05 mV and the
+settled output by under 0.02 mV, and ``make trim-tc`` was not run again
+on them.
+
 The model's production trim over 10,000 samples (fresh-clone CI at commit
 5e27e77) gives 92.7 % of trimmed parts within 60 ppm/C in ngspice terms
 at tt, 88.3 % at ss_cold and 95.9 % at ff_hot. The transistor samples at
