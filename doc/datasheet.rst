@@ -469,7 +469,7 @@ until ``pd_n`` rises (two clock edges). Only ``rst_n`` clears the code, to
      - 1.2517 V
 
 The step and range over the processes, at 27 C and 1.8 V with 1 pF
-(trim bench in the fresh-clone CI at commit 5e27e77):
+(trim bench in the fresh-clone CI at commit 98701c2):
 
 .. list-table::
    :header-rows: 1
@@ -479,17 +479,17 @@ The step and range over the processes, at 27 C and 1.8 V with 1 pF
      - Range below 0000
      - Range above 0000
    * - tt
-     - 5.57 to 5.71 mV
-     - -44.91 mV
-     - +39.20 mV
+     - 5.58 to 5.70 mV
+     - -44.92 mV
+     - +39.22 mV
    * - ss
-     - 5.57 to 5.71 mV
-     - -44.88 mV
-     - +39.16 mV
+     - 5.52 to 5.76 mV
+     - -44.93 mV
+     - +39.12 mV
    * - ff
-     - 5.58 to 5.72 mV
-     - -44.97 mV
-     - +39.24 mV
+     - 5.59 to 5.70 mV
+     - -44.98 mV
+     - +39.27 mV
 
 The output at a code other than 0000 keeps the loop's phase margin (57.2
 deg at code 1000, ff_hot, 10 pF) and its wake-up (12.7 mV of overshoot at
