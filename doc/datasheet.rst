@@ -554,12 +554,12 @@ procedure at 27 C (model bench in the same CI run):
      - Within 60 ppm/C, resistor coefficient restored
    * - tt
      - 99.97 %
-     - 92.7 %
+     - 92.8 %
      - 86.3 %
    * - ss_cold
      - 99.89 %
-     - 88.3 %
-     - 92.5 %
+     - 89.0 %
+     - 91.5 %
    * - ff_hot
      - 99.99 %
      - 95.9 %
@@ -582,7 +582,7 @@ Yield before trim
 -----------------
 
 From 10,000 fixed-seed mismatch samples of the model at tt (model bench
-in the fresh-clone CI at commit 5e27e77), built from the kit's mismatch
+in the fresh-clone CI at commit 98701c2), built from the kit's mismatch
 of the pair, mirror, sources, pnp units and resistor units: the output
 sigma is 11.6 mV (12.9 mV in the 50-sample transistor run, where one
 sample sits 40 mV high), 84.3 % of parts lie inside 1.176 to 1.224 V,

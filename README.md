@@ -90,7 +90,7 @@ ngspice drops the temperature coefficient of the res_xhigh_po body (a unit reads
 | ss_cold | 41.5 ppm/C | 41.6 ppm/C | 28.4 ppm/C |
 | ff_hot | 29.7 ppm/C | 29.7 ppm/C | 39.3 ppm/C |
 
-Yield comes from 10,000 fixed-seed samples of the model, built from the kit's mismatch of the pair, mirror, sources, pnp units and resistor units as measured on 200 separate instances of each (same run). At tt the output sigma is 11.6 mV. Before trim 84.3 % of the samples lie inside 1.176 to 1.224 V, 94.1 % meet 60 ppm/C in ngspice terms and 91.2 % with the resistor coefficient restored. The model then runs the production trim on every sample: 99.97 % end within 0.5 % of the target, and 92.7 % meet 60 ppm/C in ngspice terms and 86.3 % with the coefficient restored (81.6 % at ff_hot), because the trim scales only the PTAT term and turns the amplifier's nearly constant offset into a tilt.
+Yield comes from 10,000 fixed-seed samples of the model, built from the kit's mismatch of the pair, mirror, sources, pnp units and resistor units as measured on 200 separate instances of each (same run). At tt the output sigma is 11.6 mV. Before trim 84.3 % of the samples lie inside 1.176 to 1.224 V, 94.1 % meet 60 ppm/C in ngspice terms and 91.2 % with the resistor coefficient restored. The model then runs the production trim on every sample: 99.97 % end within 0.5 % of the target, and 92.8 % meet 60 ppm/C in ngspice terms and 86.3 % with the coefficient restored (81.6 % at ff_hot), because the trim scales only the PTAT term and turns the amplifier's nearly constant offset into a tilt.
 
 The output noise from 0.1 to 10 Hz is an estimate from ngspice's `.noise` of the whole macro, with the thermal noise of the resistor bodies (which ngspice treats as silent) added by the model: 42.4 uV rms at tt and 42.9 uV at worst, against the 30 uV stretch row. The branch sources now give most of it, and the row stays open with eight recorded attempts in the design notes.
 
