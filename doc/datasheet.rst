@@ -353,8 +353,8 @@ that at 1.62 V at every corner and at -40 and 85 C, most at ff and 85 C
 
 .. figure:: plot_psrr.png
 
-   Supply rejection against frequency with 10 pF. It falls to 28 to 32
-   dB near 100 kHz, the loop's crossover.
+   Supply rejection against frequency with 10 pF. It falls to 31.7 to
+   33.1 dB between 100 and 200 kHz, near the loop's crossover.
 
 With the macro enabled during a supply ramp from 0 V, the output settles
 at its reference at every corner, supply, temperature and ramp. It
