@@ -1870,6 +1870,9 @@ no deck needed a second wake there, and no other job ran, so we read the
 difference as the machine's own spread. That leaves CI under its 30
 minutes by 45 s in the slower run, which is thin: the production trim's
 40 samples (about 2300 core-seconds) are now the largest single cost.
+A third run, on commit 11a41c3 (the same circuits and decks as 98701c2,
+with documents and plots only changed), took 1696 s (28 min 16 s, spec
+1389 s, faults 251 s), every configuration SIGNOFF PASS.
 
 Design failures
 ---------------
