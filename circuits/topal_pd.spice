@@ -26,7 +26,8 @@ Xcb b off vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=
 * The emitters of Q2 and Q3 discharge only through R1, R2 and their pnp. Unclamped, e3 still sat at 0.27 V
 * 300 ns after pd_n fell, and its fall after a wake coupled through the resistor row into R1, which held
 * b and e2 6 mV below vss for 3 us; e2, between R1 and Q2 only, took a 24 mV dip at each power-down.
-* minimum width, l=1, as the clamps above; each carries only leakage, pA against the branches' 0.5 and 1 uA
+* l=1 as the clamps above, each leaking pA against the branches' 0.5 and 1 uA; minimum width on e2, 0.84 on e3
+* as on a and b, since e3 also carries the trim switches' wide junctions and R2's taps
 Xce2 e2 off vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xce3 e3 off vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * Cc (12.8 pF) on db, the mirror gates (3.4 pF) on da and up to 10 pF of load on vref must reach vss within
