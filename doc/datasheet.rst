@@ -214,7 +214,7 @@ once the macro is on).
      - ppm/C
      - extracted
    * - Temperature coefficient, box, -40 to 85 C
-     - resistor TC restored
+     - resistor TC restored, except the amplifier's bias resistor
      - 30.6
      - 35.0
      - 39.3
@@ -307,13 +307,16 @@ once the macro is on).
 
 The TC figures in ngspice leave out the temperature coefficient of the
 res_xhigh_po body, which ngspice drops. The model puts the kit's
-coefficient back, and its estimate is the better guide to silicon.
+coefficient back on R1, R2 and the drain resistors of M1 and M2 but not
+on the amplifier's bias resistor, whose coefficient moves the
+amplifier's offset with temperature, so these figures understate the
+silicon TC.
 
 .. figure:: plot_tc.png
 
    Output against temperature at the three corners: the transistors'
    sweep, the model, and the model with the resistor coefficient
-   restored (run recorded in ``doc/plots.txt``).
+   restored (core resistors only; run recorded in ``doc/plots.txt``).
 
 .. figure:: plot_loop.png
 
@@ -551,7 +554,8 @@ procedure at 27 C (model bench in the same CI run):
    * - Corner
      - Within 0.5 % of the target
      - Within 60 ppm/C, ngspice terms
-     - Within 60 ppm/C, resistor coefficient restored
+     - Within 60 ppm/C, resistor coefficient restored (core resistors
+       only)
    * - tt
      - 99.97 %
      - 92.8 %
@@ -587,7 +591,7 @@ of the pair, mirror, sources, pnp units and resistor units: the output
 sigma is 11.6 mV (12.9 mV in the 50-sample transistor run, where one
 sample sits 40 mV high), 84.3 % of parts lie inside 1.176 to 1.224 V,
 94.1 % meet 60 ppm/C in ngspice terms and 91.2 % with the resistor
-coefficient restored. The production trim above brings 99.97 % within
+coefficient restored (core resistors only). The production trim above brings 99.97 % within
 0.5 % of the target.
 
 Drawn core

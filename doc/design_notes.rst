@@ -14,9 +14,10 @@ Core and output
 The core runs at 0.5 uA a branch. With dVBE near 56 mV this needs R1 near
 112 kOhm, which we build from 20 units of res_xhigh_po 1.41 by 3.8 um
 (5.63 kOhm each). The output ratio K = 2 R2 / R1 aims at 8.7, the point
-where the worse of the ngspice curve and the silicon estimate is lowest
-(design review, finding 1), so R2 is 87 units. One unit of R2 moves K by
-2/20 and VREF by 0.1 dVBE, about 5.6 mV. Q1 is one pnp_05v5 unit, Q2
+where the worse of the ngspice curve and the model's curve with the
+resistor coefficient restored is lowest (design review, finding 1), so
+R2 is 87 units. One unit of R2 moves K by 2/20 and VREF by 0.1 dVBE,
+about 5.6 mV. Q1 is one pnp_05v5 unit, Q2
 eight and Q3 two, each a separate instance. M1, M2, M3a and M3b are
 pfet_01v8 of 3 by 15 um, which keeps their current mismatch near 0.6 %
 and their off leakage low.
@@ -1186,8 +1187,8 @@ it agreed to 0.128 mV at ss_cold and 0.093 mV at ff_hot (signoff sim of
 the model at commit 597906d, before the preset), where the unsettled
 sweep of the run at 24712d2 had read 0.618 mV at ss_cold.
 
-Silicon estimate
-~~~~~~~~~~~~~~~~
+Resistor coefficient restored
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 ngspice keeps the temperature coefficients of the res_xhigh_po heads but
 holds each body at its tnom value. The bench reads the body model's tc1
@@ -1206,6 +1207,13 @@ tt, ss_cold and ff_hot (model bench at commit e9962a3, the run behind
 ``plot_tc.png``), against 36.2, 41.1 and 30.2 in ngspice. K = 8.7
 was chosen where the worse of the two curves is lowest, and it stays
 there.
+
+The amplifier's bias resistor (``Xbr`` in topal_amp, res_xhigh_po 0.69
+um) is not restored. Its coefficient moves the beta multiplier's current
+and with it the amplifier's systematic offset over temperature, so every
+restored figure (TC, yield before and after trim, the trimmed TC study)
+understates the silicon TC, and the documents give them as "core
+resistors only".
 
 Yield before trim
 ~~~~~~~~~~~~~~~~~
@@ -2212,6 +2220,21 @@ it was seen.
        and ff_hot
      - psrr in the fresh-clone CI at commit 5e27e77 and signoff sim at
        705efff; the fix at commit 8e7aa9a
+   * - The datasheet and README gave the model's TC with the resistor
+       coefficient restored as the better guide to silicon
+     - The model restores the kit's body coefficient on R1, R2 and the
+       drain resistors of M1 and M2 only. The amplifier's bias resistor
+       ``Xbr`` is res_xhigh_po too; its coefficient moves the beta
+       multiplier's current and with it the amplifier's offset over
+       temperature. No bench runs the transistors with the coefficient
+       restored, so no figure showed the omission
+     - The documents give every restored figure as "core resistors only"
+       and say that it understates the silicon TC (section "Resistor
+       coefficient restored"); the 60 ppm/C rows stand on the ngspice
+       sweep of the transistors
+     - none of the project's benches; shown by a transistor sweep with
+       the coefficient in every res_xhigh_po instance, which the project
+       does not hold
 
 Attempts at the missed figures
 ------------------------------

@@ -71,7 +71,7 @@ Figures from `signoff run` on `signoff/topal.toml` in a fresh clone's `.ci/run` 
 | trim_range_high | +39.12 mV | ss, 27 C, 1.8 V | 38 mV | 1.12 mV | extracted | met, binding |
 | trim_error | -2.50 to +2.54 mV, 20 samples | tt, 27 C, 1.8 V | -6 to 6 mV | 3.46 mV | extracted and sequencer | met, binding |
 | trim_error_corners | -2.80 to +2.19 mV, 10 samples each | ss and ff, 27 C, 1.8 V | -6 to 6 mV | 3.20 mV | extracted and sequencer | met, binding |
-| trim_tc_yield (stretch) | 81.6 % | ff_hot (tt 86.3, ss_cold 91.5) | 99 % | 17.4 % under | model | missed, pending |
+| trim_tc_yield (stretch; resistor TC restored on the core resistors only) | 81.6 % | ff_hot (tt 86.3, ss_cold 91.5) | 99 % | 17.4 % under | model | missed, pending |
 | trim_window (stretch) | 99.89 % | ss_cold (tt 99.97, ff_hot 99.99) | 99.73 % | 0.16 % | model | met |
 | vref_drawn_pnp, vref_drawn_res, vref_drawn_pair | 1.2085 to 1.2125 V each | all | 1.14 to 1.26 V | 48.5 mV | one cell extracted | met, DRC and LVS clean |
 | area_pnp, area_res, area_pair | 526.6, 2112.6, 716.2 um2 | | | | layout | drawn |
@@ -82,7 +82,7 @@ The rows from line_step down are the project's own, in `signoff/topal.toml`. The
 
 `model/topal_model.py` solves VREF = VBE3 + K (dVBE - vid) at each temperature from block runs at the same corner: the pnp array at its branch currents, the resistors, the branch sources against the gate line and the amplifier's transfer, which carries its finite gain and offset in vid. It agrees with the macro's own temperature sweep to 0.121 mV at tt.
 
-ngspice drops the temperature coefficient of the res_xhigh_po body (a unit reads the same resistance at -40, 27 and 85 C), and a bench can't put it back, so every TC figure in the table above lacks it. The model restores the kit's coefficient on R1, R2 and the drain resistors of M1 and M2, and gives the silicon estimate beside the ngspice figure (model bench in the same CI run):
+ngspice drops the temperature coefficient of the res_xhigh_po body (a unit reads the same resistance at -40, 27 and 85 C), and a bench can't put it back, so every TC figure in the table above lacks it. The model restores the kit's coefficient on R1, R2 and the drain resistors of M1 and M2, but not on the amplifier's bias resistor, so its restored figures understate the silicon TC; they stand beside the ngspice figure (model bench in the same CI run):
 
 | Corner | tc_box in ngspice (transistors) | Model, ngspice terms | Model with the resistor TC restored |
 |---|---|---|---|
@@ -90,7 +90,7 @@ ngspice drops the temperature coefficient of the res_xhigh_po body (a unit reads
 | ss_cold | 41.5 ppm/C | 41.6 ppm/C | 28.4 ppm/C |
 | ff_hot | 29.7 ppm/C | 29.7 ppm/C | 39.3 ppm/C |
 
-Yield comes from 10,000 fixed-seed samples of the model, built from the kit's mismatch of the pair, mirror, sources, pnp units and resistor units as measured on 200 separate instances of each (same run). At tt the output sigma is 11.6 mV. Before trim 84.3 % of the samples lie inside 1.176 to 1.224 V, 94.1 % meet 60 ppm/C in ngspice terms and 91.2 % with the resistor coefficient restored. The model then runs the production trim on every sample: 99.97 % end within 0.5 % of the target, and 92.8 % meet 60 ppm/C in ngspice terms and 86.3 % with the coefficient restored (81.6 % at ff_hot), because the trim scales only the PTAT term and turns the amplifier's nearly constant offset into a tilt.
+Yield comes from 10,000 fixed-seed samples of the model, built from the kit's mismatch of the pair, mirror, sources, pnp units and resistor units as measured on 200 separate instances of each (same run). At tt the output sigma is 11.6 mV. Before trim 84.3 % of the samples lie inside 1.176 to 1.224 V, 94.1 % meet 60 ppm/C in ngspice terms and 91.2 % with the resistor coefficient restored (core resistors only). The model then runs the production trim on every sample: 99.97 % end within 0.5 % of the target, and 92.8 % meet 60 ppm/C in ngspice terms and 86.3 % with the coefficient restored (81.6 % at ff_hot), because the trim scales only the PTAT term and turns the amplifier's nearly constant offset into a tilt.
 
 The output noise from 0.1 to 10 Hz is an estimate from ngspice's `.noise` of the whole macro, with the thermal noise of the resistor bodies (which ngspice treats as silent) added by the model: 42.4 uV rms at tt and 42.9 uV at worst, against the 30 uV stretch row. The branch sources now give most of it, and the row stays open with eight recorded attempts in the design notes.
 
