@@ -359,8 +359,9 @@ that at 1.62 V at every corner and at -40 and 85 C, most at ff and 85 C
    Supply rejection against frequency with 10 pF. It falls to 31.7 to
    33.1 dB between 100 and 200 kHz, near the loop's crossover.
 
-With the macro enabled during a supply ramp from 0 V, the output settles
-at its reference at every corner, supply, temperature and ramp. It
+With the macro enabled during a supply ramp from 0 V, starting
+discharged, the output settles at its reference at every corner, supply,
+temperature and ramp. It
 overshoots by 16.7 mV at most on the 10 and 100 us ramps (ff, 1.62 V, 85
 C, 1 pF, 100 us) and by 12.1 mV on the 1 ms ramp (tt, 1 pF). On the 10 and 100 us ramps with 10 pF it stays within 0.01 mV of
 its final value. Between the corners the 1 ms ramp overshoots most at the
@@ -370,6 +371,13 @@ over 20 mismatch samples) and 11.5 mV at code 0111. A wake-up by
 C, 1 pF, 12.1 to 15.6 mV over 20 mismatch samples) and falls back below
 its final value by 7.6 mV at most once it has come within 5 % of it (ff,
 1.98 V, 85 C, 1 pF).
+
+The amplifier's bias start-up is re-armed only by power-down. If the
+supply drops out while ``pd_n`` stays high, a dropout to 0 V with a fast
+return can leave the output low, at the slow corner for longer than a
+wake-up, and ``ready`` does not show it. After any supply interruption
+the system must lower ``en`` for at least one clock period once the
+supply is back in range, which gives a normal wake-up.
 
 While the output is below the start-up's threshold of about 0.8 V, the
 start-up presets the amplifier's first stage to its operating point, so

@@ -2235,6 +2235,23 @@ it was seen.
      - none of the project's benches; shown by a transistor sweep with
        the coefficient in every res_xhigh_po instance, which the project
        does not hold
+   * - A supply dropout to 0 V with a fast return while ``pd_n`` stays
+       high can leave the output low at the slow corner for longer than
+       a wake-up, with ``ready`` high; the datasheet said the output
+       settles after any ramp from 0 V
+     - The bias of topal_amp starts only through the kick ``Xkz`` in
+       topal_startup, whose gate ``bz`` is pulled up by ``Xzp`` and down
+       by ``Xzn``, both copies of the bias current. With the bias off
+       both are off, ``bz`` keeps the charge that the returning supply
+       couples onto it, and the kick stays disarmed until leakage starts
+       the bias. Only the power-down clamp on ``bz`` (``Xcz``) re-arms it
+     - The datasheet states the ramp case for a start from discharged
+       nodes and asks the system to lower ``en`` for at least one clock
+       period after any supply interruption, once the supply is back in
+       range: the sequencer then clears ``pd_n`` at once, and the clamp
+       re-arms the kick. The circuit is unchanged
+     - no bench of the project drops the supply with ``pd_n`` high; the
+       start-up bench ramps from the operating point at 0 V
 
 Attempts at the missed figures
 ------------------------------

@@ -734,3 +734,10 @@ built yet, and each finding names the rows that will cover it.
        and trim_error_corners (one ngspice process a sample), the model's
        trim_tc_yield; the transistor sweep of trimmed parts (``make
        trim-tc``, not in CI; its table is in the design notes)
+   * - 55
+     - Restored-TC figures omit the bias resistor's coefficient; a supply
+       dropout to 0 V with ``pd_n`` high can leave ``vref`` low.
+     - serious
+     - Figures qualified "core resistors only"; the system lowers ``en``
+       after any supply interruption.
+     - datasheet; design notes, failures
