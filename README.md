@@ -82,13 +82,13 @@ The rows from line_step down are the project's own, in `signoff/topal.toml`. The
 
 `model/topal_model.py` solves VREF = VBE3 + K (dVBE - vid) at each temperature from block runs at the same corner: the pnp array at its branch currents, the resistors, the branch sources against the gate line and the amplifier's transfer, which carries its finite gain and offset in vid. It agrees with the macro's own temperature sweep to 0.121 mV at tt.
 
-ngspice drops the temperature coefficient of the res_xhigh_po body (a unit reads the same resistance at -40, 27 and 85 C), and a bench can't put it back, so every TC figure in the table above lacks it. The model restores the kit's coefficient on R1, R2 and the drain resistors of M1 and M2, but not on the amplifier's bias resistor, so its restored figures understate the silicon TC; they stand beside the ngspice figure (model bench in the same CI run):
+ngspice drops the temperature coefficient of the res_xhigh_po body (a unit reads the same resistance at -40, 27 and 85 C), and a bench can't put it back, so every TC figure in the table above lacks it. The model restores the kit's coefficient on R1, R2 and the drain resistors of M1 and M2, but not on the amplifier's bias resistor, so its restored figures understate the silicon TC; they stand beside the ngspice figure. The transistor column is the tc row of the same CI run; the model columns are from `signoff sim signoff/topal.toml model` at each corner on the circuits of commit 9dc1601 (2026-12-27), whose trim_tc_yield, noise and restored TC read as in that run:
 
 | Corner | tc_box in ngspice (transistors) | Model, ngspice terms | Model with the resistor TC restored |
 |---|---|---|---|
-| tt | 35.7 ppm/C | 35.8 ppm/C | 34.9 ppm/C |
-| ss_cold | 41.5 ppm/C | 41.6 ppm/C | 28.4 ppm/C |
-| ff_hot | 29.7 ppm/C | 29.7 ppm/C | 39.3 ppm/C |
+| tt | 35.6 ppm/C | 35.8 ppm/C | 35.0 ppm/C |
+| ss_cold | 41.0 ppm/C | 41.1 ppm/C | 30.6 ppm/C |
+| ff_hot | 29.7 ppm/C | 29.8 ppm/C | 39.3 ppm/C |
 
 Yield comes from 10,000 fixed-seed samples of the model, built from the kit's mismatch of the pair, mirror, sources, pnp units and resistor units as measured on 200 separate instances of each (same run). At tt the output sigma is 11.6 mV. Before trim 84.3 % of the samples lie inside 1.176 to 1.224 V, 94.1 % meet 60 ppm/C in ngspice terms and 91.2 % with the resistor coefficient restored (core resistors only). The model then runs the production trim on every sample: 99.97 % end within 0.5 % of the target, and 92.8 % meet 60 ppm/C in ngspice terms and 86.3 % with the coefficient restored (81.6 % at ff_hot), because the trim scales only the PTAT term and turns the amplifier's nearly constant offset into a tilt.
 
