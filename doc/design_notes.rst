@@ -1881,6 +1881,13 @@ minutes by 45 s in the slower run, which is thin: the production trim's
 A third run, on commit 11a41c3 (the same circuits and decks as 98701c2,
 with documents and plots only changed), took 1696 s (28 min 16 s, spec
 1389 s, faults 251 s), every configuration SIGNOFF PASS.
+A fourth, on commit cae12fc (the same circuits and decks, documents
+only), took 2047 s (34 min 7 s, spec 1698 s, faults 278 s), every
+configuration SIGNOFF PASS and every figure as at 98701c2, but over the
+30 minutes. By its run folders' file times the production trim took
+3170 core-seconds, start-up 3058 and the model 2284 (about 2300, 2770
+and 1916 at 98701c2), and no other job ran, so the machine's spread
+alone now takes CI past its aim. The CI time stays open in ``signoff/pending`` (ci_time).
 
 Design failures
 ---------------

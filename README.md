@@ -25,7 +25,7 @@ The amplifier holds the branch nodes `a` and `b` at the same voltage, so both co
 
 ## Results
 
-Figures from `signoff run` on `signoff/topal.toml` in a fresh clone's `.ci/run` at commit 98701c2 on 2026-12-26 (empty HOME, plain system PATH, 8 cores). It ended rc 0 in 29 min 15 s (spec 1484 s, faults 214 s), with `topal`, `topal_pnp`, `topal_res` and `topal_pair` each SIGNOFF PASS, every row met but the stretch rows noise and trim_tc_yield, and all seven planted faults caught. A fresh clone of commit 11a41c3, which changes only documents and plots, gave the same verdicts in 28 min 16 s. The previous fresh clone, at commit ddf2deb, took 27 min 10 s (spec 1364 s) and failed tc_box at ff_hot, where one temperature point of the tc deck woke into a false state of ngspice at 3.23 V; the tc and vref decks now wake such a point again at other steps and print the count (`rewakes`, 0 in every run of this CI). Each figure is the worst over the corners, loads, supplies, temperatures, ramps, codes and samples that its row names. Every row of `signoff/topal.toml` simulates the drawn core (`topal_pnp`, `topal_res`, `topal_pair`) extracted with capacitance and every other block as schematic. signoff's own table still words these rows "met on the schematic", while its notes list the three drawn cells as extracted (a tool row in `signoff/pending`). Model figures come from the model bench (`model/bench.py`), which simulates its blocks in that same run.
+Figures from `signoff run` on `signoff/topal.toml` in a fresh clone's `.ci/run` at commit 98701c2 on 2026-12-26 (empty HOME, plain system PATH, 8 cores). It ended rc 0 in 29 min 15 s (spec 1484 s, faults 214 s), with `topal`, `topal_pnp`, `topal_res` and `topal_pair` each SIGNOFF PASS, every row met but the stretch rows noise and trim_tc_yield, and all seven planted faults caught. A fresh clone of commit 11a41c3, which changes only documents and plots, gave the same verdicts in 28 min 16 s, and one of commit cae12fc (documents only) the same verdicts and figures in 34 min 7 s (spec 1698 s), over the 30-minute aim (`ci_time` in `signoff/pending`). The previous fresh clone, at commit ddf2deb, took 27 min 10 s (spec 1364 s) and failed tc_box at ff_hot, where one temperature point of the tc deck woke into a false state of ngspice at 3.23 V; the tc and vref decks now wake such a point again at other steps and print the count (`rewakes`, 0 in every run of this CI). Each figure is the worst over the corners, loads, supplies, temperatures, ramps, codes and samples that its row names. Every row of `signoff/topal.toml` simulates the drawn core (`topal_pnp`, `topal_res`, `topal_pair`) extracted with capacitance and every other block as schematic. signoff's own table still words these rows "met on the schematic", while its notes list the three drawn cells as extracted (a tool row in `signoff/pending`). Model figures come from the model bench (`model/bench.py`), which simulates its blocks in that same run.
 
 | Row | Figure | Corner | Limit | Margin | Source | State |
 |---|---|---|---|---|---|---|
