@@ -80,7 +80,7 @@ The rows from line_step down are the project's own, in `signoff/topal.toml`. The
 
 ### The model
 
-`model/topal_model.py` solves VREF = VBE3 + K (dVBE - vid) at each temperature from block runs at the same corner: the pnp array at its branch currents, the resistors, the branch sources against the gate line and the amplifier's transfer, which carries its finite gain and offset in vid. It agrees with the macro's own temperature sweep to 0.121 mV at tt.
+`model/topal_model.py` solves VREF = VBE3 + K (dVBE - vid) at each temperature from block runs at the same corner: the pnp array at its branch currents, the resistors, the branch sources against the gate line and the amplifier's transfer, which carries its finite gain and offset in vid. It agrees with the macro's own temperature sweep to 0.129 mV at tt (model_agreement in the same CI run).
 
 ngspice drops the temperature coefficient of the res_xhigh_po body (a unit reads the same resistance at -40, 27 and 85 C), and a bench can't put it back, so every TC figure in the table above lacks it. The model restores the kit's coefficient on R1, R2 and the drain resistors of M1 and M2, but not on the amplifier's bias resistor, so its restored figures understate the silicon TC; they stand beside the ngspice figure. The transistor column is the tc row of the same CI run; the model columns are from `signoff sim signoff/topal.toml model` at each corner on the circuits of commit 9dc1601 (2026-12-27), whose trim_tc_yield, noise and restored TC read as in that run:
 
